@@ -1,0 +1,34 @@
+# cuneslope
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export TMPDIR := /tmp
+
+.PHONY: law test scripts cfg cfg-update signoff clean
+
+# main job: the law at the typical corner
+law:
+	signoff sim signoff/cuneslope.toml law --corner tt
+
+# everything CI runs
+test: scripts cfg signoff
+
+scripts:
+	tclsh tests/all.tcl
+
+# gate netlist of the range decoder, rebuilt for comparison with the committed one
+cfg:
+	mkdir -p build/cfg
+	CFG_SPICE=build/cfg/cfg.spice yosys -q -c scripts/synth_cfg.tcl
+
+cfg-update:
+	yosys -q -c scripts/synth_cfg.tcl
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

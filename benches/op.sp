@@ -1,0 +1,48 @@
+cuneslope op: rectifier and fold operating points at both ends of the law
+.include ../circuits/cuneslope.spice
+.include env.inc
+.param vdd=1.2
+
+Vdd VDD 0 {vdd}
+Vctrl vctrl_source 0 0.0955
+Rctrl vctrl_source VCTRL 1k
+xgen VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 G4 G4 lawgen
+
+.control
+foreach end 1 2
+  if $end = 1
+    set name = low
+  else
+    set name = high
+  end
+  if $end = 2
+    alter Vctrl dc = 0.9075
+  end
+  tran 10n 4u 0 20n
+  foreach k 1 2 3 4 5 6
+    let node = v(xgen.in$k)[length(time) - 1]
+    echo in_$name$k = $&node
+    if $k = 4
+      let node = v(g4)[length(time) - 1]
+    else
+      let node = v(xgen.xcore.g$k)[length(time) - 1]
+    end
+    echo g_$name$k = $&node
+    let node = v(VDD)[length(time) - 1] - v(xgen.xcore.xr{$k}.f)[length(time) - 1]
+    echo vsd_mt_$name$k = $&node
+    if $k = 1
+      let node = v(xgen.xcore.xr{$k}.f)[length(time) - 1] - v(t1)[length(time) - 1]
+    else
+      let node = v(xgen.xcore.xr{$k}.f)[length(time) - 1] - v(xgen.xcore.t$k)[length(time) - 1]
+    end
+    echo vsd_mc_$name$k = $&node
+    let node = v(VDD)[length(time) - 1] - v(xgen.xcore.xr{$k}.c)[length(time) - 1]
+    echo vsd_copy_$name$k = $&node
+    let node = v(VDD)[length(time) - 1] - v(xgen.xcore.xr{$k}.a)[length(time) - 1]
+    echo vsd_starve_p_$name$k = $&node
+    let node = v(xgen.xcore.xr{$k}.b)[length(time) - 1]
+    echo vds_starve_n_$name$k = $&node
+  end
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+cuneslope ripple: 50 mVpp 10 MHz square on VDD at midscale
+.include ../circuits/cuneslope.spice
+.include env.inc
+.param vdd=1.2
+
+Vdd VDD 0 PULSE({vdd-0.025} {vdd+0.025} 1u 200p 200p 49.8n 100n)
+Vctrl vctrl_source 0 0.5015
+Rctrl vctrl_source VCTRL 1k
+xdut VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 cuneslope
+
+.control
+save i(Vcopy) v(VDD) v(xdut.xgen.d)
+tran 50p 3u 1.9u 50p
+let iout = i(Vcopy)
+let vsg = v(VDD) - v(xdut.xgen.d)
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.dat iout vsg
+.endc
+.end

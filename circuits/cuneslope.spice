@@ -1,0 +1,17 @@
+* cuneslope top level
+.include ota.spice
+.include bias.spice
+.include vtoi.spice
+.include iref.spice
+.include rectifier.spice
+.include bank.spice
+.include core.spice
+.include summer.spice
+.include outmirror.spice
+.include cfg.spice
+.include lawgen.spice
+
+* Every amplifier loop is closed here, so that a loop bench can open one at lawgen.
+.subckt cuneslope VDD VSS VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1
+xgen VDD VSS VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 G4 G4 lawgen
+.ends

@@ -1,0 +1,37 @@
+* Gain-law generator
+.subckt lawgen VDD VSS VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX FB R RFB B BG T1 TG1 G4 GF4
+
+* bias and unit current
+xbias VDD VSS IBIAS VBN VBP VCN VCP bias
+xiref VDD VSS VREF R RFB VPU VNU VBP VCP VCN iref
+
+* control voltage to current
+xvtoi VDD VSS VCTRL VREF VX FB IN1 IN2 IN3 IN4 IN5 IN6 BP0 BP1 VBP VCP VCN VPU vtoi
+
+* rectifiers and weights
+xcore VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 core
+
+* summing node and output
+xsummer VDD VSS S D B BG VBP VBN VCP VCN summer
+xout VDD VSS D IOUT EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VBP VBN VCP VCN outmirror
+xcfg VDD VSS RNG0 RNG1 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 cfg
+
+* estimated wire loads between blocks
+* Routes across the block are estimated at 0.1 fF/um: 20 fF for the long ones, 5 fF for local ones.
+Cw_vx VX VSS 5f
+Cw_in1 IN1 VSS 20f
+Cw_in2 IN2 VSS 20f
+Cw_in3 IN3 VSS 20f
+Cw_in4 IN4 VSS 20f
+Cw_in5 IN5 VSS 20f
+Cw_in6 IN6 VSS 20f
+Cw_s S VSS 20f
+Cw_d D VSS 10f
+Cw_iout IOUT VSS 20f
+Cw_vpu VPU VDD 30f
+Cw_vnu VNU VSS 30f
+Cw_vbp VBP VDD 30f
+Cw_vbn VBN VSS 30f
+Cw_vcp VCP VSS 30f
+Cw_vcn VCN VSS 30f
+.ends

@@ -1,0 +1,50 @@
+* Switched cascode output mirror
+.subckt outmirror VDD VSS D IOUT EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VBP VBN VCP VCN
+
+* diode side, four units
+XMD1 DS D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; wide so Vsg stays near 0.54 V at 64 uA, ss_cold
+XMD2 DS D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMD3 DS D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMD4 DS D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XCD1 D VCP DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; narrow so the unit keeps 0.18 V of Vsd at 16 uA
+XCD2 D VCP DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
+XCD3 D VCP DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
+XCD4 D VCP DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
+
+* output legs, one unit each
+XMO1 P1 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMO2 P2 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMO3 P3 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMO4 P4 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMO5 P5 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMO6 P6 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMO7 P7 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XMO8 P8 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
+XCO1 IOUT G0 P1 P1 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source keeps VDD off IOUT
+XCO2 IOUT G1 P2 P2 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source
+XCO3 IOUT G2 P3 P3 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source
+XCO4 IOUT G2 P4 P4 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source
+XCO5 IOUT G3 P5 P5 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source
+XCO6 IOUT G3 P6 P6 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source
+XCO7 IOUT G3 P7 P7 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source
+XCO8 IOUT G3 P8 P8 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source
+
+* cascode gate switches
+XTN0 G0 EN0 VCP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTP0 G0 ENB0 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XPU0 G0 EN0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTN1 G1 EN1 VCP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTP1 G1 ENB1 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XPU1 G1 EN1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTN2 G2 EN2 VCP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTP2 G2 ENB2 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XPU2 G2 EN2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTN3 G3 EN3 VCP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTP3 G3 ENB3 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XPU3 G3 EN3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+
+* decoupling
+XCG D VDD cap_cmim w=45u l=45u ; 3 pF holds Vsg through supply edges
+XCI IOUT VSS cap_cmim w=52u l=52u ; 4 pF against C(IOUT, VDD)
+
+.ends outmirror

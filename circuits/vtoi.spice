@@ -1,0 +1,51 @@
+* cuneslope voltage to current converter
+.subckt vtoi VDD VSS VCTRL VREF VX FB IN1 IN2 IN3 IN4 IN5 IN6 BP0 BP1 VBP VCP VCN VPU
+
+* input resistor and loop amplifier
+XR1 VCTRL VX VSS rppd w=0.5u l=131.1u b=0                                                  ; R_U, 66.7 kOhm at tt
+XOTA VDD VSS VREF FB VX GP GN VBP VCP VCN ota
+
+* quarter replicas of the output pair
+XM1 SRCP1 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; one ota PMOS unit
+XM2 IN1 VCP SRCP1 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; one ota cascode unit
+XM3 IN1 VCN SNKN1 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one ota cascode unit
+XM4 SNKN1 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; one ota NMOS unit
+
+XM5 SRCP2 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM6 IN2 VCP SRCP2 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7 IN2 VCN SNKN2 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM8 SNKN2 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XM9 SRCP3 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM10 IN3 VCP SRCP3 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM11 IN3 VCN SNKN3 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM12 SNKN3 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XM13 SRCP4 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM14 IN4 VCP SRCP4 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM15 IN4 VCN SNKN4 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM16 SNKN4 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XM17 SRCP5 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM18 IN5 VCP SRCP5 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM19 IN5 VCN SNKN5 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM20 SNKN5 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XM21 SRCP6 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM22 IN6 VCP SRCP6 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM23 IN6 VCN SNKN6 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM24 SNKN6 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* breakpoint shift legs into VX
+XM25 SRCB0 VPU VDD VDD sg13_lv_pmos w=2u l=32u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; I_U/32, 4.2 mV of knee shift; w=2u keeps clear of the narrow-width gain
+XM26 VX CASB0 SRCB0 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; small, the leg carries 62 nA
+XM27 SRCB1 VPU VDD VDD sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; I_U/16
+XM28 VX CASB1 SRCB1 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; small, the leg carries 125 nA
+
+* Switch each cascode gate between VCP and VDD. The pass device is NMOS because VCP sits
+* too low for a PMOS pass gate to turn on at ss_cold.
+XM29 CASB0 BP0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; minimum, static
+XM30 VCP BP0 CASB0 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; minimum, static
+XM31 CASB1 BP1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM32 VCP BP1 CASB1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends vtoi
