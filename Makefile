@@ -25,6 +25,8 @@ cfg-update:
 	yosys -q -c scripts/synth_cfg.tcl
 
 signoff:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

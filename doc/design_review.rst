@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was raised later from the plan and the specification. Each row below gives the failing case, its severity, the fix and the test or run that covers it. The status column says what ran in this revision and what waits for later work. Every figure is from a schematic simulation (no layout has been extracted yet), and "signoff run" means the whole ``signoff run signoff/cuneslope.toml`` that CI makes at tt, ss_cold and ff_hot.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-1
+     - Masters at VX = 0.4 V while their cascoded copies sit at IN_k or near 0.12 V of Vsd. At an Early voltage of 5 V midscale falls to 9.6 uA.
+     - major
+     - Masters cascoded like their copies, drain voltages equal within 50 mV.
+     - Bench replicas (vtoi, iref and bias with the rectifier inputs held at 0.5 V), row replica_accuracy at every corner. Worst replica error 0.33% at tt, 0.49% at ss_cold, 0.56% at ff_hot (missed, pending). The VPU reference copy is within 0.01% of I_U at every corner and the VNU copy 0.87% high at tt, 3.6% high at ff_hot. The breakpoint legs were not measured one by one.
+   * - DR-2
+     - Breakpoint 1 on 0.1 V leaves the first sweep steps flat when a leg is short or the BP code moves knees up.
+     - major
+     - Breakpoint 1 at 0.0833 V, floor cut, BP moves knees down only.
+     - Bench law prints v1_v and min_step_na at every corner, at BP = 00 and 11 (rows smallest_step, monotonic, monotonic_bp3). V_1 is 0.075 V at tt, 0.104 V at ss_cold and 0.061 V at ff_hot. The ss_cold knee lies above 0.1 V, yet the law stays monotonic (smallest step 39 nA). BP = 01 and 10 were run only through the codes bench, not the law bench.
+   * - DR-3
+     - A least-squares fit of the ideal law gives 0.241 dB, not 0.18 dB, and the ramp's rising half lags each knee.
+     - major
+     - The law fit is least squares and says so; the budget carries 0.24 dB; the ramp fits each half.
+     - tests/measure.test gives 0.2415 dB, 30.00 dB and monotonic on the ideal law. Bench ramp prints both halves: 0.40 dB up and 0.22 dB down at tt. At ss_cold the rising half reaches 1.88 dB (missed, pending).
+   * - DR-4
+     - The pedestal of the folds was cancelled by one PMOS leg, so 1% left 0.15 dB at the floor.
+     - major
+     - I_Q removed at each bank diode by a leg matched to the fold's sink, with 5% extra.
+     - Bench law, IOUT at 0.1 V: 2.03 uA at tt, 1.37 uA at ss_cold, 5.47 uA at ff_hot. The idle diodes leak into S, and the floor was trimmed for tt, so the span misses at ff_hot (22.0 dB, pending). The floor spreads from 1.73 to 2.64 uA over the 30 samples of the mismatch run.
+   * - DR-5
+     - The fold's Mt ran 49:1 over a 0.25 uA common-gate device, with 18 degrees of margin.
+     - critical
+     - Quarter-scale rectifier inputs and I_Q = I_U/4.
+     - Bench loop_fold on rectifier 1 at VCTRL 0.1, 0.5 and 0.9 V, row fold_loop at every corner: worst 53.7 degrees at tt, 50.1 at ss_cold, 57.2 at ff_hot. The settle bench does not probe T.
+   * - DR-6
+     - Followers carry up to 12 uA and load G with 0.44 pF; the gate swing limit is per follower.
+     - major
+     - Quarter inputs, followers at most 3.1 uA, Mp's well on IN, L near 1 um.
+     - Bench op (run outside CI at tt and ss_cold). At ss_cold IN_k is 0.516 to 0.534 V and G_k 0.146 to 0.872 V, inside 0.05 V and VDD - 0.1 V. The starving devices sit at only 17 to 48 mV of Vds at ss_cold, so the inverter is not current-limited at rest. The BP codes other than 00 were not run here.
+   * - DR-7
+     - vtoi must settle to 0.38%, and the summed settling reached 580 ns.
+     - critical
+     - vtoi at 8 MHz and 60 degrees, inverters at 3 uA or more, bank units in strong inversion.
+     - Bench settle, row settling at every corner: 207 ns at tt, 251 ns at ss_cold, 189 ns at ff_hot. Each segment diode's settling to 1 mV is printed (segment 6: 191, 242 and 280 ns). Schematic only; the extracted core waits for the layout.
+   * - DR-8
+     - 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple.
+     - critical
+     - cmim from IOUT to VSS (4 pF for now), output cascode wells on their sources.
+     - Bench ripple, row supply_ripple at every corner: 3.99% at tt, 5.18% at ss_cold (missed, pending), 4.26% at ff_hot. Run by hand on a copy without the IOUT capacitor, the same bench gave 26.4% at tt. The capacitor is not yet sized from an extracted C(IOUT, VDD).
+   * - DR-9
+     - 1 mV of outmirror Vsg moves IOUT 2.8%, and Mrc couples up to 4 mV onto the gate line.
+     - major
+     - At least 2 pF of cmim from the gate line to VDD (3 pF used).
+     - Bench ripple logs the gate-line Vsg: 2.7 mV peak-to-peak at tt, 3.0 mV at ss_cold, 3.4 mV at ff_hot.
+   * - DR-10
+     - At ff_hot and idle Vsg(Mt) leaves no saturation margin, and the copy runs 5 to 16% high.
+     - major
+     - The copy's cascode biased from a replica of Mc, VBC tracking VDD.
+     - Bench op at ff_hot (outside CI): Vsd of Mt 0.262 to 0.270 V, of the copy 0.256 to 0.271 V at 0.1 V, but Mc has only 63 to 85 mV at idle, and at 0.9 V the copy of segment 1 sits at 0.182 V against Mt's 0.267 V. Open for the corner work.
+   * - DR-11
+     - A one-unit weight slip moves linearity by 0.03 dB, so no locked row catches it.
+     - major
+     - Each planted fault flips a locked row or an own test that moves twofold; the weight fault is caught by a test of the model's extracted W_k.
+     - Not built yet: the model and the planted faults come later (pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R2-1
+     - With BP = 11 every knee moves 50 mV down and the ideal law is already 0.66 dB off its line; nothing runs the law there.
+     - major
+     - BP legs cut to I_U/32 and I_U/16 (12.5 mV in all), ideal law 0.33 dB at BP = 11.
+     - Rows linearity_bp3 and monotonic_bp3 at every corner. Before the fix the circuit gave 0.62 dB at tt; after it, 0.28 dB at tt, 0.95 dB at ss_cold and 1.15 dB at ff_hot, where the BP = 00 law misses too (pending).
+   * - R2-2
+     - Segment 6's bank diode gets 0.5 uA into about 1 pF and needs about 600 ns to rise from off.
+     - major
+     - Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four.
+     - Bench settle prints segment 6 settling to 1 mV: 191 ns at tt, 242 ns at ss_cold, 280 ns at ff_hot, within the 500 ns row. The fix was made before the case was simulated, so the 600 ns figure was not reproduced.
+   * - R2-3
+     - No transistor bench selects another range or breakpoint code, so a miswired leg or a reversed BP leg passes every row.
+     - major
+     - Bench codes on the whole circuit.
+     - Rows range_x2_low and _high, range_half_low and _high, range_quarter_low and _high, breakpoint_shift_1 to 3 at every corner. Ratios are within 0.6% everywhere. The knee shifts are 4.6, 9.4 and 14.0 mV at tt, about 12% above the design's 4.2, 8.3 and 12.5 mV. The x2 range at 0.9 V (128 uA) holds its ratio at ss_cold.
+   * - R2-4
+     - The summer and vtoi margins change with the operating point, so one midscale run can hide a failure.
+     - major
+     - The loop benches run several control voltages and report the lowest margin.
+     - Benches loop_vtoi and loop_summer at VCTRL 0.1, 0.4, 0.5 and 0.9 V at every corner. vtoi: lowest 56.9 degrees (ff_hot, 0.1 V). Summer: lowest 89.4 degrees. The case held for vtoi, whose margin is lowest at 0.1 V, not at midscale.

@@ -1,0 +1,108 @@
+# cuneslope
+
+cuneslope is a dB-linear gain-control law generator for the receive VGA of a sub-GHz radio, on IHP SG13G2 with 1.2 V devices. It turns a control voltage VCTRL of 0.1 to 0.9 V into a bias current IOUT of 2 to 63 uA that rises 5 dB in each of six linear segments. It shares the 1.2 V supply with the AGC logic, and its output is built to ignore that supply's switching noise.
+
+The law is made in current mode. A voltage-to-current converter turns VCTRL into a signed current, six class AB current-comparator rectifiers each pass the part of a quarter-scale copy that lies beyond their own breakpoint, and a bank of mirrors weights the six rectified currents and sums them on top of a floor. A regulated cascode holds the summing node, and a cascoded PMOS mirror sources IOUT into the VGA's bias diode. Every current of the law is a ratio of one rppd resistor unit, so the shape of the law does not depend on the resistor's spread.
+
+```
+VCTRL -> vtoi (R_U, ota) --Iin/4 x6--> core: rectifier x6 -> bank (weights, floor) -> S
+VREF  -> iref (ota, 3 R_U) -> I_U lines -----^                                        |
+IBIAS -> bias (cascode and tail lines)                          summer (regulated cascode)
+RNG[1:0] -> cfg (gate netlist) -> leg enables -> outmirror -> IOUT -> VGA bias diode
+BP[1:0] -> breakpoint legs into vtoi
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VCTRL | input | control voltage, 0.1 to 0.9 V; sinks up to 7.5 uA and sources up to 4.5 uA |
+| VREF | input | 0.4 V reference |
+| IBIAS | input | 10 uA into an NMOS diode |
+| IOUT | output | law current sourced into the VGA bias diode |
+| RNG[1:0] | static input | output range: 00 x1, 01 x2, 10 x1/2, 11 x1/4 |
+| BP[1:0] | static input | moves every breakpoint down by BP x 4.2 mV |
+
+## Results
+
+Every figure below comes from one whole `signoff run signoff/cuneslope.toml` of this revision (build/signoff/cuneslope/spec/values.csv), simulated on the schematic with estimated wire loads. No layout is extracted yet, and no figure comes from the model. The limits are the specification's; the last four rows are the project's own.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| linearity (dB) | at most 0.8 | 0.31 | 1.08 (missed) | 1.17 (missed) |
+| monotonic | 1 | 1 | 1 | 1 |
+| span (dB) | 26 to 34 | 29.4 | 31.5 | 22.0 (missed) |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.34 | | |
+| ramp linearity (dB) | at most 0.8 | 0.40 | 1.88 (missed) | 1.20 (missed) |
+| supply ripple (%) | at most 5 | 3.99 | 5.18 (missed) | 4.26 |
+| settling (ns) | at most 500 | 207 | 251 | 189 |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.90 | | |
+| power, IOUT excluded (uA) | at most 300, tt | 86.4 | | |
+| start-up (us) | at most 10 | 2.30 | 3.97 | 2.36 |
+| vtoi loop phase margin (deg) | at least 45 | 57.9 | 64.9 | 56.9 |
+| iref loop phase margin (deg) | at least 45 | 53.1 | 51.2 | 53.4 |
+| summer loop phase margin (deg) | at least 45 | 89.5 | 89.4 | 90.7 |
+| fold loop phase margin (deg) | at least 45 | 53.7 | 50.1 | 57.2 |
+| rectifier loop phase margin (deg) | at least 45 | 77.8 | 74.8 | 74.7 |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.28 | 0.95 (missed) | 1.15 (missed) |
+| replica accuracy (%) | at most 0.5 | 0.33 | 0.49 | 0.56 (missed) |
+| range ratios x2, x1/2, x1/4 | within 2% | within 0.01% | within 0.01% | within 0.6% |
+| knee shift at BP = 01, 10, 11 (mV) | 3.1 to 5.2, 6.3 to 10.4, 9.4 to 15.6 | 4.6, 9.4, 14.0 | 4.6, 9.2, 13.8 | 4.8, 9.6, 14.4 |
+
+The stretch goals are missed (linearity within 0.5 dB, supply ripple within 2%). Model agreement, the logic bench and the logic flow are not built yet. Every figure still missed, and every part not built, is listed in signoff/pending with its reason. doc/design_review.rst lists the review cases and the runs that cover them, and doc/design_notes.md the design failures met so far.
+
+## Using it
+
+You need a machine with ngspice 45, Yosys with read_slang, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+Run the law at the typical corner, which prints its figures and rows:
+
+```
+bash .ci/setup && make law
+```
+
+Run the tests that CI runs (the measurement script tests, the decoder's gate netlist rebuilt from rtl/cfg.sv and compared with the committed one, and `signoff run` on every configuration in signoff/):
+
+```
+bash .ci/setup && make test
+```
+
+`make cfg-update` regenerates circuits/cfg.spice from rtl/cfg.sv. `signoff sim signoff/cuneslope.toml BENCH --corner tt` runs one bench at one corner.
+
+## Benches
+
+Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm and 1 pF across it, and the static pins through 1 kOhm. IOUT feeds a diode-connected sg13_lv_nmos (w = 20 um, l = 1 um, four fingers), and the reported IOUT is the drain current of an identical copy whose drain follows the load through a unity-gain bench source. The loop benches open one loop at a pair of lawgen ports and inject a voltage and a current (two-way injection), and scripts/measure.tcl reads the phase margin at the lowest margin over the listed control voltages.
+
+| bench | what it runs | figures | time at tt (s) |
+|---|---|---|---|
+| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 4.8 (with BP = 11) |
+| ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves | 7.5 |
+| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale, 50 ps steps | iout_pp_pct, vsg_pp_mv | 235 |
+| settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling | 10.5 |
+| power | VDD current less IOUT at midscale after 5 us | idd_ua | 7.4 |
+| powerup | VDD ramp from 0 in 1 us at midscale | t_start_us | 8.0 |
+| loop_vtoi | VX/FB cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 20.7 |
+| loop_iref | R/RFB cut at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 20.4 |
+| loop_summer | B/BG cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 18.7 |
+| loop_fold | T1/TG1 cut (rectifier 1) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 14.9 |
+| loop_rectifier | G4/GF4 cut (rectifier 4) at an input of plus and minus I_U/4 | pm_deg | 11.6 |
+| codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* | 37.7 |
+| replicas | vtoi, iref and bias with the rectifier inputs held at 0.5 V | replica_err_pct, unit copy errors | 3.4 |
+| op | rectifier and fold operating points at 0.1 and 0.9 V (no row; run by hand) | in_*, g_*, vsd_* | 8.3 |
+
+The whole `signoff run signoff/cuneslope.toml` took 227 s of wall time on 8 cores, including the 30 mismatch samples of the law.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| circuits/ | one hand-written subcircuit a file; cfg.spice is generated |
+| benches/ | ngspice decks and their shared environment |
+| rtl/ | the range decoder in SystemVerilog |
+| scripts/ | measurement script (Tcl), decoder synthesis (Yosys Tcl) |
+| signoff/ | configuration, the copy of the locked limits, pending list |
+| tests/ | script tests; tests/cases/ holds the inputs that the tests write |
+| doc/ | design review, design notes |
+
+The references are "A Piecewise-Linear Function Approximation Using Current Mode Circuits" by Ramírez-Angulo, Sánchez-Sinencio and Rodríguez-Vázquez (section II for the sum of shifted rectifiers) and "Nonlinear Circuit Synthesis Using Integrated Circuits" by Delgado-Restituto, Vidal and Rodríguez-Vázquez (sections Comparison and Rectification for the class AB current-comparator rectifier).

@@ -1,0 +1,45 @@
+# Design notes
+
+Each entry is a failure met while the first transistor-level cut was brought up at the typical corner, with its cause and the fix that was made. All figures are from schematic simulations in ngspice with the kit's models.
+
+## Converter and reference
+
+**Bias start-up lock.** The first VBP branch took its cascode gate from VCN, which is itself made from VBP, so both lines stayed off with VDD ramping from 0. The level-shift device now takes its gate from VBP, and the powerup bench starts in 2.3 us at tt.
+
+**Folded-cascode OTA had no gain.** The output NMOS needs its gate (GN) at 0.12 to 0.25 V at idle, below the fold node plus a cascode's Vds, so the folded first stage collapsed. The OTA was replaced by a current-mirror OTA whose quarter mirrors drive a floating class AB pair between GP and GN.
+
+**Systematic OTA offset of 16 mV.** In the kit's PSP model a weak-inversion NMOS changes its current by about 4% per 0.1 V of Vds even at L = 2 um, so the unequal drain voltages of the GP-path mirror gave a large offset. A VCN cascode on that mirror holds its drain near the diode's, leaving 0.3 mV at tt.
+
+**Replica error from the master cascode.** At VX = 0.4 V the master's NMOS cascode was near triode and moved the master's drain 4 to 13 mV away from the replicas'. Narrower cascodes (w = 0.5 um, l = 2 um) fixed tt and ss_cold, but the error reaches 0.56% at ff_hot against 0.5% (the replica_accuracy row), because VCN does not track VBN there.
+
+**iref loop unstable.** With the OTA compensated for vtoi, the iref loop (gain of about gm x 200 kOhm after the OTA) had negative phase margin. Miller capacitors of 1 pF from VPU to GP and GN and a 100 kOhm plus 5 pF zero at R give 51 degrees at ss_cold.
+
+**Narrow copies run high.** A w = 1 um copy of the w = 8 um VPU master ran 15% high from the narrow-width effect. Copies are now at least 2 um wide and scaled by length.
+
+**Breakpoint code step.** With the plan's BP legs of I_U/8 and I_U/4, BP = 11 moves every knee 50 mV down and stretches the last chord to 1.375 segments. The ideal law then deviates 0.66 dB from its least-squares line, and the transistor law 0.62 dB at tt, which leaves no room for the systematic budget. The legs are now I_U/32 and I_U/16 (4.2 mV a step, 12.5 mV in all), which keeps the ideal law at 0.33 dB. The linearity_bp3 row runs the law bench at BP = 11.
+
+## Rectifiers, fold and bank
+
+**Turn-down copy 21% low at peak current.** The copy's cascode (2 um / 1 um) went into strong inversion at 3.6 uA, so node C rose about 0.15 V above F and pushed the copy toward triode. Mc and the copy cascode were made 8 um wide (weak inversion), and F was moved to VDD - 0.25 V to give the copy room. The copy still sits 0.08 V below Mt's Vsd at peak, which leaves IOUT 5% low at 0.9 V.
+
+**Legs and I_Q up to 13% off.** The narrow-width effect near w = 1 um set I_Q to 0.43 uA instead of 0.5 uA. Every leg width was set from simulated operating-point currents instead of from W ratios.
+
+**Weights 5 to 10% low.** Each segment diode sits at about 0.42 V of Vds while its output legs sit at S (0.3 V), and the narrow diodes add to it. The diode widths were scaled down from the simulated segment slopes, leaving every weight within 0.6% of the design ratio.
+
+**Floor 16% high.** Below its knee each segment diode is held off by the 5% removal excess only down to about 0.1 to 0.16 V, where the removal leg enters triode, and the bank leaks about 0.32 uA below threshold into S. The floor leg was cut from 0.903 I_U to about 0.74 I_U to cancel it at tt. The leak grows steeply with temperature, so the span falls to 22.0 dB at ff_hot. This is open for the corner work.
+
+**Settling 285 ns, segment 6 slow.** The 80 um x 1 um PMOS follower loaded G with too much gate area for a 3 uA inverter. Mp is now 64 um x 0.5 um and the inverter runs at 4 uA, which gives 207 ns at tt for the whole circuit. Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four, so that their diodes are driven by four times the current.
+
+## Summer and output
+
+**Summer over-compensated.** A 2.4 pF capacitor on the booster output gave 83 to 91 degrees but a 1.8 MHz crossover, and B slewed slowly. It is now 1.1 pF, giving about 4 MHz and 89 degrees or more.
+
+**Supply ripple over 2%.** Mrc's drain and gate-drain capacitance (40 um wide) coupled VDD steps onto the outmirror gate line. Mrc was narrowed to 20 um and the gate-line capacitor raised from 2 to 3 pF. The whole circuit still shows 4.0% at tt and 5.2% at ss_cold against the 5% row, so this is open for the corner work.
+
+**Decoder output on an input net.** ENB2 equals RNG1, and a SPICE subcircuit cannot join two ports without an element between them, so synthesis inserts a buffer (insbuf) on that output.
+
+## Benches
+
+**Inner loops could not be opened.** A two-way injection needs a series source at a cut, which a bench cannot insert inside a subcircuit. Every amplifier loop therefore closes through a pair of ports one level up (VX/FB, R/RFB and B/BG in lawgen, T1/TG1 and G4/GF4 in core), and the cuneslope top joins them. The loop benches instantiate lawgen with one pair open.
+
+**ngspice control values lost between analyses.** A vector made with `let` belongs to the plot of the analysis that made it, so a later `op` or `dc` could not see a reference value. The codes bench carries such values in variables.
