@@ -17,7 +17,7 @@ BP[1:0] -> breakpoint legs into vtoi
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| VCTRL | input | control voltage, 0.1 to 0.9 V; sinks up to 7.5 uA and sources up to 4.5 uA |
+| VCTRL | input | control voltage, 0.1 to 0.9 V; takes up to 7.5 uA from its driver at 0.9 V and returns up to 4.5 uA at 0.1 V |
 | VREF | input | 0.4 V reference |
 | IBIAS | input | 10 uA into an NMOS diode |
 | IOUT | output | law current sourced into the VGA bias diode |
@@ -91,7 +91,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | replicas | vtoi, iref and bias with the rectifier inputs held at 0.5 V | replica_err_pct, unit copy errors | 3.4 |
 | op | rectifier and fold operating points at 0.1 and 0.9 V (no row; run by hand) | in_*, g_*, vsd_* | 8.3 |
 
-The whole `signoff run signoff/cuneslope.toml` took 227 s of wall time on 8 cores, including the 30 mismatch samples of the law.
+On a fresh clone with 8 cores, the whole `signoff run signoff/cuneslope.toml` took 257 s of wall time, including the 30 mismatch samples of the law, and all of `.ci/run` took 262 s. Its verdict is SIGNOFF OPEN, because the misses and parts listed in signoff/pending remain.
 
 ## Layout of the project
 
