@@ -19,7 +19,7 @@ Vbp1 bp1_source 0 {bp1*vdd}
 Rbp1 bp1_source BP1 1k
 
 * VGA bias load and the copy that reads IOUT
-XMload IOUT IOUT 0 0 sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=12.12u pd=1.52u
+XMload IOUT IOUT 0 0 sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 Ecopy copy_drain 0 IOUT 0 1
 Vcopy copy_drain copy_sense 0
-XMcopy copy_sense IOUT 0 0 sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=12.12u pd=1.52u
+XMcopy copy_sense IOUT 0 0 sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u

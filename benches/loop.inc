@@ -1,30 +1,31 @@
-* Two-way loop-gain injection from cut_a (driving side) into cut_b
+* Two-way loop-gain injection at each listed cut, from CUT_a (driving side) into CUT_b
 
-Vinj cut_b cut_a dc 0 ac 0
-Iinj 0 cut_a dc 0 ac 0
 Vctrl vctrl_source 0 0.5
 Rctrl vctrl_source VCTRL 1k
 
 .control
-save cut_a cut_b i(Vinj)
+foreach cut $cuts
+  save {$cut}_a {$cut}_b i(vinj_{$cut})
+end
 let index = 0
-foreach pin $points
+foreach cut $cuts
   let index = index + 1
+  set pin = $points[$&index]
   let source = $pin + ($pin - 0.4) * 0.015
   alter Vctrl dc = source
-  echo loop$&index at VCTRL $pin V
+  echo loop$&index at the $cut cut, VCTRL $pin V
 
   * inject voltage, then current
-  alter Vinj acmag = 1
-  alter Iinj acmag = 0
+  alter vinj_{$cut} acmag = 1
   ac dec 20 10 10g
   set voltage = $curplot
-  alter Vinj acmag = 0
-  alter Iinj acmag = 1
+  alter vinj_{$cut} acmag = 0
+  alter iinj_{$cut} acmag = 1
   ac dec 20 10 10g
+  alter iinj_{$cut} acmag = 0
 
-  let tv = -{$voltage}.cut_a / {$voltage}.cut_b
-  let forward = -i(Vinj)
+  let tv = -{$voltage}.{$cut}_a / {$voltage}.{$cut}_b
+  let forward = -i(vinj_{$cut})
   let ti = (1 - forward) / forward
   let t = (tv * ti - 1) / (tv + ti + 2)
   let re = real(t)

@@ -1,13 +1,21 @@
-cuneslope rectifier loop of rectifier 4 at the G/GF cut
+cuneslope rectifier loops of rectifiers 4 and 6 at their G/GF cuts
 .include ../circuits/cuneslope.spice
 .include env.inc
 .param vdd=1.2
 
 Vdd VDD 0 {vdd}
-xgen VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 cut_a cut_b lawgen
+xgen VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 rect4_a rect4_b T6 T6 rect6_a rect6_b lawgen
 
+* injection at each cut
+Vinj_rect4 rect4_b rect4_a dc 0 ac 0
+Iinj_rect4 0 rect4_a dc 0 ac 0
+Vinj_rect6 rect6_b rect6_a dc 0 ac 0
+Iinj_rect6 0 rect6_a dc 0 ac 0
+
+* Each rectifier is cut at an input of minus and plus I_U/4, one segment either side of its knee.
 .control
-set points = ( 0.3666 0.6334 )
+set cuts = ( rect4 rect4 rect6 rect6 )
+set points = ( 0.3666 0.6334 0.6334 0.9 )
 .endc
 .include loop.inc
 .end

@@ -6,7 +6,7 @@ cuneslope op: rectifier and fold operating points at both ends of the law
 Vdd VDD 0 {vdd}
 Vctrl vctrl_source 0 0.0955
 Rctrl vctrl_source VCTRL 1k
-xgen VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 G4 G4 lawgen
+xgen VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 G4 G4 T6 T6 G6 G6 lawgen
 
 .control
 foreach end 1 2

@@ -13,5 +13,5 @@
 
 * Every amplifier loop is closed here, so that a loop bench can open one at lawgen.
 .subckt cuneslope VDD VSS VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1
-xgen VDD VSS VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 G4 G4 lawgen
+xgen VDD VSS VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 G4 G4 T6 T6 G6 G6 lawgen
 .ends

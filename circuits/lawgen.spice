@@ -1,5 +1,5 @@
 * Gain-law generator
-.subckt lawgen VDD VSS VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX FB R RFB B BG T1 TG1 G4 GF4
+.subckt lawgen VDD VSS VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX FB R RFB B BG T1 TG1 G4 GF4 T6 TG6 G6 GF6
 
 * bias and unit current
 xbias VDD VSS IBIAS VBN VBP VCN VCP bias
@@ -9,7 +9,7 @@ xiref VDD VSS VREF R RFB VPU VNU VBP VCP VCN iref
 xvtoi VDD VSS VCTRL VREF VX FB IN1 IN2 IN3 IN4 IN5 IN6 BP0 BP1 VBP VCP VCN VPU vtoi
 
 * rectifiers and weights
-xcore VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 core
+xcore VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6 core
 
 * summing node and output
 xsummer VDD VSS S D B BG VBP VBN VCP VCN summer
