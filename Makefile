@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: law test scripts cfg cfg-update signoff clean
+.PHONY: law test scripts cfg cfg-update signoff layout layout-plot clean
 
 # main job: the law at the typical corner
 law:
@@ -31,6 +31,17 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# core layout: Magic draws it from the kit's generators, then the rppd implants are added
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	$(PYTHON_EXE) layout/rppd_implant.py build/layout/core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

@@ -1,4 +1,7 @@
 * rectifier array and bank
+.include rectifier.spice
+.include bank.spice
+
 .subckt core VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6
 
 * The fold loops of xr1 and xr6 and the rectifier loops of xr4 and xr6 are closed one level up,

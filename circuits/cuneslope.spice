@@ -3,8 +3,6 @@
 .include bias.spice
 .include vtoi.spice
 .include iref.spice
-.include rectifier.spice
-.include bank.spice
 .include core.spice
 .include summer.spice
 .include outmirror.spice

@@ -1,0 +1,664 @@
+# core layout
+
+# Sizes and placement
+
+# Rectifier devices: finger width and length (um), fingers (c is the rectifier's
+# copies), row, drain, gate, source. Every finger is one instance of the unit cell.
+set rectifier_devices {
+    Msp  pmos 8    2    1   supply   A   VBP VDD
+    Mip  pmos 4    1    1   supply   G   IN  A
+    Mt   pmos 4    2    1   supply   F   TG  VDD
+    Mc   pmos 4    1    2   supply   T   VBC F
+    Mk   pmos 4    2    c   supply   C   TG  VDD
+    Mkc  pmos 4    1    2c  supply   O   VBC C
+    Mp   pmos 8    0.5  8   follower VSS GF  IN
+    Min  nmos 0.5  2    1   sink     G   IN  B
+    Msn  nmos 5    2    1   sink     B   VBN VSS
+    Mn   nmos 6    1    2   sink     F   GF  IN
+    Mq   nmos 1    1    1   sink     T   VCN Q
+    Ms   nmos 1.18 4    1   sink     Q   VNU VSS
+}
+
+# Rectifier columns from left to right; the left half is the mirror image of the right.
+set rectifiers {
+    xr5 4 IN5 G5 G5  T5 T5  D5 mirrored
+    xr3 1 IN3 G3 G3  T3 T3  D3 mirrored
+    xr1 1 IN1 G1 G1  T1 TG1 D1 mirrored
+    xr2 1 IN2 G2 G2  T2 T2  D2 plain
+    xr4 1 IN4 G4 GF4 T4 T4  D4 plain
+    xr6 4 IN6 G6 GF6 T6 TG6 D6 plain
+}
+
+# Bank devices: finger width and length (um), instances, row, drain, gate, source.
+# The passives give width, length and count of rppd segments in series, and the cmim plate.
+set bank_devices {
+    Mbc  pmos  4      1   8   bias    VBC VBC FR
+    Mb4  pmos  1.216  4   1   bias    P4  VPU VDD
+    Mb4c pmos  2      1   1   bias    IN4 VCP P4
+    Mb5  pmos  3.227  4   1   bias    P5  VPU VDD
+    Mb5c pmos  2      1   1   bias    IN5 VCP P5
+    Mb6  pmos  5.288  4   1   bias    P6  VPU VDD
+    Mb6c pmos  2      1   1   bias    IN6 VCP P6
+    Mbq  nmos  4      1   1   cascode VBC VCN BQ
+    Mb1c nmos  1      1   1   cascode IN1 VCN N1
+    Mb2c nmos  1      1   1   cascode IN2 VCN N2
+    Mb3c nmos  1      1   1   cascode IN3 VCN N3
+    Mbs  nmos  4      4   1   unit    BQ  VNU VSS
+    Mb1  nmos  2.634  4   1   unit    N1  VNU VSS
+    Mb2  nmos  1.514  4   1   unit    N2  VNU VSS
+    Mb3  nmos  0.315  4   1   unit    N3  VNU VSS
+    Mr1  nmos  1.23   4   1   unit    D1  VNU VSS
+    Mr2  nmos  1.23   4   1   unit    D2  VNU VSS
+    Mr3  nmos  1.23   4   1   unit    D3  VNU VSS
+    Mr4  nmos  1.23   4   1   unit    D4  VNU VSS
+    Mr5  nmos  4.42   4   1   unit    D5  VNU VSS
+    Mr6  nmos  4.42   4   1   unit    D6  VNU VSS
+    Mf   nmos  3.04   4   1   unit    S   VNU VSS
+    Md1  nmos  0.9177 2   1   mirror  D1  D1  VSS
+    Mo1  nmos  1      2   3   mirror  S   D1  VSS
+    Md2  nmos  0.7795 2   1   mirror  D2  D2  VSS
+    Mo2  nmos  1      2   2   mirror  S   D2  VSS
+    Md3  nmos  0.6525 2   1   mirror  D3  D3  VSS
+    Mo3  nmos  0.75   2   4   mirror  S   D3  VSS
+    Md4  nmos  0.4892 2   1   mirror  D4  D4  VSS
+    Mo4  nmos  0.5    2   8   mirror  S   D4  VSS
+    Md5  nmos  1.2735 2   1   mirror  D5  D5  VSS
+    Mo5  nmos  1.2    2   4   mirror  S   D5  VSS
+    Md6  nmos  0.6213 2   1   mirror  D6  D6  VSS
+    Mo6  nmos  0.7    2   6   mirror  S   D6  VSS
+    Rbc  rppd  0.5    20.5 12 passive VDD FR  -
+    Cbc  cmim  10     10  1   passive VBC VDD -
+}
+
+# Rows from bottom to top: name, well net, tap net, arrangement
+set rows {
+    passive  -   -   plain
+    mirror   -   VSS centroid
+    unit     -   VSS centroid
+    cascode  -   VSS plain
+    bias     VDD VDD plain
+    sink     -   VSS column
+    follower IN  IN  column
+    supply   VDD VDD column
+}
+
+set ports {VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6}
+
+# Rules of the drawing (um)
+set tap_height 1.0
+set tap_margin 1.0
+set tap_to_device 0.5
+set device_gap 0.6
+set column_gap 3.0
+set channel_margin 1.0
+set track_pitch 0.5
+set trunk_pitch 0.6
+set wire 0.2
+set via 0.2
+
+# Helpers
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Instances and tap pins sit on a 10 nm grid, so that the edges of vias centred on their pins
+# fall on the 5 nm grid.
+proc snap {value} {
+    return [expr {round($value * 100.0) / 100.0}]
+}
+
+proc rect {x1 y1 x2 y2 layer} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc square {x y size layer} {
+    set half [expr {$size / 2.0}]
+    rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $layer
+}
+
+proc cell_name {kind args} {
+    return [string map {. p} [join [concat $kind $args] _]]
+}
+
+# Remember a cell's outline and its pins on metal2, relative to its origin.
+proc record_cell {name pins} {
+    global cells
+    select top cell
+    dict set cells $name bbox [box values]
+    dict set cells $name pins $pins
+    select clear
+    save $name
+}
+
+proc label_point {label} {
+    findlabel $label
+    return [lrange [box values] 0 1]
+}
+
+# Device cells
+
+proc mos_cell {kind w l} {
+    global cells
+    set name [cell_name $kind w$w l$l]
+    if {[dict exists $cells $name]} {return $name}
+    load $name
+    box values 0 0 0 0
+    # The generator centres the channel, so it rounds a width to 10 nm. The rest of the
+    # width is added as a strip along the bottom edge, with the poly end cap moved down.
+    set drawn [expr {floor($w * 100.0 + 1e-6) / 100.0}]
+    set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] \
+        [list w $drawn l $l nf 1 m 1 topc 1 botc 0 guard 0]]
+    sg13g2::sg13_lv_${kind}_draw $parameters
+    set pins [list D [label_point D] G [label_point G] S [label_point S]]
+    set extra [grid [expr {$w - $drawn}]]
+    if {$extra > 0} {
+        set diffusion [string index $kind 0]diff
+        select top cell
+        select area [string index $kind 0]fet
+        lassign [select bbox] gate_x1 edge gate_x2
+        select top cell
+        select area $diffusion
+        lassign [select bbox] x1 y1 x2
+        select clear
+        rect $x1 [expr {$edge - $extra}] $x2 $edge $diffusion
+        rect $gate_x1 [expr {$edge - 0.18 - $extra}] $gate_x2 [expr {$edge - 0.18}] poly
+    }
+
+    # Pads below the source and drain, and above the gate, keep narrow contacts over the
+    # minimum Metal1 and Metal2 areas.
+    foreach pin {D S} {
+        lassign [dict get $pins $pin] x y
+        rect [expr {$x - 0.1}] [expr {$y - 0.45}] [expr {$x + 0.1}] [expr {$y + 0.1}] metal1
+        rect [expr {$x - 0.1}] [expr {$y - 0.65}] [expr {$x + 0.1}] [expr {$y + 0.1}] metal2
+    }
+    lassign [dict get $pins G] x y
+    rect [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.6}] metal2
+    record_cell $name $pins
+    return $name
+}
+
+# Resistor segments joined in series by Metal1 straps, so that both ends are at the top.
+proc rppd_cell {w l count} {
+    global cells
+    set name [cell_name rppd w$w l$l n$count]
+    if {[dict exists $cells $name]} {return $name}
+    load $name
+    box values 0 0 0 0
+    set parameters [dict merge [sg13g2::rppd_defaults] \
+        [list w $w l $l nx $count guard 0 bar 0 vias 0]]
+    sg13g2::rppd_draw $parameters
+    for {set index 0} {$index < $count} {incr index} {
+        lappend top [label_point R1_$index]
+        lappend bottom [label_point R2_$index]
+    }
+    for {set index 0} {$index < $count - 1} {incr index} {
+        if {$index % 2 == 0} {set ends $bottom} else {set ends $top}
+        lassign [lindex $ends $index] x1 y
+        lassign [lindex $ends [expr {$index + 1}]] x2
+        rect $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] metal1
+    }
+    foreach end [list [lindex $top 0] [lindex $top end]] {
+        lassign $end x y
+        rect [expr {$x - 0.23}] [expr {$y - 0.15}] [expr {$x + 0.23}] [expr {$y + 0.15}] metal1
+        square $x $y 0.2 via1
+        rect [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.6}] metal2
+    }
+    record_cell $name [list A [lindex $top 0] B [lindex $top end]]
+    return $name
+}
+
+# MIM plate with both plates brought down to Metal2 above its top edge. The top plate
+# leaves through TopMetal2, because TopMetal1 may not cross the MIM edge (MIM.e).
+proc cmim_cell {w l} {
+    global cells
+    set name [cell_name cmim w$w l$l]
+    if {[dict exists $cells $name]} {return $name}
+    load $name
+    box values 0 0 0 0
+    set parameters [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l]]
+    sg13g2::cap_cmim_draw $parameters
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set top_x [grid [expr {$x2 - 2.0}]]
+    set plate_y [grid [expr {$l / 2.0 - 1.5}]]
+    set top_y [grid [expr {$y2 + 3.4}]]
+    square $top_x $plate_y 1.9 via6
+    rect [expr {$top_x - 1.0}] [expr {$plate_y - 1.0}] [expr {$top_x + 1.0}] [expr {$top_y + 1.0}] metal7
+    square $top_x $top_y 1.9 via6
+    square $top_x $top_y 2.0 metal6
+    square $top_x $top_y 1.0 metal5
+    square $top_x $top_y 0.62 via5
+    set bottom_x [grid [expr {$x1 + 1.5}]]
+    set bottom_y [grid [expr {$y2 + 1.6}]]
+    rect [expr {$bottom_x - 0.5}] [expr {$y2 - 0.5}] [expr {$bottom_x + 0.5}] [expr {$bottom_y + 0.5}] metal5
+    foreach {x y} [list $top_x $top_y $bottom_x $bottom_y] {
+        foreach layer {metal4 metal3 metal2} {
+            rect [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}] $layer
+        }
+        square $x $y 0.2 via4
+        square $x $y 0.2 via3
+    }
+    record_cell $name [list A [list $top_x $top_y] B [list $bottom_x $bottom_y]]
+    return $name
+}
+
+proc device_cell {kind w l count} {
+    switch $kind {
+        nmos - pmos {return [mos_cell $kind $w $l]}
+        rppd {return [rppd_cell $w $l $count]}
+        cmim {return [cmim_cell $w $l]}
+    }
+}
+
+proc cell_width {name} {
+    global cells
+    lassign [dict get $cells $name bbox] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    # The generator's own N-well margin may overlap the neighbour's.
+    if {[string match pmos* $name]} {set width [expr {$width - 0.62}]}
+    return $width
+}
+
+proc cell_height {name} {
+    global cells
+    lassign [dict get $cells $name bbox] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+# Placement plan
+
+set cells [dict create]
+
+# Instances are lists of cell name and nets of drain, gate and source (or of the two passive ends).
+proc instance {kind w l count row drain gate source} {
+    set instances {}
+    set name [device_cell $kind $w $l $count]
+    if {$kind in {rppd cmim}} {
+        return [list [list $name [list A $drain B $gate]]]
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        lappend instances [list $name [list D $drain G $gate S $source]]
+    }
+    return $instances
+}
+
+proc rectifier_net {net inst ports} {
+    lassign $ports in g gf t tg o
+    switch $net {
+        IN {return $in}
+        G {return $g}
+        GF {return $gf}
+        T {return $t}
+        TG {return $tg}
+        O {return $o}
+        VDD - VSS - VBP - VBN - VBC - VNU - VCN {return $net}
+        default {return ${inst}_$net}
+    }
+}
+
+# Segments: row, well net, tap net, mirrored flag, column, instances
+set segments_by_row [dict create]
+set column 0
+foreach {inst copies in g gf t tg o orientation} $rectifiers {
+    foreach row {supply follower sink} {
+        set members {}
+        foreach {device kind w l fingers device_row drain gate source} $rectifier_devices {
+            if {$device_row ne $row} continue
+            set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
+            set nets {}
+            foreach net [list $drain $gate $source] {
+                lappend nets [rectifier_net $net $inst [list $in $g $gf $t $tg $o]]
+            }
+            lassign $nets d gate_net s
+            if {$orientation eq "mirrored"} {lassign [list $s $d] d s}
+            set members [concat $members [instance $kind $w $l $count $row $d $gate_net $s]]
+        }
+        if {$orientation eq "mirrored"} {set members [lreverse $members]}
+        dict lappend segments_by_row $row [list $column $orientation $members $in]
+    }
+    incr column
+}
+
+# Common-centroid order: pairs of each device dealt round the two halves, singles in the middle.
+proc centroid {groups} {
+    set half {}
+    set middle {}
+    set remaining [dict create]
+    foreach {device members} $groups {dict set remaining $device $members}
+    set dealt 1
+    while {$dealt} {
+        set dealt 0
+        dict for {device members} $remaining {
+            if {[llength $members] >= 2} {
+                lappend half [lindex $members 0]
+                dict set remaining $device [lrange $members 2 end]
+                set dealt 1
+            }
+        }
+    }
+    dict for {device members} $remaining {set middle [concat $middle $members]}
+    set left {}
+    foreach member $half {lappend left $member}
+    set right {}
+    foreach member [lreverse $half] {
+        lassign $member name nets
+        lappend right [list $name [dict merge $nets [list D [dict get $nets S] S [dict get $nets D]]]]
+    }
+    return [concat $left $middle $right]
+}
+
+foreach {row well tap arrangement} $rows {
+    if {$arrangement eq "column"} continue
+    set groups {}
+    foreach {device kind w l count device_row drain gate source} $bank_devices {
+        if {$device_row ne $row} continue
+        lappend groups $device [instance $kind $w $l $count $row $drain $gate $source]
+    }
+    if {$arrangement eq "centroid"} {
+        set members [centroid $groups]
+        set supply [expr {$well eq "VDD" ? "VDD" : "VSS"}]
+        set first [lindex $members 0 0]
+        set last [lindex $members end 0]
+        set members [concat [list [list $first [list D $supply G $supply S $supply]]] $members \
+                            [list [list $last [list D $supply G $supply S $supply]]]]
+    } else {
+        set members {}
+        foreach {device group} $groups {set members [concat $members $group]}
+    }
+    dict set segments_by_row $row [list [list bank plain $members $tap]]
+}
+
+# Horizontal placement
+
+proc segment_width {members} {
+    global device_gap tap_margin
+    set width [expr {$tap_margin + 0.3}]
+    foreach member $members {
+        set width [expr {$width + [cell_width [lindex $member 0]] + $device_gap}]
+    }
+    return $width
+}
+
+set column_width [dict create]
+dict for {row segments} $segments_by_row {
+    foreach segment $segments {
+        lassign $segment column orientation members
+        if {$column eq "bank"} continue
+        set width [segment_width $members]
+        if {![dict exists $column_width $column] || [dict get $column_width $column] < $width} {
+            dict set column_width $column $width
+        }
+    }
+}
+set column_x [dict create]
+set x 0.0
+foreach column [lsort -integer [dict keys $column_width]] {
+    dict set column_x $column $x
+    set x [expr {$x + [dict get $column_width $column] + $column_gap}]
+}
+set array_width [expr {$x - $column_gap}]
+set centre [expr {$array_width / 2.0}]
+
+# Placed items: row, cell, x of origin, nets by pin; taps: row, x1, x2, pin x, well, net
+set placed {}
+set taps {}
+foreach {row well tap arrangement} $rows {
+    foreach segment [dict get $segments_by_row $row] {
+        lassign $segment column orientation members segment_net
+        set width [segment_width $members]
+        if {$column eq "bank"} {
+            set x1 [expr {$centre - $width / 2.0}]
+        } else {
+            set x1 [expr {[dict get $column_x $column] + ([dict get $column_width $column] - $width) / 2.0}]
+        }
+        set x2 [expr {$x1 + $width}]
+        if {$orientation eq "mirrored"} {
+            set pin_x [snap [expr {$x2 - $tap_margin / 2.0}]]
+            set x [expr {$x1 + 0.3}]
+        } else {
+            set pin_x [snap [expr {$x1 + $tap_margin / 2.0}]]
+            set x [expr {$x1 + $tap_margin}]
+        }
+        if {$tap ne "-"} {
+            set tap_net [expr {$tap eq "IN" ? $segment_net : $tap}]
+            set well_net [expr {$well eq "-" ? "" : $tap_net}]
+            lappend taps [list $row $x1 $x2 $pin_x $well_net $tap_net]
+        }
+        foreach member $members {
+            lassign $member name nets
+            lassign [dict get $cells $name bbox] bx1
+            set shift [expr {[string match pmos* $name] ? 0.31 : 0.0}]
+            lappend placed [list $row $name [snap [expr {$x - $bx1 - $shift}]] $nets]
+            set x [expr {$x + [cell_width $name] + $device_gap}]
+        }
+    }
+}
+
+# Pins of each row by net, in x
+set row_names {}
+foreach {row well tap arrangement} $rows {lappend row_names $row}
+set pins [dict create]
+foreach item $placed {
+    lassign $item row name x nets
+    dict for {pin point} [dict get $cells $name pins] {
+        dict lappend pins $row [list [dict get $nets $pin] [expr {$x + [lindex $point 0]}] $item $pin]
+    }
+}
+foreach tap $taps {
+    lassign $tap row x1 x2 pin_x well_net net
+    dict lappend pins $row [list $net $pin_x tap tap]
+}
+
+# Trunks on Metal5 join the tracks of a net in every channel that it reaches.
+set net_rows [dict create]
+set net_xs [dict create]
+dict for {row row_pins} $pins {
+    foreach pin $row_pins {
+        lassign $pin net x
+        set index [lsearch $row_names $row]
+        if {![dict exists $net_rows $net] || [lsearch [dict get $net_rows $net] $index] < 0} {
+            dict lappend net_rows $net $index
+        }
+        dict lappend net_xs $net $x
+    }
+}
+set trunks [dict create]
+set taken {}
+set trunk_nets {}
+dict for {net indices} $net_rows {
+    if {[llength $indices] > 1 || $net in $ports} {lappend trunk_nets [list $net [llength $indices]]}
+}
+foreach item [lsort -integer -decreasing -index 1 $trunk_nets] {
+    set net [lindex $item 0]
+    set indices [lsort -integer [dict get $net_rows $net]]
+    set low [lindex $indices 0]
+    set high [lindex $indices end]
+    set xs [lsort -real [dict get $net_xs $net]]
+    set wanted [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set step 0} {1} {incr step} {
+        set x [grid [expr {$wanted + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $trunk_pitch}]]
+        set free 1
+        foreach other $taken {
+            lassign $other other_x other_low other_high
+            if {abs($other_x - $x) < $trunk_pitch - 0.001 && $other_low <= $high && $low <= $other_high} {
+                set free 0
+                break
+            }
+        }
+        if {$free} break
+    }
+    lappend taken [list $x $low $high]
+    dict set trunks $net [list $x $low $high]
+}
+
+# Tracks on Metal4, left-edge packed in each channel
+set tracks [dict create]
+set channel_tracks [dict create]
+foreach row $row_names {
+    set index [lsearch $row_names $row]
+    set spans [dict create]
+    foreach pin [dict get $pins $row] {
+        lassign $pin net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    dict for {net span} $spans {
+        if {[dict exists $trunks $net]} {
+            set trunk_x [lindex [dict get $trunks $net] 0]
+            dict set spans $net [list [expr {min([lindex $span 0], $trunk_x)}] [expr {max([lindex $span 1], $trunk_x)}]]
+        }
+    }
+    set order {}
+    dict for {net span} $spans {
+        lassign $span low high
+        set middle [expr {($low + $high) / 2.0}]
+        lappend order [list $net [expr {min($low, $middle - 0.25)}] [expr {max($high, $middle + 0.25)}]]
+    }
+    set ends {}
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net low high
+        set track -1
+        for {set index_track 0} {$index_track < [llength $ends]} {incr index_track} {
+            if {[lindex $ends $index_track] + 0.6 + 0.5 < $low} {
+                set track $index_track
+                break
+            }
+        }
+        if {$track < 0} {
+            set track [llength $ends]
+            lappend ends $high
+        } else {
+            lset ends $track $high
+        }
+        dict set tracks $row $net [list $track $low $high]
+    }
+    dict set channel_tracks $row [llength $ends]
+}
+
+# Vertical placement
+set y 0.0
+set row_y [dict create]
+set track_y0 [dict create]
+foreach {row well tap arrangement} $rows {
+    if {$well ne "-"} {set y [expr {$y + 0.5}]}
+    set height 0.0
+    foreach item $placed {
+        lassign $item item_row name
+        if {$item_row eq $row} {set height [expr {max($height, [cell_height $name])}]}
+    }
+    set device_y [expr {$tap eq "-" ? $y : $y + $tap_height + $tap_to_device}]
+    dict set row_y $row [list $y $device_y [expr {$device_y + $height}]]
+    puts [format "core: row %-8s at y = %6.2f um, %2d tracks above" $row $y [dict get $channel_tracks $row]]
+    set y [expr {$device_y + $height + $channel_margin}]
+    dict set track_y0 $row $y
+    set y [expr {$y + ([dict get $channel_tracks $row] - 1) * $track_pitch + $channel_margin}]
+}
+
+proc track_y {row net} {
+    return [snap [expr {[dict get $::track_y0 $row] + [lindex [dict get $::tracks $row $net] 0] * $::track_pitch}]]
+}
+
+# Drawing
+
+load core
+# Instances, bottoms aligned in each row
+foreach item $placed {
+    lassign $item row name x nets
+    lassign [dict get $cells $name bbox] bx1 by1
+    set y [snap [expr {[lindex [dict get $row_y $row] 1] - $by1}]]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent $x $y
+    lappend origins [list $item $y]
+}
+
+# Tap strips and wells
+foreach tap $taps {
+    lassign $tap row x1 x2 pin_x well_net net
+    set y1 [snap [lindex [dict get $row_y $row] 0]]
+    set y2 [expr {$y1 + $tap_height}]
+    if {$well_net ne ""} {
+        set top [expr {max([lindex [dict get $row_y $row] 2] + 0.3, $y1 + 4.5)}]
+        rect [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] $top nwell
+        rect $x1 $y1 $x2 $y2 nsd
+        rect [expr {$x1 + 0.1}] [expr {$y1 + 0.2}] [expr {$x2 - 0.1}] [expr {$y2 - 0.2}] nsc
+    } else {
+        rect $x1 $y1 $x2 $y2 psd
+        rect [expr {$x1 + 0.1}] [expr {$y1 + 0.2}] [expr {$x2 - 0.1}] [expr {$y2 - 0.2}] psc
+    }
+    rect [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}] metal1
+    set pin_y [expr {($y1 + $y2) / 2.0}]
+    rect [expr {$pin_x - 0.15}] [expr {$pin_y - 0.3}] [expr {$pin_x + 0.15}] [expr {$pin_y + 0.3}] metal2
+    square $pin_x $pin_y $via via1
+    lappend stubs [list $row $net $pin_x $pin_y]
+}
+
+# Pin positions of the instances
+foreach entry $origins {
+    lassign $entry item y
+    lassign $item row name x nets
+    dict for {pin point} [dict get $cells $name pins] {
+        lappend stubs [list $row [dict get $nets $pin] [expr {$x + [lindex $point 0]}] [expr {$y + [lindex $point 1]}]]
+    }
+}
+
+# Stubs on Metal3 from each pin up to its track
+set half_wire [expr {$wire / 2.0}]
+foreach stub $stubs {
+    lassign $stub row net x y
+    set ty [track_y $row $net]
+    square $x $y $via via2
+    rect [expr {$x - $half_wire}] [expr {$y - 0.15}] [expr {$x + $half_wire}] [expr {$ty + 0.15}] metal3
+    square $x $ty $via via3
+}
+
+# Tracks
+dict for {row row_tracks} $tracks {
+    dict for {net track} $row_tracks {
+        lassign $track index low high
+        set ty [track_y $row $net]
+        rect [expr {$low - 0.25}] [expr {$ty - $half_wire}] [expr {$high + 0.25}] [expr {$ty + $half_wire}] metal4
+    }
+}
+
+# Trunks
+dict for {net trunk} $trunks {
+    lassign $trunk x low high
+    set ys {}
+    foreach row $row_names {
+        if {[dict exists $tracks $row $net]} {lappend ys [track_y $row $net]}
+    }
+    set ys [lsort -real $ys]
+    rect [expr {$x - $half_wire}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + $half_wire}] [expr {max([lindex $ys end] + 0.25, [lindex $ys 0] + 0.75)}] metal5
+    foreach ty $ys {square $x $ty $via via4}
+    dict set trunks $net [list $x [lindex $ys 0] [lindex $ys end]]
+}
+
+# Port labels on the trunks, in the port order of the schematic
+set index 0
+foreach net $ports {
+    incr index
+    lassign [dict get $trunks $net] x low high
+    box values [grid $x] [grid $high] [grid $x] [grid $high]
+    label $net c metal5
+    port make $index
+}
+
+# Check and write
+select top cell
+puts "core: [box values] um"
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc listall why]
+puts "core: Magic DRC [llength $errors] rules broken"
+foreach {why boxes} $errors {puts "  $why: [llength $boxes] [lrange $boxes 0 2]"}
+save core
+gds write core
+puts "core: wrote core.gds"
+quit -noprompt
