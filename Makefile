@@ -3,18 +3,23 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: law test scripts cfg cfg-update signoff clean
+.PHONY: law test scripts rules-test cfg cfg-update signoff clean
 
 # main job: the law at the typical corner
 law:
 	signoff sim signoff/cuneslope.toml law --corner tt
 
 # everything CI runs
-test: scripts cfg signoff
+test: scripts rules-test cfg signoff
 
 scripts:
 	tclsh tests/all.tcl
+
+# the project's own layout rule measurements
+rules-test:
+	$(PYTHON) tests/rules_test.py
 
 # gate netlist of the range decoder, rebuilt for comparison with the committed one
 cfg:
