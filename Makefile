@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: law test scripts rules-test cfg cfg-update signoff clean
+.PHONY: law test scripts rules-test cfg cfg-update signoff crossings clean
 
 # main job: the law at the typical corner
 law:
@@ -36,6 +36,17 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ff_hot_wcs ss_cold_bcs
+CROSSING_BENCHES := law replicas codes powerup loop_vtoi loop_iref loop_summer loop_fold loop_rectifier
+
+crossings:
+	@for corner in $(CROSSINGS); do \
+		echo "crossing $$corner"; \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner; \
+	done
+	tclsh scripts/crossings.tcl build/crossings $(CROSSINGS) > doc/crossings.md
 
 clean:
 	rm -rf build
