@@ -3,18 +3,23 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: law test scripts cfg cfg-update signoff layout layout-plot clean
+.PHONY: law test scripts rules-test cfg cfg-update signoff crossings layout layout-plot clean
 
 # main job: the law at the typical corner
 law:
 	signoff sim signoff/cuneslope.toml law --corner tt
 
 # everything CI runs
-test: scripts cfg signoff
+test: scripts rules-test cfg signoff
 
 scripts:
 	tclsh tests/all.tcl
+
+# the project's own layout rule measurements
+rules-test:
+	$(PYTHON) tests/rules_test.py
 
 # gate netlist of the range decoder, rebuilt for comparison with the committed one
 cfg:
@@ -24,7 +29,8 @@ cfg:
 cfg-update:
 	yosys -q -c scripts/synth_cfg.tcl
 
-signoff:
+# core.toml reads the drawn core
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
@@ -38,10 +44,21 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
-	$(PYTHON_EXE) layout/rppd_implant.py build/layout/core.gds
+	$(PYTHON) layout/rppd_implant.py build/layout/core.gds
 
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ff_hot_wcs ss_cold_bcs
+CROSSING_BENCHES := law replicas codes powerup loop_vtoi loop_iref loop_summer loop_fold loop_rectifier
+
+crossings:
+	@for corner in $(CROSSINGS); do \
+		echo "crossing $$corner"; \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner; \
+	done
+	tclsh scripts/crossings.tcl build/crossings $(CROSSINGS) > doc/crossings.md
 
 clean:
 	rm -rf build
