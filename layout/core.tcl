@@ -634,7 +634,7 @@ dict for {net trunk} $trunks {
         if {[dict exists $tracks $row $net]} {lappend ys [track_y $row $net]}
     }
     set ys [lsort -real $ys]
-    rect [expr {$x - $half_wire}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + $half_wire}] [expr {max([lindex $ys end] + 0.25, [lindex $ys 0] + 0.75)}] metal5
+    rect [expr {$x - $half_wire}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + $half_wire}] [expr {[lindex $ys end] + 0.5}] metal5
     foreach ty $ys {square $x $ty $via via4}
     dict set trunks $net [list $x [lindex $ys 0] [lindex $ys end]]
 }
@@ -644,7 +644,8 @@ set index 0
 foreach net $ports {
     incr index
     lassign [dict get $trunks $net] x low high
-    box values [grid $x] [grid $high] [grid $x] [grid $high]
+    set y [grid [expr {$high + 0.2}]]
+    box values [grid $x] $y [grid $x] $y
     label $net c metal5
     port make $index
 }

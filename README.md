@@ -26,7 +26,7 @@ BP[1:0] -> breakpoint legs into vtoi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cuneslope.toml` of this revision (build/signoff/cuneslope/spec/values.csv), simulated on the schematic with estimated wire loads. No layout is extracted yet, and no figure comes from the model. The limits are the specification's; the last four rows are the project's own.
+Every figure below comes from one whole `signoff run signoff/cuneslope.toml` of this revision (build/signoff/cuneslope/spec/values.csv), simulated on the schematic with estimated wire loads. The core is drawn and extracted (see Core layout), but these rows still simulate its schematic, and no figure comes from the model. The limits are the specification's; the last four rows are the project's own.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The stretch goals are missed (linearity within 0.5 dB, supply ripple within 2%).
 
 ## Using it
 
-You need a machine with ngspice 45, Yosys with read_slang, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need a machine with ngspice 45, Yosys with read_slang, Tcl 8.6, Magic 8.3, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Run the law at the typical corner, which prints its figures and rows:
 
@@ -93,6 +93,47 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 
 On a fresh clone with 8 cores, the whole `signoff run signoff/cuneslope.toml` took 257 s of wall time, including the 30 mismatch samples of the law, and all of `.ci/run` took 262 s. Its verdict is SIGNOFF OPEN, because the misses and parts listed in signoff/pending remain.
 
+## Core layout
+
+![core layout](doc/core_layout.png)
+
+The rectifier array and the bank are drawn by layout/core.tcl, a Magic script that places the kit's device generators in rows. The tables at the top of the script hold every size and the row of each device, so a change of sizes is a change of table rows. Each size is drawn once as its own cell, and a device of several fingers is placed as that many instances of it.
+
+| row, bottom to top | contents |
+|---|---|
+| passive | XRbc as 12 rppd segments of 0.5 um by 20.5 um in series, XCbc (cmim, 10 um by 10 um) |
+| mirror | segment diodes and output legs in common centroid, a dummy at each end |
+| unit | the VNU copies of the bank (master, breakpoint legs, idle removal, floor) in common centroid, a dummy at each end |
+| cascode | VCN cascodes of the master and the NMOS breakpoint legs |
+| bias | fold gate bias diode, PMOS breakpoint legs and their cascodes |
+| sink | rectifier NMOS: inverter, followers Mn, fold sink |
+| follower | rectifier followers Mp, each rectifier's in its own n-well tied to IN |
+| supply | rectifier PMOS: inverter, fold, turn-down copy |
+
+The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three. Every row has its own tie strip along its bottom edge (ptap, or an ntap 1 um wide inside the well). Each pin is taken up on Metal3 to a Metal4 track in the channel above its row, and a Metal5 trunk joins the tracks of a net that reaches several rows. The ports are labelled on their trunks. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
+
+Draw the core (build/layout/core.gds and the .mag files), redraw its picture, and sign it off:
+
+```
+make layout
+make layout-plot
+signoff run signoff/core.toml
+```
+
+The figures below come from one `signoff run signoff/core.toml` of this revision, which checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and runs the law bench with the core's extracted netlist (capacitance only) in the whole generator. The schematic column is `signoff sim signoff/cuneslope.toml law --corner tt --samples 0`.
+
+| figure | extracted core | schematic |
+|---|---|---|
+| size | 197.9 um by 116.7 um (23,128 um2) | |
+| DRC markers | 0 | |
+| LVS | match | |
+| extracted wiring capacitance | 1402 fF | |
+| linearity at tt (dB) | 0.297 | 0.306 |
+| span at tt (dB) | 29.39 | 29.39 |
+| midscale IOUT at tt (uA) | 11.347 | 11.345 |
+| smallest step at tt (nA) | 56.4 | 56.5 |
+| linearity at ss_cold and ff_hot (dB) | 1.07 and 1.18 (missed) | 1.08 and 1.17 (missed) |
+
 ## Layout of the project
 
 | folder | contents |
@@ -101,7 +142,8 @@ On a fresh clone with 8 cores, the whole `signoff run signoff/cuneslope.toml` to
 | benches/ | ngspice decks and their shared environment |
 | rtl/ | the range decoder in SystemVerilog |
 | scripts/ | measurement script (Tcl), decoder synthesis (Yosys Tcl) |
-| signoff/ | configuration, the copy of the locked limits, pending list |
+| layout/ | the core layout script (Magic Tcl), the rppd implant step, rule measurements |
+| signoff/ | configurations, the copies of the locked limits, pending list |
 | tests/ | script tests; tests/cases/ holds the inputs that the tests write |
 | doc/ | design review, design notes |
 
