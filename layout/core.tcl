@@ -2,24 +2,65 @@
 
 # Sizes and placement
 
-# Rectifier devices: finger width and length (um), fingers (c is the rectifier's
-# copies), row, drain, gate, source. Every finger is one instance of the unit cell.
-set rectifier_devices {
-    Msp  pmos 8    2    1   supply   A   VBP VDD
-    Mip  pmos 4    1    1   supply   G   IN  A
-    Mt   pmos 4    2    1   supply   F   TG  VDD
-    Mc   pmos 4    1    2   supply   T   VBC F
-    Mk   pmos 4    2    c   supply   C   TG  VDD
-    Mkc  pmos 4    1    2c  supply   O   VBC C
-    Mp   pmos 8    0.5  8   follower VSS GF  IN
-    Min  nmos 0.5  2    1   sink     G   IN  B
-    Msn  nmos 5    2    1   sink     B   VBN VSS
-    Mn   nmos 6    1    2   sink     F   GF  IN
-    Mq   nmos 1    1    1   sink     T   VCN Q
-    Ms   nmos 1.18 4    1   sink     Q   VNU VSS
+# Every device: block, name, finger width and length (um), instances (c is the rectifier's
+# copies), row, drain, gate, source. A rectifier device names the nets by the rectifier's
+# ports. XRbc is a chain of rppd segments in series and XCbc a MIM plate, top plate first.
+set devices {
+    rectifier Msp   pmos 8      2    1   supply   A    VBP  VDD
+    rectifier Mip   pmos 4      1    1   supply   G    IN   A
+    rectifier Mt    pmos 4      2    1   supply   F    TG   VDD
+    rectifier Mc    pmos 4      1    2   supply   T    VBC  F
+    rectifier Mk    pmos 4      2    c   supply   C    TG   VDD
+    rectifier Mkc   pmos 4      1    2c  supply   O    VBC  C
+    rectifier Mp    pmos 8      0.5  8   follower VSS  GF   IN
+    rectifier Min   nmos 0.5    2    1   sink     G    IN   B
+    rectifier Msn   nmos 5      2    1   sink     B    VBN  VSS
+    rectifier Mn    nmos 6      1    2   sink     F    GF   IN
+    rectifier Mq    nmos 1      1    1   sink     T    VCN  Q
+    rectifier Ms    nmos 1.18   4    1   sink     Q    VNU  VSS
+    bank      Mbc   pmos 4      1    8   bias     VBC  VBC  FR
+    bank      Mb4   pmos 1.216  4    1   bias     P4   VPU  VDD
+    bank      Mb4c  pmos 2      1    1   bias     IN4  VCP  P4
+    bank      Mb5   pmos 3.227  4    1   bias     P5   VPU  VDD
+    bank      Mb5c  pmos 2      1    1   bias     IN5  VCP  P5
+    bank      Mb6   pmos 5.288  4    1   bias     P6   VPU  VDD
+    bank      Mb6c  pmos 2      1    1   bias     IN6  VCP  P6
+    bank      Mbq   nmos 4      1    1   cascode  VBC  VCN  BQ
+    bank      Mb1c  nmos 1      1    1   cascode  IN1  VCN  N1
+    bank      Mb2c  nmos 1      1    1   cascode  IN2  VCN  N2
+    bank      Mb3c  nmos 1      1    1   cascode  IN3  VCN  N3
+    bank      Mbs   nmos 4      4    1   unit     BQ   VNU  VSS
+    bank      Mb1   nmos 2.634  4    1   unit     N1   VNU  VSS
+    bank      Mb2   nmos 1.514  4    1   unit     N2   VNU  VSS
+    bank      Mb3   nmos 0.315  4    1   unit     N3   VNU  VSS
+    bank      Mr1   nmos 1.23   4    1   unit     D1   VNU  VSS
+    bank      Mr2   nmos 1.23   4    1   unit     D2   VNU  VSS
+    bank      Mr3   nmos 1.23   4    1   unit     D3   VNU  VSS
+    bank      Mr4   nmos 1.23   4    1   unit     D4   VNU  VSS
+    bank      Mr5   nmos 4.42   4    1   unit     D5   VNU  VSS
+    bank      Mr6   nmos 4.42   4    1   unit     D6   VNU  VSS
+    bank      Mf    nmos 3.04   4    1   unit     S    VNU  VSS
+    bank      Md1   nmos 0.9177 2    1   mirror   D1   D1   VSS
+    bank      Mo1   nmos 1      2    3   mirror   S    D1   VSS
+    bank      Md2   nmos 0.7795 2    1   mirror   D2   D2   VSS
+    bank      Mo2   nmos 1      2    2   mirror   S    D2   VSS
+    bank      Md3   nmos 0.6525 2    1   mirror   D3   D3   VSS
+    bank      Mo3   nmos 0.75   2    4   mirror   S    D3   VSS
+    bank      Md4   nmos 0.4892 2    1   mirror   D4   D4   VSS
+    bank      Mo4   nmos 0.5    2    8   mirror   S    D4   VSS
+    bank      Md5   nmos 1.2735 2    1   mirror   D5   D5   VSS
+    bank      Mo5   nmos 1.2    2    4   mirror   S    D5   VSS
+    bank      Md6   nmos 0.6213 2    1   mirror   D6   D6   VSS
+    bank      Mo6   nmos 0.7    2    6   mirror   S    D6   VSS
+    bank      Rbc   rppd 0.5    20.5 12  passive  VDD  FR   -
+    bank      Cbc   cmim 10     10   1   passive  VBC  VDD  -
 }
 
-# Rectifier columns from left to right; the left half is the mirror image of the right.
+# Inner nodes of a rectifier
+set rectifier_nodes {A B C F Q}
+
+# Rectifier columns from left to right: instance, copies, nets on IN G GF T TG O, and
+# orientation. The left half is the mirror image of the right.
 set rectifiers {
     xr5 4 IN5 G5 G5  T5 T5  D5 mirrored
     xr3 1 IN3 G3 G3  T3 T3  D3 mirrored
@@ -27,47 +68,6 @@ set rectifiers {
     xr2 1 IN2 G2 G2  T2 T2  D2 plain
     xr4 1 IN4 G4 GF4 T4 T4  D4 plain
     xr6 4 IN6 G6 GF6 T6 TG6 D6 plain
-}
-
-# Bank devices: finger width and length (um), instances, row, drain, gate, source.
-# The passives give width, length and count of rppd segments in series, and the cmim plate.
-set bank_devices {
-    Mbc  pmos  4      1   8   bias    VBC VBC FR
-    Mb4  pmos  1.216  4   1   bias    P4  VPU VDD
-    Mb4c pmos  2      1   1   bias    IN4 VCP P4
-    Mb5  pmos  3.227  4   1   bias    P5  VPU VDD
-    Mb5c pmos  2      1   1   bias    IN5 VCP P5
-    Mb6  pmos  5.288  4   1   bias    P6  VPU VDD
-    Mb6c pmos  2      1   1   bias    IN6 VCP P6
-    Mbq  nmos  4      1   1   cascode VBC VCN BQ
-    Mb1c nmos  1      1   1   cascode IN1 VCN N1
-    Mb2c nmos  1      1   1   cascode IN2 VCN N2
-    Mb3c nmos  1      1   1   cascode IN3 VCN N3
-    Mbs  nmos  4      4   1   unit    BQ  VNU VSS
-    Mb1  nmos  2.634  4   1   unit    N1  VNU VSS
-    Mb2  nmos  1.514  4   1   unit    N2  VNU VSS
-    Mb3  nmos  0.315  4   1   unit    N3  VNU VSS
-    Mr1  nmos  1.23   4   1   unit    D1  VNU VSS
-    Mr2  nmos  1.23   4   1   unit    D2  VNU VSS
-    Mr3  nmos  1.23   4   1   unit    D3  VNU VSS
-    Mr4  nmos  1.23   4   1   unit    D4  VNU VSS
-    Mr5  nmos  4.42   4   1   unit    D5  VNU VSS
-    Mr6  nmos  4.42   4   1   unit    D6  VNU VSS
-    Mf   nmos  3.04   4   1   unit    S   VNU VSS
-    Md1  nmos  0.9177 2   1   mirror  D1  D1  VSS
-    Mo1  nmos  1      2   3   mirror  S   D1  VSS
-    Md2  nmos  0.7795 2   1   mirror  D2  D2  VSS
-    Mo2  nmos  1      2   2   mirror  S   D2  VSS
-    Md3  nmos  0.6525 2   1   mirror  D3  D3  VSS
-    Mo3  nmos  0.75   2   4   mirror  S   D3  VSS
-    Md4  nmos  0.4892 2   1   mirror  D4  D4  VSS
-    Mo4  nmos  0.5    2   8   mirror  S   D4  VSS
-    Md5  nmos  1.2735 2   1   mirror  D5  D5  VSS
-    Mo5  nmos  1.2    2   4   mirror  S   D5  VSS
-    Md6  nmos  0.6213 2   1   mirror  D6  D6  VSS
-    Mo6  nmos  0.7    2   6   mirror  S   D6  VSS
-    Rbc  rppd  0.5    20.5 12 passive VDD FR  -
-    Cbc  cmim  10     10  1   passive VBC VDD -
 }
 
 # Rows from bottom to top: name, well net, tap net, arrangement
@@ -272,7 +272,7 @@ proc cell_height {name} {
 set cells [dict create]
 
 # Instances are lists of cell name and nets of drain, gate and source (or of the two passive ends).
-proc instance {kind w l count row drain gate source} {
+proc instance {kind w l count drain gate source} {
     set instances {}
     set name [device_cell $kind $w $l $count]
     if {$kind in {rppd cmim}} {
@@ -284,28 +284,23 @@ proc instance {kind w l count row drain gate source} {
     return $instances
 }
 
+# A rectifier's ports take the nets of its column, its inner nodes get the instance name,
+# and any other net is the core's own.
 proc rectifier_net {net inst ports} {
-    lassign $ports in g gf t tg o
-    switch $net {
-        IN {return $in}
-        G {return $g}
-        GF {return $gf}
-        T {return $t}
-        TG {return $tg}
-        O {return $o}
-        VDD - VSS - VBP - VBN - VBC - VNU - VCN {return $net}
-        default {return ${inst}_$net}
-    }
+    set index [lsearch {IN G GF T TG O} $net]
+    if {$index >= 0} {return [lindex $ports $index]}
+    if {$net in $::rectifier_nodes} {return ${inst}_$net}
+    return $net
 }
 
-# Segments: row, well net, tap net, mirrored flag, column, instances
+# Segments of each row: column, orientation, instances, and the net of an IN well
 set segments_by_row [dict create]
 set column 0
 foreach {inst copies in g gf t tg o orientation} $rectifiers {
     foreach row {supply follower sink} {
         set members {}
-        foreach {device kind w l fingers device_row drain gate source} $rectifier_devices {
-            if {$device_row ne $row} continue
+        foreach {block device kind w l fingers device_row drain gate source} $devices {
+            if {$block ne "rectifier" || $device_row ne $row} continue
             set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
             set nets {}
             foreach net [list $drain $gate $source] {
@@ -313,7 +308,7 @@ foreach {inst copies in g gf t tg o orientation} $rectifiers {
             }
             lassign $nets d gate_net s
             if {$orientation eq "mirrored"} {lassign [list $s $d] d s}
-            set members [concat $members [instance $kind $w $l $count $row $d $gate_net $s]]
+            set members [concat $members [instance $kind $w $l $count $d $gate_net $s]]
         }
         if {$orientation eq "mirrored"} {set members [lreverse $members]}
         dict lappend segments_by_row $row [list $column $orientation $members $in]
@@ -352,9 +347,9 @@ proc centroid {groups} {
 foreach {row well tap arrangement} $rows {
     if {$arrangement eq "column"} continue
     set groups {}
-    foreach {device kind w l count device_row drain gate source} $bank_devices {
-        if {$device_row ne $row} continue
-        lappend groups $device [instance $kind $w $l $count $row $drain $gate $source]
+    foreach {block device kind w l count device_row drain gate source} $devices {
+        if {$block ne "bank" || $device_row ne $row} continue
+        lappend groups $device [instance $kind $w $l $count $drain $gate $source]
     }
     if {$arrangement eq "centroid"} {
         set members [centroid $groups]
