@@ -10,8 +10,8 @@ set devices {
     rectifier Mip   pmos 4      1    1   supply   G    IN   A
     rectifier Mt    pmos 4      2    1   supply   F    TG   VDD
     rectifier Mc    pmos 4      1    2   supply   T    VBC  F
-    rectifier Mk    pmos 4      2    c   supply   C    TG   VDD
-    rectifier Mkc   pmos 4      1    2c  supply   O    VBC  C
+    rectifier Mk    pmos 4      2    c   copy     C    TG   VDD
+    rectifier Mkc   pmos 4      1    2c  copy     O    VBC  C
     rectifier Mp    pmos 8      0.5  8   follower VSS  GF   IN
     rectifier Min   nmos 0.5    2    1   sink     G    IN   B
     rectifier Msn   nmos 5      2    1   sink     B    VBN  VSS
@@ -80,6 +80,7 @@ set rows {
     sink     -   VSS column
     follower IN  IN  column
     supply   VDD VDD column
+    copy     VDD VDD column
 }
 
 set ports {VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6}
@@ -296,8 +297,12 @@ proc rectifier_net {net inst ports} {
 # Segments of each row: column, orientation, instances, and the net of an IN well
 set segments_by_row [dict create]
 set column 0
+set column_rows {}
+foreach {row well tap arrangement} $rows {
+    if {$arrangement eq "column"} {lappend column_rows $row}
+}
 foreach {inst copies in g gf t tg o orientation} $rectifiers {
-    foreach row {supply follower sink} {
+    foreach row $column_rows {
         set members {}
         foreach {block device kind w l fingers device_row drain gate source} $devices {
             if {$block ne "rectifier" || $device_row ne $row} continue

@@ -18,6 +18,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# Keep the picture small enough to commit
-view.save_image(png, 900, 520)
+# Keep the picture small enough to commit, at the layout's own aspect ratio
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 900
+height = round(width * box.height() / box.width())
+view.save_image(png, width, height)
 print(f"plot_layout: wrote {png} ({os.path.getsize(png) // 1024} kB)")

@@ -108,7 +108,8 @@ The rectifier array and the bank are drawn by layout/core.tcl, a Magic script th
 | bias | fold gate bias diode, PMOS breakpoint legs and their cascodes |
 | sink | rectifier NMOS: inverter, followers Mn, fold sink |
 | follower | rectifier followers Mp, each rectifier's in its own n-well tied to IN |
-| supply | rectifier PMOS: inverter, fold, turn-down copy |
+| supply | rectifier PMOS: inverter and fold |
+| copy | rectifier turn-down copies and their cascodes |
 
 The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three. Every row has its own tie strip along its bottom edge (ptap, or an ntap 1 um wide inside the well). Each pin is taken up on Metal3 to a Metal4 track in the channel above its row, and a Metal5 trunk joins the tracks of a net that reaches several rows. The ports are labelled on their trunks. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
 
@@ -124,10 +125,10 @@ The figures below come from one `signoff run signoff/core.toml` of this revision
 
 | figure | extracted core | schematic |
 |---|---|---|
-| size | 197.9 um by 116.7 um (23,128 um2) | |
+| size | 160.8 um by 125.8 um (20,267 um2) | |
 | DRC markers | 0 | |
 | LVS | match | |
-| extracted wiring capacitance | 1402 fF | |
+| extracted wiring capacitance | 1357 fF | |
 | linearity at tt (dB) | 0.297 | 0.306 |
 | span at tt (dB) | 29.39 | 29.39 |
 | midscale IOUT at tt (uA) | 11.347 | 11.345 |
