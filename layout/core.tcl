@@ -8,10 +8,10 @@
 set devices {
     rectifier Msp   pmos 8      2    1   supply   A    VBP  VDD
     rectifier Mip   pmos 4      1    1   supply   G    IN   A
-    rectifier Mt    pmos 4      2    1   supply   F    TG   VDD
+    rectifier Mt    pmos 4      2    1   fold     F    TG   VDD
     rectifier Mc    pmos 4      1    2   supply   T    VBC  F
-    rectifier Mk    pmos 4      2    c   copy     C    TG   VDD
-    rectifier Mkc   pmos 4      1    2c  copy     O    VBC  C
+    rectifier Mk    pmos 4      2    c   fold     C    TG   VDD
+    rectifier Mkc   pmos 4      1    2c  supply   O    VBC  C
     rectifier Mp    pmos 8      0.5  8   follower VSS  GF   IN
     rectifier Min   nmos 0.5    2    1   sink     G    IN   B
     rectifier Msn   nmos 5      2    1   sink     B    VBN  VSS
@@ -70,17 +70,17 @@ set rectifiers {
     xr6 4 IN6 G6 GF6 T6 TG6 D6 plain
 }
 
-# Rows from bottom to top: name, well net, tap net, arrangement
+# Rows from bottom to top: name, well net, tap net, block, order, ends
 set rows {
-    passive  -   -   plain
-    mirror   -   VSS centroid
-    unit     -   VSS centroid
-    cascode  -   VSS plain
-    bias     VDD VDD plain
-    sink     -   VSS column
-    follower IN  IN  column
-    supply   VDD VDD column
-    copy     VDD VDD column
+    passive  -   -   bank      plain    -
+    mirror   -   VSS bank      centroid dummy
+    unit     -   VSS bank      centroid dummy
+    cascode  -   VSS bank      plain    -
+    bias     VDD VDD bank      plain    -
+    sink     -   VSS rectifier plain    -
+    follower IN  IN  rectifier plain    -
+    supply   VDD VDD rectifier centroid -
+    fold     VDD VDD rectifier centroid -
 }
 
 set ports {VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6}
@@ -294,33 +294,6 @@ proc rectifier_net {net inst ports} {
     return $net
 }
 
-# Segments of each row: column, orientation, instances, and the net of an IN well
-set segments_by_row [dict create]
-set column 0
-set column_rows {}
-foreach {row well tap arrangement} $rows {
-    if {$arrangement eq "column"} {lappend column_rows $row}
-}
-foreach {inst copies in g gf t tg o orientation} $rectifiers {
-    foreach row $column_rows {
-        set members {}
-        foreach {block device kind w l fingers device_row drain gate source} $devices {
-            if {$block ne "rectifier" || $device_row ne $row} continue
-            set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
-            set nets {}
-            foreach net [list $drain $gate $source] {
-                lappend nets [rectifier_net $net $inst [list $in $g $gf $t $tg $o]]
-            }
-            lassign $nets d gate_net s
-            if {$orientation eq "mirrored"} {lassign [list $s $d] d s}
-            set members [concat $members [instance $kind $w $l $count $d $gate_net $s]]
-        }
-        if {$orientation eq "mirrored"} {set members [lreverse $members]}
-        dict lappend segments_by_row $row [list $column $orientation $members $in]
-    }
-    incr column
-}
-
 # Common-centroid order: pairs of each device dealt round the two halves, singles in the middle.
 proc centroid {groups} {
     set half {}
@@ -339,34 +312,63 @@ proc centroid {groups} {
         }
     }
     dict for {device members} $remaining {set middle [concat $middle $members]}
-    set left {}
-    foreach member $half {lappend left $member}
     set right {}
     foreach member [lreverse $half] {
         lassign $member name nets
         lappend right [list $name [dict merge $nets [list D [dict get $nets S] S [dict get $nets D]]]]
     }
-    return [concat $left $middle $right]
+    return [concat $half $middle $right]
 }
 
-foreach {row well tap arrangement} $rows {
-    if {$arrangement eq "column"} continue
-    set groups {}
-    foreach {block device kind w l count device_row drain gate source} $devices {
-        if {$block ne "bank" || $device_row ne $row} continue
-        lappend groups $device [instance $kind $w $l $count $drain $gate $source]
-    }
-    if {$arrangement eq "centroid"} {
+# Order a row's devices, and close a matched array with a shorted dummy at each end.
+proc arrange {groups order ends supply} {
+    if {$order eq "centroid"} {
         set members [centroid $groups]
-        set supply [expr {$well eq "VDD" ? "VDD" : "VSS"}]
-        set first [lindex $members 0 0]
-        set last [lindex $members end 0]
-        set members [concat [list [list $first [list D $supply G $supply S $supply]]] $members \
-                            [list [list $last [list D $supply G $supply S $supply]]]]
     } else {
         set members {}
         foreach {device group} $groups {set members [concat $members $group]}
     }
+    if {$ends eq "dummy"} {
+        set dummy [list D $supply G $supply S $supply]
+        set members [concat [list [list [lindex $members 0 0] $dummy]] $members \
+                            [list [list [lindex $members end 0] $dummy]]]
+    }
+    return $members
+}
+
+# Segments of each row: column, orientation, instances, and the net of an IN well
+set segments_by_row [dict create]
+set column 0
+foreach {inst copies in g gf t tg o orientation} $rectifiers {
+    foreach {row well tap block order ends} $rows {
+        if {$block ne "rectifier"} continue
+        set groups {}
+        foreach {device_block device kind w l fingers device_row drain gate source} $devices {
+            if {$device_block ne "rectifier" || $device_row ne $row} continue
+            set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
+            set nets {}
+            foreach net [list $drain $gate $source] {
+                lappend nets [rectifier_net $net $inst [list $in $g $gf $t $tg $o]]
+            }
+            lassign $nets d gate_net s
+            if {$orientation eq "mirrored"} {lassign [list $s $d] d s}
+            lappend groups $device [instance $kind $w $l $count $d $gate_net $s]
+        }
+        set members [arrange $groups $order $ends [expr {$well eq "VDD" ? "VDD" : "VSS"}]]
+        if {$orientation eq "mirrored"} {set members [lreverse $members]}
+        dict lappend segments_by_row $row [list $column $orientation $members $in]
+    }
+    incr column
+}
+
+foreach {row well tap block order ends} $rows {
+    if {$block ne "bank"} continue
+    set groups {}
+    foreach {device_block device kind w l count device_row drain gate source} $devices {
+        if {$device_block ne "bank" || $device_row ne $row} continue
+        lappend groups $device [instance $kind $w $l $count $drain $gate $source]
+    }
+    set members [arrange $groups $order $ends [expr {$well eq "VDD" ? "VDD" : "VSS"}]]
     dict set segments_by_row $row [list [list bank plain $members $tap]]
 }
 
@@ -404,7 +406,7 @@ set centre [expr {$array_width / 2.0}]
 # Placed items: row, cell, x of origin, nets by pin; taps: row, x1, x2, pin x, well, net
 set placed {}
 set taps {}
-foreach {row well tap arrangement} $rows {
+foreach {row well tap block order ends} $rows {
     foreach segment [dict get $segments_by_row $row] {
         lassign $segment column orientation members segment_net
         set width [segment_width $members]
@@ -438,7 +440,7 @@ foreach {row well tap arrangement} $rows {
 
 # Pins of each row by net, in x
 set row_names {}
-foreach {row well tap arrangement} $rows {lappend row_names $row}
+foreach {row well tap block order ends} $rows {lappend row_names $row}
 set pins [dict create]
 foreach item $placed {
     lassign $item row name x nets
@@ -545,7 +547,7 @@ foreach row $row_names {
 set y 0.0
 set row_y [dict create]
 set track_y0 [dict create]
-foreach {row well tap arrangement} $rows {
+foreach {row well tap block order ends} $rows {
     if {$well ne "-"} {set y [expr {$y + 0.5}]}
     set height 0.0
     foreach item $placed {

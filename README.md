@@ -102,14 +102,14 @@ The rectifier array and the bank are drawn by layout/core.tcl, a Magic script th
 | row, bottom to top | contents |
 |---|---|
 | passive | XRbc as 12 rppd segments of 0.5 um by 20.5 um in series, XCbc (cmim, 10 um by 10 um) |
-| mirror | segment diodes and output legs in common centroid, a dummy at each end |
-| unit | the VNU copies of the bank (master, breakpoint legs, idle removal, floor) in common centroid, a dummy at each end |
+| mirror | segment diodes and output legs in common centroid, a shorted dummy at each end |
+| unit | the VNU copies of the bank (master, breakpoint legs, idle removal, floor) in common centroid, a shorted dummy at each end |
 | cascode | VCN cascodes of the master and the NMOS breakpoint legs |
 | bias | fold gate bias diode, PMOS breakpoint legs and their cascodes |
 | sink | rectifier NMOS: inverter, followers Mn, fold sink |
 | follower | rectifier followers Mp, each rectifier's in its own n-well tied to IN |
-| supply | rectifier PMOS: inverter and fold |
-| copy | rectifier turn-down copies and their cascodes |
+| supply | rectifier PMOS: inverter, and the fold and turn-down cascodes in common centroid |
+| fold | rectifier fold device Mt amid its turn-down copies |
 
 The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three. Every row has its own tie strip along its bottom edge (ptap, or an ntap 1 um wide inside the well). Each pin is taken up on Metal3 to a Metal4 track in the channel above its row, and a Metal5 trunk joins the tracks of a net that reaches several rows. The ports are labelled on their trunks. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
 
@@ -125,10 +125,10 @@ The figures below come from one `signoff run signoff/core.toml` of this revision
 
 | figure | extracted core | schematic |
 |---|---|---|
-| size | 160.8 um by 125.8 um (20,267 um2) | |
+| size | 154.8 um by 127.3 um (19,744 um2) | |
 | DRC markers | 0 | |
 | LVS | match | |
-| extracted wiring capacitance | 1357 fF | |
+| extracted wiring capacitance | 1412 fF | |
 | linearity at tt (dB) | 0.297 | 0.306 |
 | span at tt (dB) | 29.39 | 29.39 |
 | midscale IOUT at tt (uA) | 11.347 | 11.345 |
