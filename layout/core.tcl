@@ -499,7 +499,6 @@ foreach item [lsort -integer -decreasing -index 1 $trunk_nets] {
 set tracks [dict create]
 set channel_tracks [dict create]
 foreach row $row_names {
-    set index [lsearch $row_names $row]
     set spans [dict create]
     foreach pin [dict get $pins $row] {
         lassign $pin net x
@@ -516,31 +515,33 @@ foreach row $row_names {
             dict set spans $net [list [expr {min([lindex $span 0], $trunk_x)}] [expr {max([lindex $span 1], $trunk_x)}]]
         }
     }
-    set order {}
+    set intervals {}
     dict for {net span} $spans {
         lassign $span low high
         set middle [expr {($low + $high) / 2.0}]
-        lappend order [list $net [expr {min($low, $middle - 0.25)}] [expr {max($high, $middle + 0.25)}]]
+        lappend intervals [list $net [expr {min($low, $middle - 0.25)}] [expr {max($high, $middle + 0.25)}]]
     }
-    set ends {}
-    foreach item [lsort -real -index 1 $order] {
-        lassign $item net low high
+
+    # Wires reach 0.25 um past their spans, so spans on one track keep 1.1 um apart.
+    set track_ends {}
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net low high
         set track -1
-        for {set index_track 0} {$index_track < [llength $ends]} {incr index_track} {
-            if {[lindex $ends $index_track] + 0.6 + 0.5 < $low} {
-                set track $index_track
+        for {set index 0} {$index < [llength $track_ends]} {incr index} {
+            if {[lindex $track_ends $index] + 1.1 < $low} {
+                set track $index
                 break
             }
         }
         if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $high
+            set track [llength $track_ends]
+            lappend track_ends $high
         } else {
-            lset ends $track $high
+            lset track_ends $track $high
         }
         dict set tracks $row $net [list $track $low $high]
     }
-    dict set channel_tracks $row [llength $ends]
+    dict set channel_tracks $row [llength $track_ends]
 }
 
 # Vertical placement
