@@ -9,12 +9,18 @@ Rctrl vctrl_source VCTRL 1k
 xdut VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 cuneslope
 
 .control
-save i(Vcopy) v(VDD) v(xdut.xgen.d)
+save i(Vcopy) v(VDD) v(xdut.xgen.d) v(xdut.vx) v(xdut.xgen.vpu) v(xdut.xgen.in4) @n.xdut.xgen.xsummer.xmrc.nsg13_lv_nmos[ids]
 tran 50p 3u 1.9u 50p
+
+* log the output and the nodes upstream of the output mirror
 let iout = i(Vcopy)
 let vsg = v(VDD) - v(xdut.xgen.d)
+let vx = v(xdut.vx)
+let vpu = v(VDD) - v(xdut.xgen.vpu)
+let in4 = v(xdut.xgen.in4)
+let imrc = @n.xdut.xgen.xsummer.xmrc.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.dat iout vsg
+wrdata ripple.dat iout vsg vx vpu in4 imrc
 .endc
 .end

@@ -2,14 +2,16 @@
 .subckt rectifier VDD VSS IN G GF T TG O VBC VNU VCN VBP VBN copies=1
 
 * starved inverter
+* XMsp must stay saturated at 1.08 V. In triode it lets the trip point of IN follow VDD by
+* half the supply step, and the ripple reaches every rectifier input.
 XMsp A VBP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four VBP units, 4 uA sets the slew of G and the idle current
-XMip G IN A VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, acts as a cascode on the pull-up
-XMin G IN B VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, its Vgs at 4 uA puts IN near 0.56 V
+XMip G IN A VDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide and short, its Vsg at 4 uA leaves XMsp 0.14 V of Vsd at ss_cold
+XMin G IN B VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ its Vgs at 4 uA puts IN near 0.47 V at ss_cold and 0.40 V at ff_hot
 XMsn B VBN VSS VSS sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ five VBN units, stronger than the pull-up so Min sets the trip
 
 * followers
 XMn F GF IN VSS sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ weak inversion, Vgs at 3.1 uA under 0.38 V at ss_cold with IN as source
-XMp VSS GF IN IN sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ weak inversion, Vsg at 2.5 uA under 0.40 V at ss_cold, short to keep the gate area small
+XMp VSS GF IN IN sg13_lv_pmos w=32u l=0.25u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ weak inversion, Vsg at 2.5 uA 0.41 V at ss_cold, 8 um2 of gate because its gate-to-well charge sets the rising lag at each knee
 
 * fold
 XMt F TG VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion, saturated at its 0.25 V Vsd up to 7 I_Q

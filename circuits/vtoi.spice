@@ -3,38 +3,50 @@
 
 * input resistor and loop amplifier
 XR1 VCTRL VX VSS rppd w=0.5u l=131.1u b=0                                                  ; R_U, 66.7 kOhm at tt
-XOTA VDD VSS VREF FB VX GP GN VBP VCP VCN ota
+XOTA VDD VSS VREF FB VX GP GN VBP VCP VCN VCX LOWG ota
+
+* Compensate through the lower node of the GN sink, never from VX to GP. GP follows VDD at
+* the ripple edges, so a capacitor from VX to GP injects the supply into VX.
+XCc VX LOWG cap_cmim w=14.1u l=14.1u                                                       ; 300 fF, 70 degrees or more at every corner
+
+* NMOS cascode line of the output pair and its replicas
+* VCX sits one cascode Vgs above a resistor drop, so the output units keep about 0.2 V of
+* Vds at every corner. The global VCN is too high for VX at ff_hot.
+XMl1 VCX VBP VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; one VBP unit, 1 uA
+XMl2 VCX VCX XS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u           ; cascode replica at output unit density
+XRl XS VSS VSS rppd w=0.5u l=473u b=0                                                      ; 240 kOhm, 0.24 V at 1 uA
+XCx VCX VSS cap_cmim w=26u l=26u                                                           ; 1 pF
 
 * quarter replicas of the output pair
 XM1 SRCP1 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; one ota PMOS unit
 XM2 IN1 VCP SRCP1 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; one ota cascode unit
-XM3 IN1 VCN SNKN1 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one ota cascode unit
-XM4 SNKN1 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; one ota NMOS unit
+XM3 IN1 VCX SNKN1 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u         ; one ota cascode unit
+XM4 SNKN1 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; one ota NMOS unit
 
 XM5 SRCP2 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM6 IN2 VCP SRCP2 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7 IN2 VCN SNKN2 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM8 SNKN2 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7 IN2 VCX SNKN2 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM8 SNKN2 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XM9 SRCP3 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM10 IN3 VCP SRCP3 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM11 IN3 VCN SNKN3 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM12 SNKN3 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM11 IN3 VCX SNKN3 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM12 SNKN3 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XM13 SRCP4 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM14 IN4 VCP SRCP4 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM15 IN4 VCN SNKN4 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM16 SNKN4 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM15 IN4 VCX SNKN4 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM16 SNKN4 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XM17 SRCP5 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM18 IN5 VCP SRCP5 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM19 IN5 VCN SNKN5 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM20 SNKN5 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM19 IN5 VCX SNKN5 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM20 SNKN5 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XM21 SRCP6 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM22 IN6 VCP SRCP6 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM23 IN6 VCN SNKN6 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM24 SNKN6 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM23 IN6 VCX SNKN6 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM24 SNKN6 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * breakpoint shift legs into VX
 XM25 SRCB0 VPU VDD VDD sg13_lv_pmos w=2u l=32u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; I_U/32, 4.2 mV of knee shift; w=2u keeps clear of the narrow-width gain

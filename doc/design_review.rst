@@ -19,7 +19,7 @@ First review
      - Masters at VX = 0.4 V while their cascoded copies sit at IN_k or near 0.12 V of Vsd. At an Early voltage of 5 V midscale falls to 9.6 uA.
      - major
      - Masters cascoded like their copies, drain voltages equal within 50 mV.
-     - Bench replicas (vtoi, iref and bias with the rectifier inputs held at 0.5 V), row replica_accuracy at every corner. Worst replica error 0.33% at tt, 0.49% at ss_cold, 0.56% at ff_hot (missed, pending). The VPU reference copy is within 0.01% of I_U at every corner and the VNU copy 0.87% high at tt, 3.6% high at ff_hot. The breakpoint legs were not measured one by one.
+     - Bench replicas (vtoi, iref and bias with the rectifier inputs held at 0.5 V), row replica_accuracy at every corner. Worst replica error 0.20% at tt, 0.17% at ss_cold, 0.45% at ff_hot, after the output cascodes moved to their own line VCX (LR-3). The VPU reference copy is within 0.01% of I_U at every corner and the VNU copy 0.87% high at tt, 3.6% high at ff_hot. The breakpoint legs were not measured one by one.
    * - DR-2
      - Breakpoint 1 on 0.1 V leaves the first sweep steps flat when a leg is short or the BP code moves knees up.
      - major
@@ -44,17 +44,17 @@ First review
      - Followers carry up to 12 uA and load G with 0.44 pF; the gate swing limit is per follower.
      - major
      - Quarter inputs, followers at most 3.1 uA, Mp's well on IN, L near 1 um.
-     - Bench op (run outside CI at tt and ss_cold). At ss_cold IN_k is 0.516 to 0.534 V and G_k 0.146 to 0.872 V, inside 0.05 V and VDD - 0.1 V. The starving devices sit at only 17 to 48 mV of Vds at ss_cold, so the inverter is not current-limited at rest. The BP codes other than 00 were not run here.
+     - Bench op (run outside CI at tt and ss_cold). At ss_cold IN_k is 0.473 to 0.511 V and G_k 0.106 to 0.822 V, inside 0.05 V and VDD - 0.1 V. XMsp keeps 0.107 to 0.134 V of Vsd (44 to 48 mV before the inverter was resized for LR-5), and XMsn runs in triode at 30 mV as the degeneration of XMin. The BP codes other than 00 were not run here.
    * - DR-7
      - vtoi must settle to 0.38%, and the summed settling reached 580 ns.
      - critical
      - vtoi at 8 MHz and 60 degrees, inverters at 3 uA or more, bank units in strong inversion.
-     - Bench settle, row settling at every corner: 207 ns at tt, 251 ns at ss_cold, 189 ns at ff_hot. Each segment diode's settling to 1 mV is printed (segment 6: 191, 242 and 280 ns). Schematic only; the extracted core waits for the layout.
+     - Bench settle, row settling at every corner: 185 ns at tt, 166 ns at ss_cold, 192 ns at ff_hot. Each segment diode's settling to 1 mV is printed (segment 6: 174, 218 and 224 ns). Schematic only; the extracted core waits for the layout.
    * - DR-8
      - 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple.
      - critical
      - cmim from IOUT to VSS (4 pF for now), output cascode wells on their sources.
-     - Bench ripple, row supply_ripple at every corner: 3.99% at tt, 5.18% at ss_cold (missed, pending), 4.26% at ff_hot. Run by hand on a copy without the IOUT capacitor, the same bench gave 26.4% at tt. The capacitor is not yet sized from an extracted C(IOUT, VDD).
+     - Bench ripple, row supply_ripple at every corner: 1.78% at tt, 2.44% at ss_cold, 2.94% at ff_hot after the fixes of LR-5 (3.99%, 5.18% and 4.26% before). Run by hand on a copy without the IOUT capacitor, the same bench gave 26.4% at tt. The capacitor is not yet sized from an extracted C(IOUT, VDD).
    * - DR-9
      - 1 mV of outmirror Vsg moves IOUT 2.8%, and Mrc couples up to 4 mV onto the gate line.
      - major
@@ -102,4 +102,34 @@ Second review
      - The summer and vtoi margins change with the operating point, so one midscale run can hide a failure.
      - major
      - The loop benches run several control voltages and report the lowest margin.
-     - Benches loop_vtoi and loop_summer at VCTRL 0.1, 0.4, 0.5 and 0.9 V at every corner. vtoi: lowest 56.9 degrees (ff_hot, 0.1 V). Summer: lowest 89.4 degrees. The case held for vtoi, whose margin is lowest at 0.1 V, not at midscale.
+     - Benches loop_vtoi and loop_summer at VCTRL 0.1, 0.4, 0.5 and 0.9 V at every corner. vtoi: lowest 68.2 degrees (ff_hot, 0.1 V) with the compensation of LR-5. Summer: lowest 89.4 degrees. The case held for vtoi, whose margin is lowest at 0.1 V, not at midscale.
+
+Review of the first landing
+---------------------------
+
+The first transistor-level cut was reviewed against its corner misses. The rows below are the cases of the converter, the supply path and the dead-zone crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - LR-3
+     - The vtoi OTA starves its output NMOS at the sourcing end. At ff_hot and 0.1 V, VX sits 17.7 mV below VREF (GN at 0.107 V). At ss_cold the tail has 0.163 V of Vsd and the output NMOS 0.091 V at 0.9 V.
+     - major
+     - Self-cascode mirrors into GN, longer NMOS output units, a cascode line VCX for the output pair and its replicas, a wider input pair.
+     - Bench offset, row vx_offset (worst abs(VX - VREF) at 0.1, 0.5 and 0.9 V, at most 2 mV) at every corner: 1.65 mV at tt, 1.84 mV at ss_cold, 1.17 mV at ff_hot. Row replica_accuracy: 0.20%, 0.17% and 0.45%. Device margins were read from operating points outside CI. Every vtoi OTA device is saturated at tt and ss_cold. At ff_hot the upper half of the GN sink (0.1 V) and the output units (0.9 V) sit within 26 mV below their saturation knee, and the iref OTA's PMOS output cascode 64 mV below it (it had 91 mV before).
+   * - LR-4
+     - The rising ramp lags at every knee because the dead-zone crossing is charge-limited by Mp's gate-to-well capacitance on IN. At ss_cold knee 1 lies at 0.104 V and the ramp reads 1.88 dB.
+     - major
+     - Mp cut to 32 um x 0.25 um (a quarter of the gate area); the starved inverter given the headroom to stay starved at 1.08 V.
+     - Bench ramp prints lag_mv_1 to lag_mv_6 and the ramp_linearity row at every corner. At ss_cold the lags are 18.7, 12.1, 8.2, 5.2, 4.2 and 3.6 mV (28.3, 21.0, 18.1, 6.9, 4.2 and 3.8 mV before) and the row reads 1.53 dB, still missed (pending) while knee 1 stays above 0.1 V. The row reads 0.47 dB at tt and 1.28 dB at ff_hot.
+   * - LR-5
+     - Supply ripple enters upstream of the output mirror: VX moves 23.7 mV, IN_k 27 to 30 mV, the VPU line's Vsg 19 mV and Mrc's current 15.5% at ss_cold, and the row reads 5.18%.
+     - major
+     - vtoi compensated into LOWG instead of through GP, iref's Miller capacitor to GN removed and 1 pF from VPU to VDD added, the starved inverter kept starved at 1.08 V.
+     - Bench ripple, row supply_ripple at every corner: 1.78% at tt, 2.44% at ss_cold, 2.94% at ff_hot (stretch row met at tt only). At ss_cold the VPU line's Vsg moves 3.5 mV and Mrc's current 11.0%. VX (19.9 mV) and IN4 (29.4 mV) still show edge spikes that decay within about 10 ns.

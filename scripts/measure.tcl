@@ -233,6 +233,53 @@ proc measure::ramp {times xs ys} {
         span_down_db [dict get $down span_db]]
 }
 
+# first x at which y reaches level, walking up through sorted pairs
+proc measure::crossing {pairs level} {
+    set previous {}
+    foreach pair $pairs {
+        lassign $pair x y
+        if {$y >= $level} {
+            if {$previous eq {}} {
+                fail "the data starts above [format %.4g $level]"
+            }
+            lassign $previous px py
+            return [expr {$px + ($x - $px) * ($level - $py) / ($y - $py)}]
+        }
+        set previous $pair
+    }
+    fail "the data never reaches [format %.4g $level]"
+}
+
+# lag of the rising half behind the falling half just above each knee
+proc measure::lags {xs ys knees {above 0.03}} {
+    if {![llength $knees]} {
+        fail "no knee given"
+    }
+    set peak 0
+    set index 0
+    foreach x $xs {
+        if {$x > [lindex $xs $peak]} {
+            set peak $index
+        }
+        incr index
+    }
+    if {$peak == 0 || $peak == [llength $xs] - 1} {
+        fail "the ramp has no turning point"
+    }
+    set up [sorted [lrange $xs 0 $peak] [lrange $ys 0 $peak]]
+    set down [sorted [lrange $xs $peak end] [lrange $ys $peak end]]
+    set result {}
+    foreach knee $knees {
+        if {![string is double -strict $knee]} {
+            fail "knee '$knee' is not a number"
+        }
+        set level [at $down [expr {$knee + $above}]]
+        set reached [crossing $up $level]
+        lappend result [expr {1e3 * ($reached - $knee - $above)}]
+    }
+    return $result
+}
+
 # time-weighted mean of y over a window
 proc measure::mean {times ys start stop} {
     set area 0.0
@@ -380,10 +427,21 @@ proc measure::main {arguments} {
             }
         }
         ramp {
-            lassign $arguments path
+            # ramp FILE [KNEE ...]
+            set knees [lassign $arguments path]
             set data [table $path {time vctrl iout}]
             dict for {name value} [ramp [dict get $data time] [dict get $data vctrl] [dict get $data iout]] {
                 print $name $value
+            }
+            if {[llength $knees]} {
+                set worst 0.0
+                set number 0
+                foreach lag [lags [dict get $data vctrl] [dict get $data iout] $knees] {
+                    incr number
+                    print lag_mv_$number $lag
+                    set worst [expr {max($worst, $lag)}]
+                }
+                print lag_mv $worst
             }
         }
         settle {
@@ -410,15 +468,23 @@ proc measure::main {arguments} {
             }
         }
         ripple {
-            # ripple FILE START STOP [COLUMN ...]
+            # ripple FILE START STOP [COLUMN ...], where COLUMN% is read in percent of its mean
             set arguments [lassign $arguments path start stop]
-            set data [table $path [list time iout {*}$arguments]]
+            set columns [lmap column $arguments {string trimright $column %}]
+            set data [table $path [list time iout {*}$columns]]
             set times [dict get $data time]
             set result [ripple $times [dict get $data iout] $start $stop]
             print iout_pp_pct [expr {100.0 * [dict get $result pp] / abs([dict get $result mean])}]
             print iout_mean_ua [expr {[dict get $result mean] * 1e6}]
-            foreach column $arguments {
-                print ${column}_pp_mv [expr {1e3 * [dict get [ripple $times [dict get $data $column] $start $stop] pp]}]
+            foreach argument $arguments column $columns {
+                set result [ripple $times [dict get $data $column] $start $stop]
+                if {[string index $argument end] ne "%"} {
+                    print ${column}_pp_mv [expr {1e3 * [dict get $result pp]}]
+                } elseif {[dict get $result mean] == 0} {
+                    fail "column $column has a zero mean"
+                } else {
+                    print ${column}_pp_pct [expr {100.0 * [dict get $result pp] / abs([dict get $result mean])}]
+                }
             }
         }
         margin {

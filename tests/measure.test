@@ -173,6 +173,61 @@ test ramp-no-turn {a ramp with no turning point fails} -body {
     lindex [run_measure ramp $path] 0
 } -result 1
 
+# rising half shifted by lag volts behind the falling half
+proc lag_rows {lag} {
+    set up {}
+    for {set step 90} {$step <= 915} {incr step} {
+        lappend up [expr {$step * 0.001}]
+    }
+    set rows {}
+    set index 0
+    foreach vctrl [concat $up [lrange [lreverse $up] 1 end]] {
+        set current [expr {$index < [llength $up] ? [ideal [expr {$vctrl - $lag}]] : [ideal $vctrl]}]
+        lappend rows [list [expr {$index * 1e-8}] $vctrl $current]
+        incr index
+    }
+    return $rows
+}
+
+set knees {0.08333 0.23333 0.36667 0.5 0.63333 0.76667}
+
+test ramp-lag-known {a rising half 10 mV late lags 10 mV at every knee, 20 mV twice that} -body {
+    set path [write_table ramp_lag10.dat {time vctrl iout} [lag_rows 0.010]]
+    lassign [run_measure ramp $path {*}$knees] status first
+    set path [write_table ramp_lag20.dat {time vctrl iout} [lag_rows 0.020]]
+    lassign [run_measure ramp $path {*}$knees] status second
+    list $status [near [figure $first lag_mv_1] 10.0 0.05] [near [figure $first lag_mv_4] 10.0 0.05] \
+        [near [figure $first lag_mv_6] 10.0 0.05] [near [figure $second lag_mv] 20.0 0.05]
+} -result {0 1 1 1 1}
+
+test ramp-lag-sign {a rising half that leads gives a negative lag} -body {
+    set path [write_table ramp_lead.dat {time vctrl iout} [lag_rows -0.008]]
+    lassign [run_measure ramp $path 0.5 0.63333] status output
+    list $status [near [figure $output lag_mv_1] -8.0 0.05] [near [figure $output lag_mv] 0.0 1e-9]
+} -result {0 1 1}
+
+test ramp-lag-worst {the larger lag is reported, in either order of the knees} -body {
+    set rows [lag_rows 0.0]
+    set shifted {}
+    foreach row $rows {
+        lassign $row time vctrl current
+        if {$time < 8.26e-6 && $vctrl > 0.6} {
+            set current [ideal [expr {$vctrl - 0.012}]]
+        }
+        lappend shifted [list $time $vctrl $current]
+    }
+    set path [write_table ramp_lag_one.dat {time vctrl iout} $shifted]
+    lassign [run_measure ramp $path 0.36667 0.63333] status first
+    lassign [run_measure ramp $path 0.63333 0.36667] status second
+    list [near [figure $first lag_mv] 12.0 0.05] [near [figure $second lag_mv] 12.0 0.05] \
+        [near [figure $first lag_mv_1] 0.0 0.05] [near [figure $second lag_mv_2] 0.0 0.05]
+} -result {1 1 1 1}
+
+test ramp-lag-garbled {a knee that is not a number, or one past the record, fails} -body {
+    set path [write_table ramp_lag_bad.dat {time vctrl iout} [lag_rows 0.010]]
+    list [lindex [run_measure ramp $path 0.5x] 0] [lindex [run_measure ramp $path 0.95] 0]
+} -result {1 1}
+
 # settling
 proc step_rows {tau {sign 1} {final 63e-6}} {
     set rows {}
@@ -246,6 +301,25 @@ test ripple-known {a square of +-1% gives 2% peak-to-peak} -body {
     list $status [near [figure $output iout_pp_pct] 2.0 0.01] [near [figure $output vsg_pp_mv] 4.0 0.01] \
         [near [figure $output iout_mean_ua] 11.25 0.02]
 } -result {0 1 1 1}
+
+test ripple-percent {a column marked % is read in percent of its mean, the others in mV} -body {
+    set rows {}
+    foreach row [ripple_rows 0.01] {
+        lassign $row time iout vsg
+        set phase [expr {$time < 2e-6 ? 0 : (fmod($time, 100e-9) < 50e-9 ? 1 : -1)}]
+        lappend rows [list $time $iout $vsg [expr {20e-6 * (1 - 0.05 * $phase)}]]
+    }
+    set path [write_table ripple_current.dat {time iout vsg imrc} $rows]
+    lassign [run_measure ripple $path 2e-6 3e-6 vsg imrc%] status output
+    list $status [near [figure $output imrc_pp_pct] 10.0 0.01] [near [figure $output vsg_pp_mv] 4.0 0.01] \
+        [regexp {imrc_pp_mv} $output]
+} -result {0 1 1 0}
+
+test ripple-percent-zero {a current column with a zero mean fails} -body {
+    set rows [lmap row [ripple_rows 0.01] {list {*}$row 0.0}]
+    set path [write_table ripple_zero.dat {time iout vsg imrc} $rows]
+    lindex [run_measure ripple $path 2e-6 3e-6 imrc%] 0
+} -result 1
 
 test ripple-window {the window before the ripple starts sees none} -body {
     set path [write_table ripple_quiet.dat {time iout vsg} [ripple_rows 0.01]]

@@ -18,6 +18,10 @@ Each entry is a failure met while the first transistor-level cut was brought up 
 
 **Breakpoint code step.** With the plan's BP legs of I_U/8 and I_U/4, BP = 11 moves every knee 50 mV down and stretches the last chord to 1.375 segments. The ideal law then deviates 0.66 dB from its least-squares line, and the transistor law 0.62 dB at tt, which leaves no room for the systematic budget. The legs are now I_U/32 and I_U/16 (4.2 mV a step, 12.5 mV in all), which keeps the ideal law at 0.33 dB. The linearity_bp3 row runs the law bench at BP = 11.
 
+**VX off VREF at the ends of the range.** The quarter mirrors that pull GN down had an Early voltage near 2 V (a weak-inversion NMOS in the kit's PSP model), so the OTA's first stage gained only about 25 and the vtoi loop about 80 at midscale. VX sat 2.6 to 6.6 mV from VREF at 0.1 and 0.9 V. At ff_hot GN fell to 0.107 V at the sourcing end, the GN sink went into triode and VX sat 17.7 mV low at 0.1 V, and the output cascodes on the global VCN had 48 mV of Vds. The mirrors and diodes are now self-cascode pairs (a triode lower device under a four-times wider upper one), the NMOS output units are w = 1 um, l = 2 um so that GN stays at 0.2 V or more, the floating pair runs at 1 uA, and the NMOS output cascodes take a line of their own, VCX (a cascode replica over 240 kOhm of rppd, which tracks the output units better than VCN). The input pair is 12 um wide, which leaves the tail 0.2 V of Vsd at ss_cold. The offset bench gives a worst |VX - VREF| of 1.65, 1.84 and 1.17 mV at tt, ss_cold and ff_hot. The upper halves of the self-cascodes and the ff_hot output units still sit within 26 mV of their saturation knee, and the iref OTA's PMOS output cascode runs 64 mV short of it at ff_hot, where VPU is highest.
+
+**Supply ripple through the compensation.** The Miller capacitor from VX to GP carried VDD into VX, because GP follows VDD at the ripple edges through the output gates: VX moved 0.32 V per volt of VDD at 10 MHz. The vtoi loop is now compensated by 300 fF from VX into LOWG, the lower node of the GN sink, which holds 68 degrees or more at every corner and leaves VX at 0.03 V/V. A capacitor into the P-side mirror gives positive feedback, so it cannot replace the GP one. In iref, the Miller capacitor from VPU to GN tied VPU to VSS at the edges (VPU Vsg 0.36 V/V at 10 MHz). That capacitor is gone, and 1 pF from VPU to VDD holds the Vsg to 0.05 V/V with 56 degrees or more. A 4 pF VPU capacitor without the Miller capacitors oscillates at 8 to 10 MHz, where the OTA's own gate nodes add their poles.
+
 ## Rectifiers, fold and bank
 
 **Turn-down copy 21% low at peak current.** The copy's cascode (2 um / 1 um) went into strong inversion at 3.6 uA, so node C rose about 0.15 V above F and pushed the copy toward triode. Mc and the copy cascode were made 8 um wide (weak inversion), and F was moved to VDD - 0.25 V to give the copy room. The copy still sits 0.08 V below Mt's Vsd at peak, which leaves IOUT 5% low at 0.9 V.
@@ -30,6 +34,10 @@ Each entry is a failure met while the first transistor-level cut was brought up 
 
 **Settling 285 ns, segment 6 slow.** The 80 um x 1 um PMOS follower loaded G with too much gate area for a 3 uA inverter. Mp is now 64 um x 0.5 um and the inverter runs at 4 uA, which gives 207 ns at tt for the whole circuit. Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four, so that their diodes are driven by four times the current.
 
+**Inverter not starved at ss_cold.** XMip (4 um x 1 um) and XMin (0.5 um x 2 um) needed more than 1.08 V with IN near 0.53 V, so XMsp had 44 to 48 mV of Vsd and was a resistor. The trip point of every IN then followed VDD at 0.49 V/V, even at DC. XMip is now 16 um x 0.5 um and XMin 1 um x 1 um, which puts IN at 0.47 V at ss_cold (0.40 V at ff_hot) and leaves XMsp 0.14 V. IN moves 0.16 V/V at DC and 0.13 V/V at 10 MHz. XMsn stays in triode on purpose, as the degeneration of XMin.
+
+**Rising ramp late at every knee.** The net input current starts from zero at a knee, and G must cross the dead zone first. Mp's gate-to-well capacitance sits between G and IN, so the inverter's gain multiplies it at IN, and the crossing waits for the input current to deliver that charge. At ss_cold the rising half lagged 28, 21, 18, 7, 4 and 4 mV behind the falling half above knees 1 to 6. Halving Mp's width cut knee 2 to 15 mV and halving Mn changed nothing. Mp is now 32 um x 0.25 um in four fingers (8 um2 of gate instead of 32), whose Vsg at 2.5 uA is only 22 mV higher, and the lags are 18.7, 12.1, 8.2, 5.2, 4.2 and 3.6 mV (ramp bench, lag_mv). A 48 um width gave 19.9 mV at knee 1. Knee 1 sits at 0.101 V at ss_cold, so the rising half stays flat up to about 0.12 V and the ramp still misses there (1.53 dB). With knee 1 moved to 0.055 V in a trial copy of the bank, the same ramp gives 0.43 dB rising and 0.34 dB falling (0.52 and 0.32 dB with the former followers).
+
 ## Summer and output
 
 **Summer over-compensated.** A 2.4 pF capacitor on the booster output gave 83 to 91 degrees but a 1.8 MHz crossover, and B slewed slowly. It is now 1.1 pF, giving about 4 MHz and 89 degrees or more.
@@ -41,5 +49,7 @@ Each entry is a failure met while the first transistor-level cut was brought up 
 ## Benches
 
 **Inner loops could not be opened.** A two-way injection needs a series source at a cut, which a bench cannot insert inside a subcircuit. Every amplifier loop therefore closes through a pair of ports one level up (VX/FB, R/RFB and B/BG in lawgen, T1/TG1 and G4/GF4 in core), and the cuneslope top joins them. The loop benches instantiate lawgen with one pair open.
+
+**Ramp lag and ripple paths.** The ramp bench prints lag_mv_k, the distance in VCTRL by which the rising half trails the falling half at the current that the falling half has 30 mV above design knee k. The ripple bench logs the peak-to-peak of VX, the VPU line's Vsg and IN4 in mV and Mrc's current in percent of its mean.
 
 **ngspice control values lost between analyses.** A vector made with `let` belongs to the plot of the analysis that made it, so a later `op` or `dc` could not see a reference value. The codes bench carries such values in variables.
