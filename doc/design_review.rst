@@ -54,12 +54,12 @@ First review
      - 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple.
      - critical
      - cmim from IOUT to VSS (4 pF for now), output cascode wells on their sources.
-     - Bench ripple, row supply_ripple at every corner: 1.78% at tt, 2.44% at ss_cold, 2.94% at ff_hot after the fixes of LR-5 (3.99%, 5.18% and 4.26% before). Run by hand on a copy without the IOUT capacitor, the same bench gave 26.4% at tt. The capacitor is not yet sized from an extracted C(IOUT, VDD).
+     - Bench ripple, row supply_ripple at every corner: 1.28% at tt, 1.60% at ss_cold, 1.93% at ff_hot after the fixes of LR-5 (3.99%, 5.18% and 4.26% before). Run by hand on a copy without the IOUT capacitor, the same bench gave 26.4% at tt. The capacitor is not yet sized from an extracted C(IOUT, VDD).
    * - DR-9
      - 1 mV of outmirror Vsg moves IOUT 2.8%, and Mrc couples up to 4 mV onto the gate line.
      - major
-     - At least 2 pF of cmim from the gate line to VDD (3 pF used).
-     - Bench ripple logs the gate-line Vsg: 2.7 mV peak-to-peak at tt, 3.0 mV at ss_cold, 3.4 mV at ff_hot.
+     - At least 2 pF of cmim from the gate line to VDD (10 pF used, see LR-5).
+     - Bench ripple logs the gate-line Vsg: 2.7 mV peak-to-peak at tt, 3.0 mV at ss_cold, 3.4 mV at ff_hot with 3 pF, and 0.50 mV at tt, 0.64 mV at ss_cold and 1.08 mV at ff_hot with 10 pF.
    * - DR-10
      - At ff_hot and idle Vsg(Mt) leaves no saturation margin, and the copy runs 5 to 16% high.
      - major
@@ -131,5 +131,5 @@ The first transistor-level cut was reviewed against its corner misses. The rows 
    * - LR-5
      - Supply ripple enters upstream of the output mirror: VX moves 23.7 mV, IN_k 27 to 30 mV, the VPU line's Vsg 19 mV and Mrc's current 15.5% at ss_cold, and the row reads 5.18%.
      - major
-     - vtoi compensated into LOWG instead of through GP, iref's Miller capacitor to GN removed and 1 pF from VPU to VDD added, the starved inverter kept starved at 1.08 V.
-     - Bench ripple, row supply_ripple at every corner: 1.78% at tt, 2.44% at ss_cold, 2.94% at ff_hot (stretch row met at tt only). At ss_cold the VPU line's Vsg moves 3.5 mV and Mrc's current 11.0%. VX (19.9 mV) and IN4 (29.4 mV) still show edge spikes that decay within about 10 ns.
+     - vtoi compensated into LOWG instead of through GP, iref's Miller capacitor to GN removed and 1 pF from VPU to VDD added, the starved inverter kept starved at 1.08 V; then the outmirror gate-line capacitor raised to 10 pF.
+     - Bench ripple, row supply_ripple at every corner. Upstream fixes alone: 1.78% at tt, 2.44% at ss_cold, 2.94% at ff_hot. With the 10 pF gate line: 1.28% at tt, 1.60% at ss_cold, 1.93% at ff_hot, so the stretch row is met too. At ss_cold the VPU line's Vsg moves 3.5 mV and Mrc's current 11.0%. VX (19.9 mV) and IN4 (29.4 mV) still show edge spikes that decay within about 10 ns.
