@@ -42,7 +42,7 @@ Each entry is a failure met while the first transistor-level cut was brought up 
 
 **Summer over-compensated.** A 2.4 pF capacitor on the booster output gave 83 to 91 degrees but a 1.8 MHz crossover, and B slewed slowly. It is now 1.1 pF, giving about 4 MHz and 89 degrees or more.
 
-**Supply ripple over 2%.** Mrc's drain and gate-drain capacitance (40 um wide) coupled VDD steps onto the outmirror gate line. Mrc was narrowed to 20 um and the gate-line capacitor raised from 2 to 3 pF. The whole circuit still shows 4.0% at tt and 5.2% at ss_cold against the 5% row, so this is open for the corner work. With the converter, reference and inverter paths mended (see above), Mrc's current still moves 8 to 11% peak to peak at 10 MHz, and the gate-line capacitor, with the diode's 3 kOhm at midscale, is the filter that remains. It is now 10 pF (a 5 MHz pole), which gives 1.28% at tt, 1.60% at ss_cold and 1.93% at ff_hot, and adds about 15 ns to the settling.
+**Supply ripple over 2%.** Mrc's drain and gate-drain capacitance (40 um wide) coupled VDD steps onto the outmirror gate line. Mrc was narrowed to 20 um and the gate-line capacitor raised from 2 to 3 pF. The whole circuit still showed 4.0% at tt and 5.2% at ss_cold against the 5% row, because most of the ripple entered upstream. With the converter, reference and inverter paths mended (see above), Mrc's current still moves 8 to 11% peak to peak at 10 MHz, and the gate-line capacitor, with the diode's 3 kOhm at midscale, is the filter that remains. It is now 10 pF (a 5 MHz pole), which gives 1.28% at tt, 1.60% at ss_cold and 1.93% at ff_hot, and adds about 15 ns to the settling.
 
 **Decoder output on an input net.** ENB2 equals RNG1, and a SPICE subcircuit cannot join two ports without an element between them, so synthesis inserts a buffer (insbuf) on that output.
 
