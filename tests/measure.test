@@ -200,8 +200,8 @@ test ramp-lag-known {a rising half 10 mV late lags 10 mV at every knee, 20 mV tw
         [near [figure $first lag_mv_6] 10.0 0.05] [near [figure $second lag_mv] 20.0 0.05]
 } -result {0 1 1 1 1}
 
-test ramp-lag-sign {a rising half that leads gives a negative lag} -body {
-    set path [write_table ramp_lead.dat {time vctrl iout} [lag_rows -0.008]]
+test ramp-lag-sign {a rising half ahead of the falling one gives a negative lag} -body {
+    set path [write_table ramp_ahead.dat {time vctrl iout} [lag_rows -0.008]]
     lassign [run_measure ramp $path 0.5 0.63333] status output
     list $status [near [figure $output lag_mv_1] -8.0 0.05] [near [figure $output lag_mv] 0.0 1e-9]
 } -result {0 1 1}
