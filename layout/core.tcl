@@ -7,13 +7,13 @@
 # ports. XRbc is a chain of rppd segments in series and XCbc a MIM plate, top plate first.
 set devices {
     rectifier Msp   pmos 8      2    1   supply   A    VBP  VDD
-    rectifier Mip   pmos 4      1    1   supply   G    IN   A
+    rectifier Mip   pmos 8      0.5  2   supply   G    IN   A
     rectifier Mt    pmos 4      2    1   fold     F    TG   VDD
     rectifier Mc    pmos 4      1    2   supply   T    VBC  F
     rectifier Mk    pmos 4      2    c   fold     C    TG   VDD
     rectifier Mkc   pmos 4      1    2c  supply   O    VBC  C
-    rectifier Mp    pmos 8      0.5  8   follower VSS  GF   IN
-    rectifier Min   nmos 0.5    2    1   sink     G    IN   B
+    rectifier Mp    pmos 8      0.25 4   follower VSS  GF   IN
+    rectifier Min   nmos 1      1    1   sink     G    IN   B
     rectifier Msn   nmos 5      2    1   sink     B    VBN  VSS
     rectifier Mn    nmos 6      1    2   sink     F    GF   IN
     rectifier Mq    nmos 1      1    1   sink     T    VCN  Q
@@ -175,7 +175,18 @@ proc mos_cell {kind w l} {
         rect [expr {$x - 0.1}] [expr {$y - 0.65}] [expr {$x + 0.1}] [expr {$y + 0.1}] metal2
     }
     lassign [dict get $pins G] x y
-    rect [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.6}] metal2
+    set source_x [lindex [dict get $pins S] 0]
+    if {abs($source_x - $x) < 0.45} {
+        # A short gate leaves no room for a Metal3 stub between the source and drain stubs,
+        # so its pin is moved beside the source on a Metal2 jog.
+        set jog_x [expr {$source_x + 0.45}]
+        set jog_y [expr {$y + 0.8}]
+        rect [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$jog_y + 0.1}] metal2
+        rect [expr {$x - 0.1}] [expr {$jog_y - 0.1}] [expr {$jog_x + 0.15}] [expr {$jog_y + 0.1}] metal2
+        dict set pins G [list $jog_x $jog_y]
+    } else {
+        rect [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.6}] metal2
+    }
     record_cell $name $pins
     return $name
 }

@@ -126,15 +126,17 @@ The figures below come from one `signoff run signoff/core.toml` of this revision
 
 | figure | extracted core | schematic |
 |---|---|---|
-| size | 154.8 um by 127.3 um (19,744 um2) | |
+| size | 154.0 um by 127.9 um (19,724 um2) | |
 | DRC markers | 0 | |
 | LVS | match | |
-| extracted wiring capacitance | 1412 fF | |
-| linearity at tt (dB) | 0.297 | 0.306 |
-| span at tt (dB) | 29.39 | 29.39 |
-| midscale IOUT at tt (uA) | 11.347 | 11.345 |
-| smallest step at tt (nA) | 56.4 | 56.5 |
-| linearity at ss_cold and ff_hot (dB) | 1.07 and 1.18 (missed) | 1.08 and 1.17 (missed) |
+| extracted wiring capacitance | 1365 fF | |
+| linearity at tt (dB) | 0.342 | 0.351 |
+| span at tt (dB) | 29.70 | 29.70 |
+| midscale IOUT at tt (uA) | 11.224 | 11.222 |
+| smallest step at tt (nA) | 56.2 | 56.3 |
+| linearity at ss_cold and ff_hot (dB) | 1.06 and 1.25 (missed) | 1.07 and 1.24 (missed) |
+
+The law bench is a DC sweep, so the extracted capacitance does not move these figures. The small differences come from the drawn junctions (every finger is its own instance, so no diffusion is shared) and from the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt).
 
 ## Layout of the project
 
