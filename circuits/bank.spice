@@ -2,10 +2,9 @@
 .subckt bank VDD VSS S D1 D2 D3 D4 D5 D6 IN1 IN2 IN3 IN4 IN5 IN6 VBC VNU VNC VPU VCP
 
 * cascode line of the VNU copies
-* VNC sits one cascode finger above a diode of VNU units, so every cascoded copy holds its
-* units at the master diode voltage. The master is a plain diode because the units are in weak
-* inversion, and their gate voltage at ff_hot leaves no room for a cascode under it.
-XMgp1 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four VPU units
+* VNC sits one cascode finger a unit above a diode of VNU units, so every cascoded copy holds its
+* units at the drain voltage of the VNU master, which is a plain diode.
+XMgp1 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight VPU units as in the master, 2 um wide and short to keep the VPU line light
 XMgp2 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgp3 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgp4 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -13,9 +12,9 @@ XMgp5 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgp6 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgp7 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgp8 GP VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMgc VNC VCP GP VDD sg13_lv_pmos w=4u l=2u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
-XMgn VNC VNC GN VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u $ one cascode finger a unit, as on every copy
-XMgu1 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ VNU unit diode
+XMgc VNC VCP GP VDD sg13_lv_pmos w=4u l=2u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u $ one cascode finger a unit, as on the VPU master
+XMgn VNC VNC GN VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u $ one cascode finger a unit, as on every VNU copy
+XMgu1 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ VNU unit as in the master, weak inversion keeps a leg in triode close to its full current
 XMgu2 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgu3 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgu4 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -23,13 +22,13 @@ XMgu5 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgu6 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgu7 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgu8 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCgn VNC VSS cap_cmim w=36u l=36u $ holds VNC against supply edges
+XCgn VNC VSS cap_cmim w=36u l=36u $ 2 pF takes the charge that the removal cascodes dump when their segment turns on
 
 * fold gate bias
 XRbc VDD FR VSS rppd w=0.5u l=246u $ 1.875 R_U, drops 0.25 V at I_U
 XMbc VBC VBC FR VDD sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ four Mc at I_U, same density as Mc at I_Q
-XMbq VBC VNC BQ VSS sg13_lv_nmos w=9.6u l=2u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u
-XMbs1 BQ VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I_U, 32 VNU units
+XMbq VBC VNC BQ VSS sg13_lv_nmos w=9.6u l=2u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u $ cascode fingers as on every VNU copy
+XMbs1 BQ VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I_U
 XMbs2 BQ VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbs3 BQ VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbs4 BQ VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -64,9 +63,9 @@ XMbs32 BQ VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCbc VBC VDD cap_cmim w=10u l=10u $ holds VBC to VDD at the ripple edges
 
 * breakpoint legs
-* Each leg carries its breakpoint current plus the removal excess of I_Q/2, so that the knee
-* stays where the excess would move it.
-XMb1_1 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 19 + 4 VNU units
+* Each leg sinks I_Q more than its breakpoint current, the removal excess below, so that the knee
+* stays at its design voltage. Legs 4 to 6 lose it from their PMOS source, and leg 4 turns into a sink.
+XMb1_1 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 19 + 8 units
 XMb1_2 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb1_3 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb1_4 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -89,9 +88,13 @@ XMb1_20 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMb1_21 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb1_22 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb1_23 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb1c IN1 VNC N1 VSS sg13_lv_nmos w=6.9u l=2u ng=23 as=1.356p ad=1.356p ps=16.24u pd=16.24u
+XMb1_24 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1_25 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1_26 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1_27 N1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1c IN1 VNC N1 VSS sg13_lv_nmos w=8.1u l=2u ng=27 as=1.584p ad=1.584p ps=18.96u pd=18.96u
 
-XMb2_1 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 + 4 VNU units
+XMb2_1 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 + 8 units
 XMb2_2 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb2_3 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb2_4 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -105,33 +108,37 @@ XMb2_11 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMb2_12 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb2_13 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb2_14 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb2c IN2 VNC N2 VSS sg13_lv_nmos w=4.2u l=2u ng=14 as=0.888p ad=0.798p ps=10.72u pd=9.52u
+XMb2_15 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2_16 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2_17 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2_18 N2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2c IN2 VNC N2 VSS sg13_lv_nmos w=5.4u l=2u ng=18 as=1.116p ad=1.026p ps=13.44u pd=12.24u
 
-XMb3_1 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 + 4 VNU units
+XMb3_1 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 + 8 units
 XMb3_2 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb3_3 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb3_4 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb3_5 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb3_6 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb3c IN3 VNC N3 VSS sg13_lv_nmos w=1.8u l=2u ng=6 as=0.432p ad=0.342p ps=5.28u pd=4.08u
+XMb3_7 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb3_8 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb3_9 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb3_10 N3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb3c IN3 VNC N3 VSS sg13_lv_nmos w=3u l=2u ng=10 as=0.66p ad=0.57p ps=8u pd=6.8u
 
-XMb4_1 P4 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 6 - 4 VPU units
-XMb4_2 P4 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb4c IN4 VCP P4 VDD sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XMb4_1 N4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 8 - 6 units
+XMb4_2 N4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb4c IN4 VNC N4 VSS sg13_lv_nmos w=0.6u l=2u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 
-XMb5_1 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 14 - 4 VPU units
+XMb5_1 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 14 - 8 units
 XMb5_2 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb5_3 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb5_4 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb5_5 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb5_6 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb5_7 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb5_8 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb5_9 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb5_10 P5 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb5c IN5 VCP P5 VDD sg13_lv_pmos w=5u l=2u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u
+XMb5c IN5 VCP P5 VDD sg13_lv_pmos w=3u l=2u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
 
-XMb6_1 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 22 - 4 VPU units
+XMb6_1 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 22 - 8 units
 XMb6_2 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb6_3 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb6_4 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -145,16 +152,12 @@ XMb6_11 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMb6_12 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb6_13 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb6_14 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb6_15 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb6_16 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb6_17 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb6_18 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb6c IN6 VCP P6 VDD sg13_lv_pmos w=9u l=2u ng=18 as=1.86p ad=1.71p ps=17.44u pd=15.84u
+XMb6c IN6 VCP P6 VDD sg13_lv_pmos w=7u l=2u ng=14 as=1.48p ad=1.33p ps=13.92u pd=12.32u
 
 * idle removal
-* Each leg takes 1.5 times the fold current of its rectifier, so that at idle D is pulled to a few
-* tens of mV even where the units are in triode, and its output legs stay off.
-XMr1_1 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twelve VNU units, 1.5 I_Q
+* Each leg sinks twice the fold current I_Q of its rectifier. The excess pulls an idle D to about
+* 35 mV at ff_hot, where the units are in triode, so its output legs stay off.
+XMr1_1 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 I_Q
 XMr1_2 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr1_3 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr1_4 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -166,9 +169,13 @@ XMr1_9 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr1_10 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr1_11 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr1_12 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr1c D1 VNC R1 VSS sg13_lv_nmos w=3.6u l=2u ng=12 as=0.774p ad=0.684p ps=9.36u pd=8.16u
+XMr1_13 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr1_14 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr1_15 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr1_16 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr1c D1 VNC R1 VSS sg13_lv_nmos w=4.8u l=2u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
-XMr2_1 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twelve VNU units, 1.5 I_Q
+XMr2_1 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 I_Q
 XMr2_2 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr2_3 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr2_4 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -180,9 +187,13 @@ XMr2_9 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr2_10 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr2_11 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr2_12 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2c D2 VNC R2 VSS sg13_lv_nmos w=3.6u l=2u ng=12 as=0.774p ad=0.684p ps=9.36u pd=8.16u
+XMr2_13 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr2_14 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr2_15 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr2_16 R2 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr2c D2 VNC R2 VSS sg13_lv_nmos w=4.8u l=2u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
-XMr3_1 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twelve VNU units, 1.5 I_Q
+XMr3_1 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 I_Q
 XMr3_2 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr3_3 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr3_4 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -194,9 +205,13 @@ XMr3_9 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr3_10 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr3_11 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr3_12 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr3c D3 VNC R3 VSS sg13_lv_nmos w=3.6u l=2u ng=12 as=0.774p ad=0.684p ps=9.36u pd=8.16u
+XMr3_13 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr3_14 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr3_15 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr3_16 R3 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr3c D3 VNC R3 VSS sg13_lv_nmos w=4.8u l=2u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
-XMr4_1 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twelve VNU units, 1.5 I_Q
+XMr4_1 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 I_Q
 XMr4_2 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr4_3 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr4_4 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -208,9 +223,13 @@ XMr4_9 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr4_10 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr4_11 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr4_12 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr4c D4 VNC R4 VSS sg13_lv_nmos w=3.6u l=2u ng=12 as=0.774p ad=0.684p ps=9.36u pd=8.16u
+XMr4_13 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr4_14 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr4_15 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr4_16 R4 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr4c D4 VNC R4 VSS sg13_lv_nmos w=4.8u l=2u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
-XMr5_1 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 48 VNU units, four fold copies at 1.5 I_Q
+XMr5_1 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four fold copies at 2 I_Q
 XMr5_2 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr5_3 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr5_4 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -258,9 +277,25 @@ XMr5_45 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMr5_46 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr5_47 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr5_48 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr5c D5 VNC R5 VSS sg13_lv_nmos w=14.4u l=2u ng=48 as=2.826p ad=2.736p ps=33.84u pd=32.64u
+XMr5_49 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_50 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_51 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_52 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_53 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_54 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_55 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_56 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_57 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_58 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_59 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_60 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_61 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_62 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_63 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5_64 R5 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr5c D5 VNC R5 VSS sg13_lv_nmos w=19.2u l=2u ng=64 as=3.738p ad=3.648p ps=44.72u pd=43.52u
 
-XMr6_1 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 48 VNU units, four fold copies at 1.5 I_Q
+XMr6_1 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four fold copies at 2 I_Q
 XMr6_2 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr6_3 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr6_4 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -308,7 +343,23 @@ XMr6_45 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMr6_46 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr6_47 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr6_48 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr6c D6 VNC R6 VSS sg13_lv_nmos w=14.4u l=2u ng=48 as=2.826p ad=2.736p ps=33.84u pd=32.64u
+XMr6_49 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_50 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_51 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_52 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_53 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_54 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_55 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_56 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_57 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_58 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_59 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_60 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_61 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_62 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_63 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6_64 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr6c D6 VNC R6 VSS sg13_lv_nmos w=19.2u l=2u ng=64 as=3.738p ad=3.648p ps=44.72u pd=43.52u
 
 * segment 1
 XMd1 D1 D1 VSS VSS sg13_lv_nmos w=0.9177u l=2u as=0.312p ad=0.312p ps=2.515u pd=2.515u $ W_1 = 3.113 against three outputs, trimmed for the 0.1 V Vds step to S
@@ -356,7 +407,7 @@ XMo6e S D6 VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08
 XMo6f S D6 VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * floor
-XMf1 FL VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 29 VNU units, 0.906 I_U against the design 0.903
+XMf1 FL VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 29 I_U/32, nearest to the design 0.903 I_U
 XMf2 FL VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMf3 FL VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMf4 FL VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

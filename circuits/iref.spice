@@ -10,7 +10,7 @@ XR3 MID2 VSS VSS rppd w=0.5u l=131.1u b=0
 XOTA VDD VSS FB VREF VPU GP GN VBP VCP VCN ota
 
 * master into R
-XM1_1 SRCM VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; VPU unit, I_U/32; every PMOS copy of I_U is made of these
+XM1_1 SRCM VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; VPU unit, I_U/32, every PMOS copy is made of it; short, to keep the gate area on VPU
 XM1_2 SRCM VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1_3 SRCM VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1_4 SRCM VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -78,7 +78,7 @@ XM3_30 SRCC VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XM3_31 SRCC VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM3_32 SRCC VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 VNU VCP SRCC VDD sg13_lv_pmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
-XM6_1 VNU VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; VNU unit, I_U/32 in weak inversion
+XM6_1 VNU VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; VNU unit, I_U/32; plain diode, because its Vgs at ff_hot (0.1 V) leaves no room for a cascode
 XM6_2 VNU VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6_3 VNU VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6_4 VNU VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

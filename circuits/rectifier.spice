@@ -14,7 +14,7 @@ XMp VSS GF IN IN sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd
 * fold
 XMt F TG VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion, saturated at its 0.25 V Vsd up to 7 I_Q
 XMc T VBC F VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ weak inversion, quarter of the VBC replica
-XMq T VCN Q VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u $ one cascode finger a unit, holds the sink at the VNU diode voltage
+XMq T VCN Q VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u $ one cascode finger a unit, its gate on the VNC line of the bank
 XMs1 Q VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I_Q = I_U/4, eight VNU units
 XMs2 Q VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs3 Q VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -37,9 +37,9 @@ XM23 IN6 VCN SNKN6 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.
 XM24 SNKN6 GN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * breakpoint shift legs into VX
-XM25 SRCB0 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                                ; one VPU unit, I_U/32, 4.2 mV of knee shift
+XM25 SRCB0 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one VPU unit, I_U/32, 4.2 mV of knee shift
 XM26 VX CASB0 SRCB0 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; one cascode finger, so the unit sits at the master's Vsd
-XM27a SRCB1 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                               ; two VPU units, I_U/16
+XM27a SRCB1 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; two VPU units, I_U/16
 XM27b SRCB1 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM28 VX CASB1 SRCB1 VDD sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u    ; two cascode fingers
 
