@@ -103,3 +103,26 @@ Second review
      - major
      - The loop benches run several control voltages and report the lowest margin.
      - Benches loop_vtoi and loop_summer at VCTRL 0.1, 0.4, 0.5 and 0.9 V at every corner. vtoi: lowest 56.9 degrees (ff_hot, 0.1 V). Summer: lowest 89.4 degrees. The case held for vtoi, whose margin is lowest at 0.1 V, not at midscale.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - LR-1
+     - The uncascoded removal legs sank only 0.83 to 0.90 I_Q at the idle diode voltage, so the idle segments put 2.69 uA into S at ff_hot and VCTRL 0.1 V, and the floor trimmed against that leak left ss_cold 0.69 dB off.
+     - critical
+     - Removal legs of 2 I_Q, cascoded like the fold's sink, with the excess of I_Q carried by every breakpoint leg so that the knees stay put. Floor back at 29 units with no trim.
+     - Bench replicas at VCTRL 0.1 V, rows idle_diode (segments 3 to 6, at most 50 mV) and idle_leak (segments 2 to 6, at most 300 nA) at every corner: 26.8, 23.6 and 34.3 mV, and 6.2 nA, 0.08 nA and 243 nA at tt, ss_cold and ff_hot. Bench law: 0.22, 0.29 and 0.29 dB, span 29.4, 30.2 and 26.7 dB, IOUT at 0.1 V 2.14, 1.81 and 3.12 uA. The ff_hot residue comes from the output legs' own leakage (about 0.1 uA with their gates at 0 V) and is open.
+   * - LR-2
+     - The copies of I_U ran at about 85 mV of overdrive and carried narrow-width threshold shifts, so the NMOS breakpoint legs came 6 to 35% low at ss_cold and knees 5 and 6 came 40 mV late.
+     - major
+     - Every copy built of repeated units of I_U/32 (NMOS 2 um / 4 um, PMOS 2 um / 1 um), the masters of the same units, and every copy cascoded with one finger a unit to its master's drain voltage (VNC line from a diode replica in the bank for the NMOS copies, VCP for the PMOS copies).
+     - Bench replicas at VCTRL 0.9 V, row leg_accuracy (at most 3%) at every corner: worst 0.44% at tt, 0.51% at ss_cold and 2.3% at ff_hot, where the cascode fingers' drain-voltage dependence lifts the fold's sinks (open). The VPU master's higher gm/I cuts the iref loop margin to 14 to 30 degrees and stretches settling, which waits for the loop compensation (pending).

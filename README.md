@@ -76,7 +76,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 
 | bench | what it runs | figures | time at tt (s) |
 |---|---|---|---|
-| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 4.8 (with BP = 11) |
+| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 34 (with BP = 11) |
 | ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves | 7.5 |
 | ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale, 50 ps steps | iout_pp_pct, vsg_pp_mv | 235 |
 | settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling | 10.5 |
@@ -88,7 +88,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | loop_fold | T1/TG1 cut (rectifier 1) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 14.9 |
 | loop_rectifier | G4/GF4 cut (rectifier 4) at an input of plus and minus I_U/4 | pm_deg | 11.6 |
 | codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* | 37.7 |
-| replicas | vtoi, iref and bias with the rectifier inputs held at 0.5 V | replica_err_pct, unit copy errors | 3.4 |
+| replicas | vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error | 52 |
 | op | rectifier and fold operating points at 0.1 and 0.9 V (no row; run by hand) | in_*, g_*, vsd_* | 8.3 |
 
 On a fresh clone with 8 cores, the whole `signoff run signoff/cuneslope.toml` took 257 s of wall time, including the 30 mismatch samples of the law, and all of `.ci/run` took 262 s. Its verdict is SIGNOFF OPEN, because the misses and parts listed in signoff/pending remain.

@@ -14,7 +14,7 @@ Each entry is a failure met while the first transistor-level cut was brought up 
 
 **iref loop unstable.** With the OTA compensated for vtoi, the iref loop (gain of about gm x 200 kOhm after the OTA) had negative phase margin. Miller capacitors of 1 pF from VPU to GP and GN and a 100 kOhm plus 5 pF zero at R give 51 degrees at ss_cold.
 
-**Narrow copies run high.** A w = 1 um copy of the w = 8 um VPU master ran 15% high from the narrow-width effect. Copies are now at least 2 um wide and scaled by length.
+**Narrow copies run high.** A w = 1 um copy of the w = 8 um VPU master ran 15% high from the narrow-width effect. Copies were first made at least 2 um wide and scaled by length. Every copy of I_U is now built of repeated unit devices instead (see "Copies of I_U off at the corners").
 
 **Breakpoint code step.** With the plan's BP legs of I_U/8 and I_U/4, BP = 11 moves every knee 50 mV down and stretches the last chord to 1.375 segments. The ideal law then deviates 0.66 dB from its least-squares line, and the transistor law 0.62 dB at tt, which leaves no room for the systematic budget. The legs are now I_U/32 and I_U/16 (4.2 mV a step, 12.5 mV in all), which keeps the ideal law at 0.33 dB. The linearity_bp3 row runs the law bench at BP = 11.
 
@@ -22,11 +22,25 @@ Each entry is a failure met while the first transistor-level cut was brought up 
 
 **Turn-down copy 21% low at peak current.** The copy's cascode (2 um / 1 um) went into strong inversion at 3.6 uA, so node C rose about 0.15 V above F and pushed the copy toward triode. Mc and the copy cascode were made 8 um wide (weak inversion), and F was moved to VDD - 0.25 V to give the copy room. The copy still sits 0.08 V below Mt's Vsd at peak, which leaves IOUT 5% low at 0.9 V.
 
-**Legs and I_Q up to 13% off.** The narrow-width effect near w = 1 um set I_Q to 0.43 uA instead of 0.5 uA. Every leg width was set from simulated operating-point currents instead of from W ratios.
+**Legs and I_Q up to 13% off.** The narrow-width effect near w = 1 um set I_Q to 0.43 uA instead of 0.5 uA. Every leg width was then set from simulated operating-point currents instead of from W ratios. That trim held at tt only and has been replaced by unit devices (see "Copies of I_U off at the corners").
 
 **Weights 5 to 10% low.** Each segment diode sits at about 0.42 V of Vds while its output legs sit at S (0.3 V), and the narrow diodes add to it. The diode widths were scaled down from the simulated segment slopes, leaving every weight within 0.6% of the design ratio.
 
-**Floor 16% high.** Below its knee each segment diode is held off by the 5% removal excess only down to about 0.1 to 0.16 V, where the removal leg enters triode, and the bank leaks about 0.32 uA below threshold into S. The floor leg was cut from 0.903 I_U to about 0.74 I_U to cancel it at tt. The leak grows steeply with temperature, so the span falls to 22.0 dB at ff_hot. This is open for the corner work.
+**Floor 16% high.** Below its knee each segment diode is held off by the 5% removal excess only down to about 0.1 to 0.16 V, where the removal leg enters triode, and the bank leaks about 0.32 uA below threshold into S. The floor leg was cut from 0.903 I_U to about 0.74 I_U to cancel it at tt. The leak grows steeply with temperature, so the span fell to 22.0 dB at ff_hot. The removal has since been rebuilt (see "Idle removal lost its excess"), and the floor is back at its design value with no trim.
+
+**Copies of I_U off at the corners.** The hand-set leg widths (0.315 to 5.3 um) held their ratios at tt only. At ss_cold the copies ran at about 85 mV of overdrive, the narrow ones carried up to 20 mV more threshold than the 4 um master, and each sat at its own drain voltage, so the NMOS breakpoint legs came 6 to 35% low and the single 4.42 um removal legs of segments 5 and 6 took 1.48 I_Q per copy. Every copy is now a set of repeated unit devices: an NMOS unit of 2 um / 4 um and a PMOS unit of 2 um / 1 um, each carrying I_U/32, and the masters in the reference are built of the same 32 units. A unit of I_U/32 is needed because one unit at a rectifier input moves a knee by 16.7 mV. Every NMOS copy is cascoded from the VNC line with one cascode finger (0.3 um / 2 um) a unit, and every PMOS copy from VCP with one finger (0.5 um / 2 um) a unit, so that each copy holds its units at its master's drain voltage. The units run in weak inversion, because a strong-inversion unit of 62.5 nA at 2 um width would need a length of about 100 um. The replicas bench measures every leg against its unit count: within 0.44% at tt, 0.51% at ss_cold and 2.3% at ff_hot.
+
+**VNU master cascode in triode at ff_hot.** The cascoded VNU diode needs VNU above its own drain by a cascode's saturation voltage. At ff_hot the gate of a weak-inversion unit sits at only 0.1 V, so the old master's cascode was in triode there and its copies ran 3.6% high. The VNU master is now a plain diode of 32 units, and the bank makes its own cascode line: eight VPU units feed a diode of eight VNU units through one cascode finger a unit, whose gate and drain form VNC. Every cascoded NMOS copy then holds its units at the diode voltage of the master.
+
+**Idle removal lost its excess.** The uncascoded removal legs sat at the idle diode voltage of 0.10 to 0.16 V, where they sank only 0.90 I_Q at tt and 0.83 I_Q at ff_hot, so each idle diode passed the shortfall times its weight (2.7 uA into S at ff_hot, VCTRL 0.1 V). Each removal leg now sinks 2 I_Q and is cascoded like the fold's sink. Because a weak-inversion unit in triode at 35 mV still carries most of its current, the excess pulls every idle diode to 24 to 34 mV at the three corners. The breakpoint legs carry the same excess of I_Q (eight units, NMOS legs up, PMOS legs down, and leg 4 turns into a sink), so every knee stays at its design voltage. The follower of each rectifier now starts to conduct one segment below its knee, which also hides the dead-zone crossing from the ramp: the rising half of the ramp bench gives 0.24 dB at tt, 0.44 dB at ss_cold and 0.28 dB at ff_hot. The floor is back at 29 units (0.906 I_U against the design 0.903 I_U).
+
+**Cascode drift at ff_hot.** At ff_hot the units sit at only 0.1 V of Vds, where their current still rises about 1.2% per 10 mV. The cascode fingers move their sources by about 20 mV per volt of drain voltage there, so copies whose cascode drains sit far above VNC run high: the breakpoint legs by 1.4%, the fold's I_Q sinks by 2.0 to 2.3% and the VBC bias by 1.9%. The leg_accuracy row allows 3%. This is open.
+
+**Idle leak at ff_hot.** With every idle diode at 34 mV, the output legs of segments 2 to 6 still put 0.24 uA into S at ff_hot and VCTRL 0.1 V (6 nA at tt). These legs leak about 0.1 uA at ff_hot even with their gates at 0 V, so the residue is set by the size of the weight mirror, not by the removal. The idle_leak row allows 0.3 uA. A denser weight mirror (legs four times longer at the same width) was tried: it lowered IOUT at 0.1 V by 0.29 uA at ff_hot, but the diodes then sat up to 0.26 V above S at ss_cold and IOUT at 0.9 V fell by 17% at ff_hot (span 25.6 dB), so it was not kept.
+
+**Settling tail from the VNU line.** When a segment turns on, the drains of its removal units rise by about 0.23 V and kick VNU through their drain capacitance by 5 mV at ss_cold, which moves every copy by about 16% for a few hundred ns. The VNC line took a similar kick from the channel charge of the removal cascodes. A second diode of 32 VNU units in the bank, fed by its own copy of I_U, halves the recovery time of VNU, and 2 pF on VNC takes the cascode charge.
+
+**iref loop with the unit master.** The VPU master in weak inversion has about 2.5 times the gm/I of the old 8 um / 4 um master, so the iref loop crosses at about 2.8 MHz instead of 1.1 MHz. With the second VNU diode on VPU as well, it keeps only 14 to 30 degrees of margin, and its ringing stretches settling to 671 ns at ss_cold. Longer PMOS units only add gate capacitance on VPU and make it worse (12 degrees with 2 um / 4 um units). With the R-node zero rebuilt at the same 318 kHz from 33 kOhm and 15 pF, the loop keeps 47 to 49 degrees at every corner and the settle bench gives 274 ns at ss_cold and 189 ns at ff_hot. The loop compensation is not part of this change, so this is open.
 
 **Settling 285 ns, segment 6 slow.** The 80 um x 1 um PMOS follower loaded G with too much gate area for a 3 uA inverter. Mp is now 64 um x 0.5 um and the inverter runs at 4 uA, which gives 207 ns at tt for the whole circuit. Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four, so that their diodes are driven by four times the current.
 
