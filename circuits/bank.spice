@@ -224,8 +224,8 @@ XMb6_14 P6 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMb6c IN6 VCP P6 VDD sg13_lv_pmos w=7u l=2u ng=14 as=1.48p ad=1.33p ps=13.92u pd=12.32u
 
 * idle removal
-* Each leg sinks twice the fold current I_Q of its rectifier. The excess pulls an idle D to about
-* 35 mV at ff_hot, where the units are in triode, so its output legs stay off.
+* Each leg sinks twice the fold current I_Q of its rectifier. The excess pulls an idle D to 24 to
+* 35 mV at the corners, where the units are in triode, so its output legs stay below threshold.
 XMr1_1 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 I_Q
 XMr1_2 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr1_3 R1 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
