@@ -107,7 +107,7 @@ Second review
 Review of the first landing
 ---------------------------
 
-The first transistor-level cut was reviewed against its corner misses. The rows below are the cases of the converter, the supply path and the dead-zone crossing.
+The first transistor-level cut was reviewed against its corner misses, and the causes were measured on copies of the schematic. The rows below give each case, its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +118,16 @@ The first transistor-level cut was reviewed against its corner misses. The rows 
      - Severity
      - Fix
      - Test or run, and status
+   * - LR-1
+     - The uncascoded removal legs sank only 0.83 to 0.90 I_Q at the idle diode voltage, so the idle segments put 2.69 uA into S at ff_hot and VCTRL 0.1 V, and the floor trimmed against that leak left ss_cold 0.69 dB off.
+     - critical
+     - Removal legs of 2 I_Q, cascoded like the fold's sink, with the excess of I_Q carried by every breakpoint leg so that the knees stay put. Floor back at 29 units with no trim.
+     - Bench replicas at VCTRL 0.1 V, rows idle_diode (segments 3 to 6, at most 50 mV) and idle_leak (segments 2 to 6, at most 300 nA) at every corner: 26.8, 23.6 and 34.3 mV, and 6.2 nA, 0.08 nA and 243 nA at tt, ss_cold and ff_hot. Bench law: 0.22, 0.29 and 0.29 dB, span 29.4, 30.2 and 26.7 dB, IOUT at 0.1 V 2.14, 1.81 and 3.12 uA. The ff_hot residue comes from the output legs' own leakage (about 0.1 uA with their gates at 0 V) and is open.
+   * - LR-2
+     - The copies of I_U ran at about 85 mV of overdrive and carried narrow-width threshold shifts, so the NMOS breakpoint legs came 6 to 35% low at ss_cold and knees 5 and 6 came 40 mV late.
+     - major
+     - Every copy built of repeated units of I_U/32 (NMOS 2 um / 4 um, PMOS 2 um / 1 um), the masters of the same units, and every copy cascoded with one finger a unit to its master's drain voltage (VNC line from a diode replica in the bank for the NMOS copies, VCP for the PMOS copies).
+     - Bench replicas at VCTRL 0.9 V, row leg_accuracy (at most 3%) at every corner: worst 0.44% at tt, 0.51% at ss_cold and 2.3% at ff_hot, where the cascode fingers' drain-voltage dependence lifts the fold's sinks (open). The VPU master's higher gm/I cuts the iref loop margin to 14 to 30 degrees and stretches settling, which waits for the loop compensation (pending).
    * - LR-3
      - The vtoi OTA starves its output NMOS at the sourcing end. At ff_hot and 0.1 V, VX sits 17.7 mV below VREF (GN at 0.107 V). At ss_cold the tail has 0.163 V of Vsd and the output NMOS 0.091 V at 0.9 V.
      - major
