@@ -4,7 +4,8 @@
 
 # Every device: block, name, finger width and length (um), instances (c is the rectifier's
 # copies), row, drain, gate, source. A rectifier device names the nets by the rectifier's
-# ports. XRbc is a chain of rppd segments in series and XCbc a MIM plate, top plate first.
+# ports, and one in a bank row joins the bank's matched array. XRbc is a chain of rppd
+# segments in series, and a MIM plate gives its top plate first.
 set devices {
     rectifier Msp   pmos 8      2    1   supply   A    VBP  VDD
     rectifier Mip   pmos 8      0.5  2   supply   G    IN   A
@@ -16,30 +17,44 @@ set devices {
     rectifier Min   nmos 1      1    1   sink     G    IN   B
     rectifier Msn   nmos 5      2    1   sink     B    VBN  VSS
     rectifier Mn    nmos 6      1    2   sink     F    GF   IN
-    rectifier Mq    nmos 1      1    1   sink     T    VCN  Q
-    rectifier Ms    nmos 1.18   4    1   sink     Q    VNU  VSS
-    bank      Mbc   pmos 4      1    8   bias     VBC  VBC  FR
-    bank      Mb4   pmos 1.216  4    1   bias     P4   VPU  VDD
-    bank      Mb4c  pmos 2      1    1   bias     IN4  VCP  P4
-    bank      Mb5   pmos 3.227  4    1   bias     P5   VPU  VDD
-    bank      Mb5c  pmos 2      1    1   bias     IN5  VCP  P5
-    bank      Mb6   pmos 5.288  4    1   bias     P6   VPU  VDD
-    bank      Mb6c  pmos 2      1    1   bias     IN6  VCP  P6
-    bank      Mbq   nmos 4      1    1   cascode  VBC  VCN  BQ
-    bank      Mb1c  nmos 1      1    1   cascode  IN1  VCN  N1
-    bank      Mb2c  nmos 1      1    1   cascode  IN2  VCN  N2
-    bank      Mb3c  nmos 1      1    1   cascode  IN3  VCN  N3
-    bank      Mbs   nmos 4      4    1   unit     BQ   VNU  VSS
-    bank      Mb1   nmos 2.634  4    1   unit     N1   VNU  VSS
-    bank      Mb2   nmos 1.514  4    1   unit     N2   VNU  VSS
-    bank      Mb3   nmos 0.315  4    1   unit     N3   VNU  VSS
-    bank      Mr1   nmos 1.23   4    1   unit     D1   VNU  VSS
-    bank      Mr2   nmos 1.23   4    1   unit     D2   VNU  VSS
-    bank      Mr3   nmos 1.23   4    1   unit     D3   VNU  VSS
-    bank      Mr4   nmos 1.23   4    1   unit     D4   VNU  VSS
-    bank      Mr5   nmos 4.42   4    1   unit     D5   VNU  VSS
-    bank      Mr6   nmos 4.42   4    1   unit     D6   VNU  VSS
-    bank      Mf    nmos 3.04   4    1   unit     S    VNU  VSS
+    rectifier Mq    nmos 0.3    2    8   cascode  T    VNC  Q
+    rectifier Ms    nmos 2      4    8   unit     Q    VNU  VSS
+    bank      Mgp   pmos 2      1    8   punit    GP   VPU  VDD
+    bank      Mhp   pmos 2      1    32  punit    HP   VPU  VDD
+    bank      Mb5   pmos 2      1    6   punit    P5   VPU  VDD
+    bank      Mb6   pmos 2      1    14  punit    P6   VPU  VDD
+    bank      Mgc   pmos 0.5    2    8   pcascode VNC  VCP  GP
+    bank      Mhc   pmos 0.5    2    32  pcascode VNU  VCP  HP
+    bank      Mb5c  pmos 0.5    2    6   pcascode IN5  VCP  P5
+    bank      Mb6c  pmos 0.5    2    14  pcascode IN6  VCP  P6
+    bank      Mbc   pmos 4      1    8   pcascode VBC  VBC  FR
+    bank      Mgu   nmos 2      4    8   unit     GN   GN   VSS
+    bank      Mhu   nmos 2      4    32  unit     VNU  VNU  VSS
+    bank      Mbs   nmos 2      4    32  unit     BQ   VNU  VSS
+    bank      Mb1   nmos 2      4    27  unit     N1   VNU  VSS
+    bank      Mb2   nmos 2      4    18  unit     N2   VNU  VSS
+    bank      Mb3   nmos 2      4    10  unit     N3   VNU  VSS
+    bank      Mb4   nmos 2      4    2   unit     N4   VNU  VSS
+    bank      Mr1   nmos 2      4    16  unit     R1   VNU  VSS
+    bank      Mr2   nmos 2      4    16  unit     R2   VNU  VSS
+    bank      Mr3   nmos 2      4    16  unit     R3   VNU  VSS
+    bank      Mr4   nmos 2      4    16  unit     R4   VNU  VSS
+    bank      Mr5   nmos 2      4    64  unit     R5   VNU  VSS
+    bank      Mr6   nmos 2      4    64  unit     R6   VNU  VSS
+    bank      Mf    nmos 2      4    29  unit     FL   VNU  VSS
+    bank      Mgn   nmos 0.3    2    8   cascode  VNC  VNC  GN
+    bank      Mbq   nmos 0.3    2    32  cascode  VBC  VNC  BQ
+    bank      Mb1c  nmos 0.3    2    27  cascode  IN1  VNC  N1
+    bank      Mb2c  nmos 0.3    2    18  cascode  IN2  VNC  N2
+    bank      Mb3c  nmos 0.3    2    10  cascode  IN3  VNC  N3
+    bank      Mb4c  nmos 0.3    2    2   cascode  IN4  VNC  N4
+    bank      Mr1c  nmos 0.3    2    16  cascode  D1   VNC  R1
+    bank      Mr2c  nmos 0.3    2    16  cascode  D2   VNC  R2
+    bank      Mr3c  nmos 0.3    2    16  cascode  D3   VNC  R3
+    bank      Mr4c  nmos 0.3    2    16  cascode  D4   VNC  R4
+    bank      Mr5c  nmos 0.3    2    64  cascode  D5   VNC  R5
+    bank      Mr6c  nmos 0.3    2    64  cascode  D6   VNC  R6
+    bank      Mfc   nmos 0.3    2    29  cascode  S    VNC  FL
     bank      Md1   nmos 0.9177 2    1   mirror   D1   D1   VSS
     bank      Mo1   nmos 1      2    3   mirror   S    D1   VSS
     bank      Md2   nmos 0.7795 2    1   mirror   D2   D2   VSS
@@ -54,6 +69,7 @@ set devices {
     bank      Mo6   nmos 0.7    2    6   mirror   S    D6   VSS
     bank      Rbc   rppd 0.5    20.5 12  passive  VDD  FR   -
     bank      Cbc   cmim 10     10   1   passive  VBC  VDD  -
+    bank      Cgn   cmim 36     36   1   passive  VNC  VSS  -
 }
 
 # Inner nodes of a rectifier
@@ -70,18 +86,21 @@ set rectifiers {
     xr6 4 IN6 G6 GF6 T6 TG6 D6 plain
 }
 
-# Rows from bottom to top: name, well net, tap net, block, order, ends
+# Rows from bottom to top: name, well net, tap net, block, order, ends. A bank row longer
+# than line_width is dealt into lines of the same mix of devices.
 set rows {
     passive  -   -   bank      plain    -
     mirror   -   VSS bank      centroid dummy
     unit     -   VSS bank      centroid dummy
     cascode  -   VSS bank      plain    -
-    bias     VDD VDD bank      plain    -
+    pcascode VDD VDD bank      plain    -
+    punit    VDD VDD bank      centroid dummy
     sink     -   VSS rectifier plain    -
     follower IN  IN  rectifier plain    -
     supply   VDD VDD rectifier centroid -
     fold     VDD VDD rectifier centroid -
 }
+set line_width 160.0
 
 set ports {VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6}
 
@@ -372,19 +391,6 @@ foreach {inst copies in g gf t tg o orientation} $rectifiers {
     incr column
 }
 
-foreach {row well tap block order ends} $rows {
-    if {$block ne "bank"} continue
-    set groups {}
-    foreach {device_block device kind w l count device_row drain gate source} $devices {
-        if {$device_block ne "bank" || $device_row ne $row} continue
-        lappend groups $device [instance $kind $w $l $count $drain $gate $source]
-    }
-    set members [arrange $groups $order $ends [expr {$well eq "VDD" ? "VDD" : "VSS"}]]
-    dict set segments_by_row $row [list [list bank plain $members $tap]]
-}
-
-# Horizontal placement
-
 proc segment_width {members} {
     global device_gap tap_margin
     set width [expr {$tap_margin + 0.3}]
@@ -393,6 +399,97 @@ proc segment_width {members} {
     }
     return $width
 }
+
+# Deal the instances of each group round the lines in pairs, so that every line holds the
+# same mix of devices.
+proc deal {groups count} {
+    set lines [lrepeat $count {}]
+    set next 0
+    foreach {device members} $groups {
+        set shares [lrepeat $count {}]
+        for {set index 0} {$index < [llength $members]} {incr index 2} {
+            set share [lindex $shares $next]
+            lappend share {*}[lrange $members $index [expr {$index + 1}]]
+            lset shares $next $share
+            set next [expr {($next + 1) % $count}]
+        }
+        for {set index 0} {$index < $count} {incr index} {
+            if {[llength [lindex $shares $index]] == 0} continue
+            set line [lindex $lines $index]
+            lappend line $device [lindex $shares $index]
+            lset lines $index $line
+        }
+    }
+    return $lines
+}
+
+# Bank rows, with the rectifier devices that join their arrays
+set layout_rows {}
+foreach {row well tap block order ends} $rows {
+    if {$block eq "rectifier"} {
+        lappend layout_rows $row $well $tap $block $order $ends
+        continue
+    }
+    set groups {}
+    foreach {device_block device kind w l count device_row drain gate source} $devices {
+        if {$device_block ne "bank" || $device_row ne $row} continue
+        lappend groups $device [instance $kind $w $l $count $drain $gate $source]
+    }
+    foreach {inst copies in g gf t tg o orientation} $rectifiers {
+        foreach {device_block device kind w l fingers device_row drain gate source} $devices {
+            if {$device_block ne "rectifier" || $device_row ne $row} continue
+            set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
+            set nets {}
+            foreach net [list $drain $gate $source] {
+                lappend nets [rectifier_net $net $inst [list $in $g $gf $t $tg $o]]
+            }
+            lappend groups ${inst}_$device [instance $kind $w $l $count {*}$nets]
+        }
+    }
+    set members {}
+    foreach {device group} $groups {lappend members {*}$group}
+    set count [expr {max(1, int(ceil([segment_width $members] / $line_width)))}]
+    if {$count == 1} {
+        set lines [list $groups]
+    } elseif {$order eq "centroid"} {
+        set lines [deal $groups $count]
+    } else {
+        # Cut a plain row into lines in table order, so that each line carries few nets.
+        set lines {}
+        set line {}
+        set filled {}
+        set part {}
+        foreach {device group} $groups {
+            foreach member $group {
+                if {[llength $filled] && [segment_width [concat $filled [list $member]]] > $line_width} {
+                    lappend line $device $part
+                    lappend lines $line
+                    set line {}
+                    set filled {}
+                    set part {}
+                }
+                lappend filled $member
+                lappend part $member
+            }
+            if {[llength $part]} {lappend line $device $part}
+            set part {}
+        }
+        if {[llength $line]} {lappend lines $line}
+        set count [llength $lines]
+    }
+    set supply [expr {$well eq "VDD" ? "VDD" : "VSS"}]
+    set index 0
+    foreach line $lines {
+        incr index
+        set name [expr {$count > 1 ? "${row}_$index" : $row}]
+        set members [arrange $line $order $ends $supply]
+        dict set segments_by_row $name [list [list bank plain $members $tap]]
+        lappend layout_rows $name $well $tap $block $order $ends
+    }
+}
+
+# Horizontal placement
+
 
 set column_width [dict create]
 dict for {row segments} $segments_by_row {
@@ -417,7 +514,7 @@ set centre [expr {$array_width / 2.0}]
 # Placed items: row, cell, x of origin, nets by pin; taps: row, x1, x2, pin x, well, net
 set placed {}
 set taps {}
-foreach {row well tap block order ends} $rows {
+foreach {row well tap block order ends} $layout_rows {
     foreach segment [dict get $segments_by_row $row] {
         lassign $segment column orientation members segment_net
         set width [segment_width $members]
@@ -451,7 +548,7 @@ foreach {row well tap block order ends} $rows {
 
 # Pins of each row by net, in x
 set row_names {}
-foreach {row well tap block order ends} $rows {lappend row_names $row}
+foreach {row well tap block order ends} $layout_rows {lappend row_names $row}
 set pins [dict create]
 foreach item $placed {
     lassign $item row name x nets
@@ -559,7 +656,7 @@ foreach row $row_names {
 set y 0.0
 set row_y [dict create]
 set track_y0 [dict create]
-foreach {row well tap block order ends} $rows {
+foreach {row well tap block order ends} $layout_rows {
     if {$well ne "-"} {set y [expr {$y + 0.5}]}
     set height 0.0
     foreach item $placed {
@@ -655,8 +752,15 @@ dict for {net trunk} $trunks {
 
 # Port labels on the trunks, in the port order of the schematic
 set index 0
+set spare_y 0.0
 foreach net $ports {
     incr index
+    if {![dict exists $trunks $net]} {
+        # A port that no device of the core uses still gets its own labelled piece of metal.
+        rect -3.0 $spare_y -2.5 [expr {$spare_y + 1.0}] metal5
+        dict set trunks $net [list -2.75 $spare_y [expr {$spare_y + 0.3}]]
+        set spare_y [expr {$spare_y + 2.0}]
+    }
     lassign [dict get $trunks $net] x low high
     set y [grid [expr {$high + 0.2}]]
     box values [grid $x] $y [grid $x] $y

@@ -20,7 +20,8 @@ view.set_config("text-visible", "false")
 
 # Keep the picture small enough to commit, at the layout's own aspect ratio
 box = view.active_cellview().layout().top_cell().dbbox()
-width = 900
-height = round(width * box.height() / box.width())
+scale = 900 / max(box.width(), box.height())
+width = round(box.width() * scale)
+height = round(box.height() * scale)
 view.save_image(png, width, height)
 print(f"plot_layout: wrote {png} ({os.path.getsize(png) // 1024} kB)")

@@ -102,17 +102,18 @@ The rectifier array and the bank are drawn by layout/core.tcl, a Magic script th
 
 | row, bottom to top | contents |
 |---|---|
-| passive | XRbc as 12 rppd segments of 0.5 um by 20.5 um in series, XCbc (cmim, 10 um by 10 um) |
+| passive | XRbc as 12 rppd segments of 0.5 um by 20.5 um in series, XCbc (cmim, 10 um by 10 um) and XCgn (cmim, 36 um by 36 um) |
 | mirror | segment diodes and output legs in common centroid, a shorted dummy at each end |
-| unit | the VNU copies of the bank (master, breakpoint legs, idle removal, floor) in common centroid, a shorted dummy at each end |
-| cascode | VCN cascodes of the master and the NMOS breakpoint legs |
-| bias | fold gate bias diode, PMOS breakpoint legs and their cascodes |
-| sink | rectifier NMOS: inverter, followers Mn, fold sink |
+| unit | every VNU unit of the core (master diodes, breakpoint legs, idle removal, floor, and the rectifiers' fold sinks) in lines of the same mix, each line in common centroid with a shorted dummy at each end |
+| cascode | the 0.3 um NMOS cascode fingers of those units, in lines |
+| pcascode | PMOS cascodes on VCP and the fold gate bias diode |
+| punit | VPU units in common centroid, a shorted dummy at each end |
+| sink | rectifier NMOS: inverter and followers Mn |
 | follower | rectifier followers Mp, each rectifier's in its own n-well tied to IN |
 | supply | rectifier PMOS: inverter, and the fold and turn-down cascodes in common centroid |
 | fold | rectifier fold device Mt amid its turn-down copies |
 
-The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three. Every row has its own tie strip along its bottom edge (ptap, or an ntap 1 um wide inside the well). Each pin is taken up on Metal3 to a Metal4 track in the channel above its row, and a Metal5 trunk joins the tracks of a net that reaches several rows. The ports are labelled on their trunks. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
+The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three. A bank row longer than 160 um is split into lines. The matched rows deal each device's units round their lines in pairs, so that every line holds the same mix, and the cascode rows are cut in table order, so that each line carries few nets. The rectifiers' fold sinks and their cascodes stand in the bank's unit and cascode arrays, beside the removal legs that they must match. Every row has its own tie strip along its bottom edge (ptap, or an ntap 1 um wide inside the well). Each pin is taken up on Metal3 to a Metal4 track in the channel above its row, and a Metal5 trunk joins the tracks of a net that reaches several rows. The ports are labelled on their trunks, and VCN, which no device of the core uses since the cascodes moved to VNC, on a piece of Metal5 of its own. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
 
 Draw the core (build/layout/core.gds and the .mag files), redraw its picture, and sign it off:
 
