@@ -127,17 +127,16 @@ The figures below come from one `signoff run signoff/core.toml` of this revision
 
 | figure | extracted core | schematic |
 |---|---|---|
-| size | 154.0 um by 127.9 um (19,724 um2) | |
+| size | 170.3 um by 374.8 um (63,872 um2) | |
 | DRC markers | 0 | |
 | LVS | match | |
-| extracted wiring capacitance | 1365 fF | |
-| linearity at tt (dB) | 0.342 | 0.351 |
-| span at tt (dB) | 29.70 | 29.70 |
-| midscale IOUT at tt (uA) | 11.224 | 11.222 |
-| smallest step at tt (nA) | 56.2 | 56.3 |
-| linearity at ss_cold and ff_hot (dB) | 1.06 and 1.25 (missed) | 1.07 and 1.24 (missed) |
+| extracted wiring capacitance | 7398 fF | |
+| linearity at tt, ss_cold, ff_hot (dB) | 0.198, 0.251, 0.251 | 0.200, 0.260, 0.245 |
+| span at tt, ss_cold, ff_hot (dB) | 29.68, 30.11, 27.77 | 29.66, 30.10, 27.74 |
+| midscale IOUT at tt (uA) | 11.466 | 11.459 |
+| smallest step at tt (nA) | 55.6 | 55.8 |
 
-The law bench is a DC sweep, so the extracted capacitance does not move these figures. The small differences come from the drawn junctions (every finger is its own instance, so no diffusion is shared) and from the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt).
+The law bench is a DC sweep, so the extracted capacitance does not move these figures. The small differences come from the drawn junctions (every finger is its own instance, so no diffusion is shared) and from the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt). Magic's own rules flag one thing that the kit's deck passes: the 36 um top plate of XCgn is wider than the 30 um that Magic allows on TopMetal1 without slots (Slt.c).
 
 ## Layout of the project
 
