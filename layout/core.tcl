@@ -87,7 +87,8 @@ set rectifiers {
 }
 
 # Rows from bottom to top: name, well net, tap net, block, order, ends. A bank row longer
-# than line_width is dealt into lines of the same mix of devices.
+# than line_width is split into lines, dealt to the same mix of devices where the row is in
+# common centroid and cut in table order where it is plain.
 set rows {
     passive  -   -   bank      plain    -
     mirror   -   VSS bank      centroid dummy
