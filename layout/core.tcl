@@ -776,7 +776,7 @@ drc style drc(full)
 drc check
 drc catchup
 set errors [drc listall why]
-puts "core: Magic DRC [llength $errors] rules broken"
+puts "core: Magic DRC [expr {[llength $errors] / 2}] rules broken"
 foreach {why boxes} $errors {puts "  $why: [llength $boxes] [lrange $boxes 0 2]"}
 save core
 gds write core
