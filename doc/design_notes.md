@@ -42,6 +42,8 @@ Each entry is a failure met while the first transistor-level cut was brought up 
 
 **iref loop with the unit master.** The VPU master in weak inversion has about 2.5 times the gm/I of the old 8 um / 4 um master, so the iref loop crosses at about 2.8 MHz instead of 1.1 MHz. With the second VNU diode on VPU as well, it keeps only 14 to 30 degrees of margin, and its ringing stretches settling to 671 ns at ss_cold. Longer PMOS units only add gate capacitance on VPU and make it worse (12 degrees with 2 um / 4 um units). With the R-node zero rebuilt at the same 318 kHz from 33 kOhm and 15 pF, the loop keeps 47 to 49 degrees at every corner and the settle bench gives 274 ns at ss_cold and 189 ns at ff_hot. The loop compensation is not part of this change, so this is open.
 
+**Supply ripple through VNU.** The ripple bench gives 5.14% at tt and 6.86% at ss_cold, against 3.99% and 5.18% before the unit copies. VX, IN_k and the Vsg of the VPU line carry the same ripple as before. The extra part comes through the VNU line, which moves by 2.2 mV peak-to-peak: with VNU held by an ideal source the tt figure falls to 3.57%, while holding VNC changes nothing. Weak-inversion units turn that into about 7% on every NMOS copy at ss_cold. 10 pF more on VNU brings ss_cold only to 6.15% and slows the settling tail, so it was not kept. This is open.
+
 **Settling 285 ns, segment 6 slow.** The 80 um x 1 um PMOS follower loaded G with too much gate area for a 3 uA inverter. Mp is now 64 um x 0.5 um and the inverter runs at 4 uA, which gives 207 ns at tt for the whole circuit. Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four, so that their diodes are driven by four times the current.
 
 ## Summer and output
