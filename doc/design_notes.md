@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first transistor-level cut was brought up, first at the typical corner and then at the corners, with its cause and the fix that was made or the reason it is still open. All figures are from schematic simulations in ngspice with the kit's models. Figures of a single block come from the block benches used while that block was designed, which are not kept in the project. Figures of the whole circuit come from the signoff run named in the README.
+Each entry is a failure met while the first transistor-level cut was brought up, first at the typical corner and then at the corners, with its cause and the fix that was made or the reason it is still open. All figures are from schematic simulations in ngspice with the kit's models. Figures of a single block come from the block benches used while that block was designed, which are not kept in the project. Figures of the whole circuit come from the signoff run named in the README, and those of the corner entries from single-bench runs (signoff sim) of the revision that carries them.
 
 ## Converter and reference
 
