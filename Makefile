@@ -5,14 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: law test scripts rules-test cfg cfg-update signoff crossings layout layout-plot clean
+.PHONY: law test scripts rules-test rules cfg cfg-update signoff crossings layout layout-plot clean
 
 # main job: the law at the typical corner
 law:
 	signoff sim signoff/cuneslope.toml law --corner tt
 
 # everything CI runs
-test: scripts rules-test cfg signoff
+test: scripts rules-test cfg layout rules signoff
 
 scripts:
 	tclsh tests/all.tcl
@@ -20,6 +20,11 @@ scripts:
 # the project's own layout rule measurements
 rules-test:
 	$(PYTHON) tests/rules_test.py
+
+# LU.b and wide-metal spacing on the drawn core (after make layout)
+rules:
+	$(PYTHON) layout/rules.py lub build/layout/core.gds core
+	$(PYTHON) layout/rules.py space build/layout/core.gds core
 
 # gate netlist of the range decoder, rebuilt for comparison with the committed one
 cfg:
