@@ -61,7 +61,7 @@ CROSSING_BENCHES := law replicas codes powerup loop_vtoi loop_iref loop_summer l
 crossings:
 	@for corner in $(CROSSINGS); do \
 		echo "crossing $$corner"; \
-		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner; \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 --out build/crossings/$$corner; \
 	done
 	tclsh scripts/crossings.tcl build/crossings $(CROSSINGS) > doc/crossings.md
 
