@@ -7,8 +7,8 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: law test scripts rules-test rules cfg cfg-update signoff crossings layout layout-plot clean
 
-# main job: the law at the typical corner
-law:
+# main job: the law at the typical corner, through the drawn core
+law: layout
 	signoff sim signoff/cuneslope.toml law --corner tt
 
 # everything CI runs

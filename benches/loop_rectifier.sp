@@ -12,10 +12,11 @@ Iinj_rect4 0 rect4_a dc 0 ac 0
 Vinj_rect6 rect6_b rect6_a dc 0 ac 0
 Iinj_rect6 0 rect6_a dc 0 ac 0
 
-* Each rectifier is cut at an input of minus and plus I_U/4, one segment either side of its knee.
+* Each rectifier is cut at a net input of minus and plus I_U/4. The removal excess of I_Q
+* puts the input's zero one segment below the knee V_k, so the points are V_k - 267 mV and V_k.
 .control
 set cuts = ( rect4 rect4 rect6 rect6 )
-set points = ( 0.3666 0.6334 0.6334 0.9 )
+set points = ( 0.2333 0.5 0.5 0.7667 )
 .endc
 .include loop.inc
 .end

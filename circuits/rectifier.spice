@@ -14,7 +14,7 @@ XMn F GF IN VSS sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.7
 XMp VSS GF IN IN sg13_lv_pmos w=32u l=0.25u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ weak inversion, Vsg at 2.5 uA 0.41 V at ss_cold, 8 um2 of gate because its gate-to-well charge sets the rising lag at each knee
 
 * fold
-XMt F TG VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion, saturated at its 0.25 V Vsd up to 7 I_Q
+XMt F TG VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion, saturated at its 0.25 V Vsd up to about 8 I_Q, the peak with the removal excess
 XMc T VBC F VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ weak inversion, quarter of the VBC replica
 XMq T VCN Q VSS sg13_lv_nmos w=2.4u l=2u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u $ one cascode finger a unit, its gate on the VNC line of the bank
 XMs1 Q VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I_Q = I_U/4, eight VNU units

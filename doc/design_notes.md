@@ -44,7 +44,7 @@ Each entry is a failure met while the first transistor-level cut was brought up,
 
 **Settling tail from the VNU line.** When a segment turns on, the drains of its removal units rise by about 0.23 V and kick VNU through their drain capacitance by 5 mV at ss_cold, which moves every copy by about 16% for a few hundred ns. The VNC line took a similar kick from the channel charge of the removal cascodes. A second diode of 32 VNU units in the bank, fed by its own copy of I_U, halves the recovery time of VNU, and 2 pF on VNC takes the cascode charge.
 
-**iref loop with the unit master.** The VPU master in weak inversion has about 2.5 times the gm/I of the old 8 um / 4 um master, so the iref loop crosses at about 2.8 MHz instead of 1.1 MHz. With the second VNU diode on VPU as well, it keeps only 14 to 30 degrees of margin, and its ringing stretches settling to 671 ns at ss_cold. Longer PMOS units only add gate capacitance on VPU and make it worse (12 degrees with 2 um / 4 um units). With the R-node zero rebuilt at the same 318 kHz from 33 kOhm and 15 pF, the loop keeps 47 to 49 degrees at every corner and the settle bench gives 274 ns at ss_cold and 189 ns at ff_hot. The loop compensation is not part of this change, so this is open.
+**iref loop with the unit master.** The VPU master in weak inversion has about 2.5 times the gm/I of the old 8 um / 4 um master, and the Miller capacitor to GN had been removed against the supply ripple. Together they left the iref loop with a flat shelf of about 7 dB from 1 to 3 MHz, set by the R-node zero and the zero of the 20 kOhm Miller resistor, and it crossed at 10.6 MHz between two poles of the OTA's gate nodes: -10 degrees at ss_cold (loop_iref). A larger Miller capacitor alone did not move the crossover, because the shelf stayed. The Miller resistor is now 2 kOhm, which puts its zero above 20 MHz, and the Miller capacitor to GP is 4 pF. The loop then crosses at 3.3 to 4.6 MHz with 79 degrees at ss_cold, 84 at tt and 90 at ff_hot, and the settle bench gives 289 ns at ss_cold on the schematic. Before that, with the old compensation, longer PMOS units only added gate capacitance on VPU and made it worse (12 degrees with 2 um / 4 um units), and an R-node zero of 33 kOhm and 15 pF gave 47 to 49 degrees.
 
 **Supply ripple through VNU.** The ripple bench gives 5.14% at tt and 6.86% at ss_cold, against 3.99% and 5.18% before the unit copies. VX, IN_k and the Vsg of the VPU line carry the same ripple as before. The extra part comes through the VNU line, which moves by 2.2 mV peak-to-peak: with VNU held by an ideal source the tt figure falls to 3.57%, while holding VNC changes nothing. Weak-inversion units turn that into about 7% on every NMOS copy at ss_cold. 10 pF more on VNU brings ss_cold only to 6.15% and slows the settling tail, so it was not kept. This is open.
 
@@ -61,6 +61,24 @@ Each entry is a failure met while the first transistor-level cut was brought up,
 **Supply ripple over 2%.** Mrc's drain and gate-drain capacitance (40 um wide) coupled VDD steps onto the outmirror gate line. Mrc was narrowed to 20 um and the gate-line capacitor raised from 2 to 3 pF. The whole circuit still showed 4.0% at tt and 5.2% at ss_cold against the 5% row, because most of the ripple entered upstream. With the converter, reference and inverter paths mended (see above), Mrc's current still moves 8 to 11% peak to peak at 10 MHz, and the gate-line capacitor, with the diode's 3 kOhm at midscale, is the filter that remains. It is now 10 pF (a 5 MHz pole), which gives 1.28% at tt, 1.60% at ss_cold and 1.93% at ff_hot, and adds about 15 ns to the settling.
 
 **Decoder output on an input net.** ENB2 equals RNG1, and a SPICE subcircuit cannot join two ports without an element between them, so synthesis inserts a buffer (insbuf) on that output.
+
+## Core layout
+
+Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC while the core was drawn.
+
+**Instances placed inside a device cell.** Magic's getcell places into whichever cell was loaded last, so the first instances landed inside a device cell. The script now loads the top cell before it places anything.
+
+**A second run drew over the first.** Magic's load reopens a .mag that is already in the folder, so a rerun drew on top of the old cells and LVS broke. `make layout` now starts from an empty build/layout.
+
+**Vias narrower than 0.2 um.** Via centres off the 5 nm grid rounded their two edges apart, and the centre of a label box one grid unit wide put a via 5 nm off its contact column. Instances now sit on a 10 nm grid, and pins are read from the lower-left corner of the label box.
+
+**A width the generator cannot draw.** The generator centres the channel, so widths come out in 10 nm steps, and Mb3 (then 0.315 um) was drawn 1.6% wide, which LVS refused. The script drew the 10 nm floor and added the rest as a strip on the bottom edge. The unit-built bank has no such width left.
+
+**rppd not recognised.** Magic writes rppd with neither pSD nor EXTBlock. layout/rppd_implant.py covers the resistor's poly, grown by 0.2 um, with both layers. Covering GatPoly alone left the resistor body bare.
+
+**Metal and MIM rules in the kit's deck.** Narrow contacts, short gate contacts and the resistor heads' own vias broke the Metal1 and Metal2 minimum area, so source, drain and gate pins got small pads and the resistor heads lost their inner vias. TopMetal1 may not cross a MIM edge (MIM.e) and Via4 may not land on the bottom plate (MIM.i), so the top plate leaves through TopVia2 and TopMetal2 and the bottom plate through a Metal5 tab. Single-pin tracks got a minimum length, the tie strips full Metal1 (M1.c1), and the 0.25 um Mp its gate pin on a Metal2 jog beside the source.
+
+**An extracted sweep that jumped at ss_cold.** On an intermediate layout, the extracted ss_cold law lost its operating point, fell back to a transient one and jumped once at 0.370 V (IOUT 9% high, 0.645 dB). The committed layout converges directly (0.251 dB). The cause was not found, so the law bench's monotonic and smallest-step rows are the guard against it.
 
 ## Benches
 
