@@ -58,10 +58,12 @@ layout-plot: layout
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ff_hot_wcs ss_cold_bcs
 CROSSING_BENCHES := law replicas codes powerup loop_vtoi loop_iref loop_summer loop_fold loop_rectifier
 
+# A missed row makes signoff sim exit 1, and the table records it, so the loop goes on;
+# a run that wrote no table fails in scripts/crossings.tcl.
 crossings:
 	@for corner in $(CROSSINGS); do \
 		echo "crossing $$corner"; \
-		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 --out build/crossings/$$corner; \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 --out build/crossings/$$corner || true; \
 	done
 	tclsh scripts/crossings.tcl build/crossings $(CROSSINGS) > doc/crossings.md
 

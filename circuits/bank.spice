@@ -22,7 +22,8 @@ XMgu5 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgu6 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgu7 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgu8 GN GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCgn VNC VSS cap_cmim w=36u l=36u $ 2 pF takes the charge that the removal cascodes dump when their segment turns on
+XCgn1 VNC VSS cap_cmim w=25.5u l=25.5u $ 2 pF in two plates takes the charge that the removal cascodes dump when their segment turns on
+XCgn2 VNC VSS cap_cmim w=25.5u l=25.5u $ each plate under the 30 um that TopMetal1 allows without slots
 
 * second VNU diode
 * A second diode of VNU units, fed by its own copy of I_U, halves the recovery time of the VNU line

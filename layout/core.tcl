@@ -69,7 +69,7 @@ set devices {
     bank      Mo6   nmos 0.7    2    6   mirror   S    D6   VSS
     bank      Rbc   rppd 0.5    20.5 12  passive  VDD  FR   -
     bank      Cbc   cmim 10     10   1   passive  VBC  VDD  -
-    bank      Cgn   cmim 36     36   1   passive  VNC  VSS  -
+    bank      Cgn   cmim 25.5   25.5 2   passive  VNC  VSS  -
 }
 
 # Inner nodes of a rectifier
@@ -304,14 +304,21 @@ proc cell_height {name} {
 set cells [dict create]
 
 # Instances are lists of cell name and nets of drain, gate and source (or of the two passive ends).
+# An rppd's count is its segments in series, drawn in one cell.
 proc instance {kind w l count drain gate source} {
     set instances {}
     set name [device_cell $kind $w $l $count]
-    if {$kind in {rppd cmim}} {
+    if {$kind eq "rppd"} {
         return [list [list $name [list A $drain B $gate]]]
     }
+
+    # A MIM of several plates puts them side by side, in parallel.
     for {set index 0} {$index < $count} {incr index} {
-        lappend instances [list $name [list D $drain G $gate S $source]]
+        if {$kind eq "cmim"} {
+            lappend instances [list $name [list A $drain B $gate]]
+        } else {
+            lappend instances [list $name [list D $drain G $gate S $source]]
+        }
     }
     return $instances
 }
