@@ -116,8 +116,8 @@ XM6_32 VNU VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * while a capacitor to GN would tie VPU to VSS.
 XC2 VPU MILLP cap_cmim w=52u l=52u                                                         ; 4 pF, sets the crossover near 4 MHz against the wide VPU master
 XR4 MILLP GP VSS rppd w=0.5u l=3.9u b=0                                                    ; 2 kOhm keeps the Miller zero above 20 MHz
-XR6 R ZERO VSS rppd w=0.5u l=197u b=0                                                      ; 100 kOhm sets the loop zero with XC4
-XC4 ZERO VSS cap_cmim w=58u l=58u                                                          ; 5 pF
+XR6 R ZERO VSS rppd w=0.5u l=65u b=0                                                       ; 33 kOhm sets the loop zero with XC4 and keeps the loop gain low above it
+XC4 ZERO VSS cap_cmim w=100u l=100u                                                        ; 15 pF
 
 * gate line decoupling
 XC1 VNU VSS cap_cmim w=36u l=36u                                                           ; 2 pF
