@@ -332,6 +332,22 @@ proc rectifier_net {net inst ports} {
     return $net
 }
 
+# Devices of one rectifier in one row: name, kind, size, instance count and the nets of
+# drain, gate and source
+proc rectifier_devices {row inst copies ports} {
+    set result {}
+    foreach {device_block device kind w l fingers device_row drain gate source} $::devices {
+        if {$device_block ne "rectifier" || $device_row ne $row} continue
+        set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
+        set nets {}
+        foreach net [list $drain $gate $source] {
+            lappend nets [rectifier_net $net $inst $ports]
+        }
+        lappend result $device $kind $w $l $count $nets
+    }
+    return $result
+}
+
 # Common-centroid order: pairs of each device dealt round the two halves, singles in the middle.
 proc centroid {groups} {
     set half {}
@@ -381,13 +397,7 @@ foreach {inst copies in g gf t tg o orientation} $rectifiers {
     foreach {row well tap block order ends} $rows {
         if {$block ne "rectifier"} continue
         set groups {}
-        foreach {device_block device kind w l fingers device_row drain gate source} $devices {
-            if {$device_block ne "rectifier" || $device_row ne $row} continue
-            set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
-            set nets {}
-            foreach net [list $drain $gate $source] {
-                lappend nets [rectifier_net $net $inst [list $in $g $gf $t $tg $o]]
-            }
+        foreach {device kind w l count nets} [rectifier_devices $row $inst $copies [list $in $g $gf $t $tg $o]] {
             lassign $nets d gate_net s
             if {$orientation eq "mirrored"} {lassign [list $s $d] d s}
             lappend groups $device [instance $kind $w $l $count $d $gate_net $s]
@@ -444,13 +454,7 @@ foreach {row well tap block order ends} $rows {
         lappend groups $device [instance $kind $w $l $count $drain $gate $source]
     }
     foreach {inst copies in g gf t tg o orientation} $rectifiers {
-        foreach {device_block device kind w l fingers device_row drain gate source} $devices {
-            if {$device_block ne "rectifier" || $device_row ne $row} continue
-            set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
-            set nets {}
-            foreach net [list $drain $gate $source] {
-                lappend nets [rectifier_net $net $inst [list $in $g $gf $t $tg $o]]
-            }
+        foreach {device kind w l count nets} [rectifier_devices $row $inst $copies [list $in $g $gf $t $tg $o]] {
             lappend groups ${inst}_$device [instance $kind $w $l $count {*}$nets]
         }
     }

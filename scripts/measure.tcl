@@ -208,8 +208,8 @@ proc measure::law {xs ys {low 0.1} {high 0.9}} {
     return $result
 }
 
-# law fitted to each half of an up and down ramp
-proc measure::ramp {times xs ys} {
+# index of the turning point of an up and down ramp
+proc measure::turning {xs} {
     set peak 0
     set index 0
     foreach x $xs {
@@ -221,6 +221,12 @@ proc measure::ramp {times xs ys} {
     if {$peak == 0 || $peak == [llength $xs] - 1} {
         fail "the ramp has no turning point"
     }
+    return $peak
+}
+
+# law fitted to each half of an up and down ramp
+proc measure::ramp {times xs ys} {
+    set peak [turning $xs]
     set up [law [lrange $xs 0 $peak] [lrange $ys 0 $peak]]
     set down [law [lrange $xs $peak end] [lrange $ys $peak end]]
     set rising [dict get $up lin_err_db]
@@ -255,17 +261,7 @@ proc measure::lags {xs ys knees {above 0.03}} {
     if {![llength $knees]} {
         fail "no knee given"
     }
-    set peak 0
-    set index 0
-    foreach x $xs {
-        if {$x > [lindex $xs $peak]} {
-            set peak $index
-        }
-        incr index
-    }
-    if {$peak == 0 || $peak == [llength $xs] - 1} {
-        fail "the ramp has no turning point"
-    }
+    set peak [turning $xs]
     set up [sorted [lrange $xs 0 $peak] [lrange $ys 0 $peak]]
     set down [sorted [lrange $xs $peak end] [lrange $ys $peak end]]
     set result {}
