@@ -62,17 +62,23 @@ Run the law at the typical corner, which prints its figures and rows:
 bash .ci/setup && make law
 ```
 
-Run the tests that CI runs (the measurement script tests, the decoder's gate netlist rebuilt from rtl/cfg.sv and compared with the committed one, and `signoff run` on every configuration in signoff/):
+Run the tests that CI runs (the measurement script tests, the rule script tests, the decoder's gate netlist rebuilt from rtl/cfg.sv and compared with the committed one, the core drawn by Magic and measured by the rule scripts, and `signoff run` on every configuration in signoff/):
 
 ```
 bash .ci/setup && make test
 ```
 
-`make cfg-update` regenerates circuits/cfg.spice from rtl/cfg.sv. `signoff sim signoff/cuneslope.toml BENCH --corner tt` runs one bench at one corner.
+`make cfg-update` regenerates circuits/cfg.spice from rtl/cfg.sv. `signoff sim signoff/cuneslope.toml BENCH --corner tt` runs one bench at one corner with the extracted core (add `--schematic` for the schematic). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI, and writes doc/crossings.md.
+
+| configuration | kind | what it signs off |
+|---|---|---|
+| signoff/cuneslope.toml | models | every locked row and the project's own rows on the whole generator, with the core extracted from build/layout/core.gds |
+| signoff/core.toml | analog | DRC and LVS of the drawn core, its extraction, the locked core_linearity row, and the planted layout fault |
+| signoff/copies.toml | models | the project's rows that read device currents inside the core (every copy of I_U, the idle segments, the converter replicas) and the operating-point bench, on the schematic |
 
 ## Benches
 
-Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm and 1 pF across it, and the static pins through 1 kOhm. IOUT feeds a diode-connected sg13_lv_nmos (w = 20 um, l = 1 um, four fingers), and the reported IOUT is the drain current of an identical copy whose drain follows the load through a unity-gain bench source. The loop benches open one loop at a pair of lawgen ports and inject a voltage and a current (two-way injection), and scripts/measure.tcl reads the phase margin at the lowest margin over the listed control voltages.
+Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm and 1 pF across it, and the static pins through 1 kOhm. IOUT feeds a diode-connected sg13_lv_nmos (w = 20 um, l = 1 um, four fingers), and the reported IOUT is the drain current of an identical copy whose drain follows the load through a unity-gain bench source. The loop benches open loops at pairs of lawgen ports and inject a voltage and a current at each cut in turn (two-way injection), and scripts/measure.tcl reads the lowest phase margin over the listed cuts and control voltages.
 
 | bench | what it runs | figures | time at tt (s) |
 |---|---|---|---|
@@ -85,12 +91,12 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | loop_vtoi | VX/FB cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 20.7 |
 | loop_iref | R/RFB cut at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 20.4 |
 | loop_summer | B/BG cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 18.7 |
-| loop_fold | T1/TG1 cut (rectifier 1) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 14.9 |
-| loop_rectifier | G4/GF4 cut (rectifier 4) at an input of plus and minus I_U/4 | pm_deg | 11.6 |
+| loop_fold | T1/TG1 and T6/TG6 cuts (rectifiers 1 and 6) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 14.9 |
+| loop_rectifier | G4/GF4 and G6/GF6 cuts (rectifiers 4 and 6) at a net input of minus and plus I_U/4 (V_k - 267 mV and V_k) | pm_deg | 11.6 |
 | codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* | 37.7 |
-| replicas | vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error | 52 |
+| replicas | (signoff/copies.toml) vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error | 52 |
 | offset | VX against VREF at VCTRL 0.1, 0.5 and 0.9 V | vx_err_mv (worst magnitude) and each point | 10 |
-| op | rectifier and fold operating points at 0.1 and 0.9 V (no row; run by hand) | in_*, g_*, vsd_* | 8.3 |
+| op | (signoff/copies.toml) rectifier and fold operating points at 0.1 and 0.9 V (no row) | in_*, g_*, vsd_* | 8.3 |
 
 On a fresh clone with 8 cores, the whole `signoff run signoff/cuneslope.toml` took 257 s of wall time, including the 30 mismatch samples of the law, and all of `.ci/run` took 262 s. Its verdict is SIGNOFF OPEN, because the misses and parts listed in signoff/pending remain.
 
@@ -146,9 +152,9 @@ The law bench is a DC sweep, so the extracted capacitance does not move these fi
 | benches/ | ngspice decks and their shared environment |
 | rtl/ | the range decoder in SystemVerilog |
 | scripts/ | measurement script (Tcl), decoder synthesis (Yosys Tcl) |
-| layout/ | the core layout script (Magic Tcl), the rppd implant step, rule measurements |
+| layout/ | the core layout script (Magic Tcl), the rppd implant step, the LU.b and wide-metal spacing measurements (KLayout Python) |
 | signoff/ | configurations, the copies of the locked limits, pending list |
-| tests/ | script tests; tests/cases/ holds the inputs that the tests write |
-| doc/ | design review, design notes |
+| tests/ | script and rule tests; tests/cases/ holds the inputs that the tests write, tests/faults/ the planted faults |
+| doc/ | design review, design notes, crossing table, layout plot |
 
 The references are "A Piecewise-Linear Function Approximation Using Current Mode Circuits" by Ramírez-Angulo, Sánchez-Sinencio and Rodríguez-Vázquez (section II for the sum of shifted rectifiers) and "Nonlinear Circuit Synthesis Using Integrated Circuits" by Delgado-Restituto, Vidal and Rodríguez-Vázquez (sections Comparison and Rectification for the class AB current-comparator rectifier).

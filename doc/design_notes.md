@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first transistor-level cut was brought up, first at the typical corner and then at the corners, with its cause and the fix that was made or the reason it is still open. All figures are from schematic simulations in ngspice with the kit's models. Figures of a single block come from the block benches used while that block was designed, which are not kept in the project. Figures of the whole circuit come from the signoff run named in the README, and those of the corner entries from single-bench runs (signoff sim) of the revision that carries them.
+Each entry is a failure met while the generator was brought up, first at the typical corner, then at the corners and in the drawn core, with its cause and the fix that was made or the reason it is still open. Figures are from schematic simulations in ngspice with the kit's models unless an entry says that the core was extracted. Figures of a single block come from the block benches used while that block was designed, which are not kept in the project. Figures of the whole circuit come from the signoff run named in the README, and those of the corner entries from single-bench runs (signoff sim) of the revision that carries them.
 
 ## Converter and reference
 
@@ -46,7 +46,9 @@ Each entry is a failure met while the first transistor-level cut was brought up,
 
 **iref loop with the unit master.** The VPU master in weak inversion has about 2.5 times the gm/I of the old 8 um / 4 um master, and the Miller capacitor to GN had been removed against the supply ripple. Together they left the iref loop with a flat shelf of about 7 dB from 1 to 3 MHz, set by the R-node zero and the zero of the 20 kOhm Miller resistor, and it crossed at 10.6 MHz between two poles of the OTA's gate nodes: -10 degrees at ss_cold (loop_iref). A larger Miller capacitor alone did not move the crossover, because the shelf stayed. The Miller resistor is now 2 kOhm, which puts its zero above 20 MHz, and the Miller capacitor to GP is 4 pF. The loop then crosses at 3.3 to 4.6 MHz with 79 degrees at ss_cold, 84 at tt and 90 at ff_hot, and the settle bench gives 289 ns at ss_cold on the schematic. Before that, with the old compensation, longer PMOS units only added gate capacitance on VPU and made it worse (12 degrees with 2 um / 4 um units), and an R-node zero of 33 kOhm and 15 pF gave 47 to 49 degrees.
 
-**Supply ripple through VNU.** The ripple bench gives 5.14% at tt and 6.86% at ss_cold, against 3.99% and 5.18% before the unit copies. VX, IN_k and the Vsg of the VPU line carry the same ripple as before. The extra part comes through the VNU line, which moves by 2.2 mV peak-to-peak: with VNU held by an ideal source the tt figure falls to 3.57%, while holding VNC changes nothing. Weak-inversion units turn that into about 7% on every NMOS copy at ss_cold. 10 pF more on VNU brings ss_cold only to 6.15% and slows the settling tail, so it was not kept. This is open.
+**iref loop short at ff and cold.** The crossing runs found the iref loop at 39.9 degrees at ff, 1.32 V, -20 C, where the master's gm is highest: the shelf between the R-node zero and the OTA's gate-node poles stayed above 0 dB up to 10 MHz. An 8 pF Miller capacitor gave only 49 degrees there. The R-node zero is now 33 kOhm and 15 pF, at the same 318 kHz, which lowers the loop gain above the zero by a factor of 2.4: the loop crosses at 1.1 to 1.9 MHz with 81 to 94 degrees at tt, ss_cold, ff_hot and that crossing (schematic), settling stays at 296 ns at ss_cold and the ripple bench gives 1.88% at ss_cold on the schematic. The case is kept as the row iref_loop_fast_cold.
+
+**Supply ripple through VNU.** The ripple bench gives 5.14% at tt and 6.86% at ss_cold, against 3.99% and 5.18% before the unit copies. VX, IN_k and the Vsg of the VPU line carry the same ripple as before. The extra part comes through the VNU line, which moves by 2.2 mV peak-to-peak: with VNU held by an ideal source the tt figure falls to 3.57%, while holding VNC changes nothing. Weak-inversion units turn that into about 7% on every NMOS copy at ss_cold. 10 pF more on VNU brings ss_cold only to 6.15% and slows the settling tail, so it was not kept. These figures were taken before the ripple repairs of the converter and reference and the 10 pF gate line were merged. With them, the schematic gives 1.6% at ss_cold, and removing the second VNU diode moves that only to 1.65%. With the core extracted, the whole run gives 3.5 to 4.4%, within the 5% row but above the 2% stretch goal. Where the drawn core's capacitance lets that ripple in has not been measured yet.
 
 **Settling 285 ns, segment 6 slow.** The 80 um x 1 um PMOS follower loaded G with too much gate area for a 3 uA inverter. Mp is now 64 um x 0.5 um and the inverter runs at 4 uA, which gives 207 ns at tt for the whole circuit. Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four, so that their diodes are driven by four times the current.
 
@@ -78,6 +80,10 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 
 **Metal and MIM rules in the kit's deck.** Narrow contacts, short gate contacts and the resistor heads' own vias broke the Metal1 and Metal2 minimum area, so source, drain and gate pins got small pads and the resistor heads lost their inner vias. TopMetal1 may not cross a MIM edge (MIM.e) and Via4 may not land on the bottom plate (MIM.i), so the top plate leaves through TopVia2 and TopMetal2 and the bottom plate through a Metal5 tab. Single-pin tracks got a minimum length, the tie strips full Metal1 (M1.c1), and the 0.25 um Mp its gate pin on a Metal2 jog beside the source.
 
+**Magic's slot rule on the VNC capacitor.** The 36 um top plate of XCgn passed the kit's KLayout deck but broke Magic's Slt.c, which asks for slots in TopMetal1 wider than 30 um. The capacitor is now two 25.5 um plates in parallel (1300.5 um2 against 1296 um2), and both DRCs are clean.
+
+**Inner nodes lost in the extracted core.** The op bench read inner nodes of the starved inverter (xr6.b), which the extraction merges or renames, so the bench failed on the extracted core. It runs in signoff/copies.toml, on the schematic, with the replicas bench that reads device currents for the same reason.
+
 **An extracted sweep that jumped at ss_cold.** On an intermediate layout, the extracted ss_cold law lost its operating point, fell back to a transient one and jumped once at 0.370 V (IOUT 9% high, 0.645 dB). The committed layout converges directly (0.251 dB). The cause was not found, so the law bench's monotonic and smallest-step rows are the guard against it.
 
 ## Benches
@@ -85,5 +91,7 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 **Inner loops could not be opened.** A two-way injection needs a series source at a cut, which a bench cannot insert inside a subcircuit. Every amplifier loop therefore closes through a pair of ports one level up (VX/FB, R/RFB and B/BG in lawgen, T1/TG1 and G4/GF4 in core), and the cuneslope top joins them. The loop benches instantiate lawgen with one pair open.
 
 **Ramp lag and ripple paths.** The ramp bench prints lag_mv_k, the distance in VCTRL by which the rising half trails the falling half at the current that the falling half has 30 mV above design knee k. The ripple bench logs the peak-to-peak of VX, the VPU line's Vsg and IN4 in mV and Mrc's current in percent of its mean.
+
+**Crossing runs stopped at the first missed row.** signoff sim exits 1 when a row is missed, so `make crossings` stopped after the first crossing with a miss and wrote no table. The loop now goes on, and scripts/crossings.tcl fails only when a crossing wrote no table.
 
 **ngspice control values lost between analyses.** A vector made with `let` belongs to the plot of the analysis that made it, so a later `op` or `dc` could not see a reference value. The codes bench carries such values in variables.
