@@ -15,15 +15,16 @@ Ss devices, 1.08 V, 85 C, resistors and capacitors wcs.
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ss_hot_low | 1 | 1 | met on the schematic |
 | Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.336 | dB | ss_hot_low | 29.336 | 29.336 | met on the schematic |
 | Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.295 | uA | ss_hot_low | 10.295 | 10.295 | met on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.5636 | us | ss_hot_low | 3.5636 | 3.5636 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 81.65 | deg | ss_hot_low | 81.65 | 81.65 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 91.272 | deg | ss_hot_low | 91.272 | 91.272 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.053 | deg | ss_hot_low | 90.053 | 90.053 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.9043 | us | ss_hot_low | 3.9043 | 3.9043 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 81.645 | deg | ss_hot_low | 81.645 | 81.645 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 78.952 | deg | ss_hot_low | 78.952 | 78.952 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.052 | deg | ss_hot_low | 90.052 | 90.052 | met on the schematic |
 | phase margin of the folded node's local loop | at least 45 | 56.086 | deg | ss_hot_low | 56.086 | 56.086 | met on the schematic |
 | phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 69.785 | deg | ss_hot_low | 69.785 | 69.785 | met on the schematic |
 | worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.27145 | dB | ss_hot_low bp0=1 bp1=1 | 0.27145 | 0.27145 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ss_hot_low bp0=1 bp1=1 | 1 | 1 | met on the schematic |
 | smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 50.141 | nA | ss_hot_low | 50.141 | 50.141 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 92.314 | deg | ss_hot_low temp=-20 vdd=1.32 | 92.314 | 92.314 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9995 |  | ss_hot_low | 1.9995 | 1.9995 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9994 |  | ss_hot_low | 1.9994 | 1.9994 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50025 |  | ss_hot_low | 0.50025 | 0.50025 | met on the schematic |
@@ -49,15 +50,16 @@ Ff devices, 1.32 V, -20 C, resistors and capacitors bcs.
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_cold_high | 1 | 1 | met on the schematic |
 | Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.778 | dB | ff_cold_high | 29.778 | 29.778 | met on the schematic |
 | Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.761 | uA | ff_cold_high | 12.761 | 12.761 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.0051 | us | ff_cold_high | 2.0051 | 2.0051 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 70.468 | deg | ff_cold_high | 70.468 | 70.468 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 39.867 | deg | ff_cold_high | 39.867 | 39.867 | missed on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 88.916 | deg | ff_cold_high | 88.916 | 88.916 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 53.872 | deg | ff_cold_high | 53.872 | 53.872 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 67.773 | deg | ff_cold_high | 67.773 | 67.773 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.4214 | us | ff_cold_high | 2.4214 | 2.4214 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 70.37 | deg | ff_cold_high | 70.37 | 70.37 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 94.001 | deg | ff_cold_high | 94.001 | 94.001 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 88.914 | deg | ff_cold_high | 88.914 | 88.914 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 53.873 | deg | ff_cold_high | 53.873 | 53.873 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 67.774 | deg | ff_cold_high | 67.774 | 67.774 | met on the schematic |
 | worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.25255 | dB | ff_cold_high bp0=1 bp1=1 | 0.25255 | 0.25255 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_cold_high bp0=1 bp1=1 | 1 | 1 | met on the schematic |
 | smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 60.156 | nA | ff_cold_high | 60.156 | 60.156 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 94.001 | deg | ff_cold_high temp=-20 vdd=1.32 | 94.001 | 94.001 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 2 |  | ff_cold_high | 2 | 2 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9996 |  | ff_cold_high | 1.9996 | 1.9996 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50002 |  | ff_cold_high | 0.50002 | 0.50002 | met on the schematic |
@@ -83,15 +85,16 @@ Ff devices, 1.08 V, 85 C, resistors and capacitors bcs.
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_hot_low | 1 | 1 | met on the schematic |
 | Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 27.681 | dB | ff_hot_low | 27.681 | 27.681 | met on the schematic |
 | Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.955 | uA | ff_hot_low | 12.955 | 12.955 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.0874 | us | ff_hot_low | 2.0874 | 2.0874 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 66.596 | deg | ff_hot_low | 66.596 | 66.596 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 90.721 | deg | ff_hot_low | 90.721 | 90.721 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.102 | deg | ff_hot_low | 90.102 | 90.102 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.2458 | us | ff_hot_low | 2.2458 | 2.2458 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 66.585 | deg | ff_hot_low | 66.585 | 66.585 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 79.973 | deg | ff_hot_low | 79.973 | 79.973 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.1 | deg | ff_hot_low | 90.1 | 90.1 | met on the schematic |
 | phase margin of the folded node's local loop | at least 45 | 57.136 | deg | ff_hot_low | 57.136 | 57.136 | met on the schematic |
 | phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.783 | deg | ff_hot_low | 68.783 | 68.783 | met on the schematic |
 | worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.24003 | dB | ff_hot_low bp0=1 bp1=1 | 0.24003 | 0.24003 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_hot_low bp0=1 bp1=1 | 1 | 1 | met on the schematic |
 | smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 52.125 | nA | ff_hot_low | 52.125 | 52.125 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 94.001 | deg | ff_hot_low temp=-20 vdd=1.32 | 94.001 | 94.001 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9964 |  | ff_hot_low | 1.9964 | 1.9964 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9993 |  | ff_hot_low | 1.9993 | 1.9993 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50184 |  | ff_hot_low | 0.50184 | 0.50184 | met on the schematic |
@@ -117,15 +120,16 @@ Ff devices, 1.32 V, 85 C, resistors and capacitors wcs.
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_hot_wcs | 1 | 1 | met on the schematic |
 | Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 27.701 | dB | ff_hot_wcs | 27.701 | 27.701 | met on the schematic |
 | Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.996 | uA | ff_hot_wcs | 10.996 | 10.996 | met on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.9773 | us | ff_hot_wcs | 2.9773 | 2.9773 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 76.671 | deg | ff_hot_wcs | 76.671 | 76.671 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 94.76 | deg | ff_hot_wcs | 94.76 | 94.76 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.158 | deg | ff_hot_wcs | 90.158 | 90.158 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.3816 | us | ff_hot_wcs | 3.3816 | 3.3816 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 76.66 | deg | ff_hot_wcs | 76.66 | 76.66 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 89.488 | deg | ff_hot_wcs | 89.488 | 89.488 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.156 | deg | ff_hot_wcs | 90.156 | 90.156 | met on the schematic |
 | phase margin of the folded node's local loop | at least 45 | 56.49 | deg | ff_hot_wcs | 56.49 | 56.49 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.214 | deg | ff_hot_wcs | 68.214 | 68.214 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.213 | deg | ff_hot_wcs | 68.213 | 68.213 | met on the schematic |
 | worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.28352 | dB | ff_hot_wcs bp0=1 bp1=1 | 0.28352 | 0.28352 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_hot_wcs bp0=1 bp1=1 | 1 | 1 | met on the schematic |
 | smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 43.758 | nA | ff_hot_wcs | 43.758 | 43.758 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 99.775 | deg | ff_hot_wcs temp=-20 vdd=1.32 | 99.775 | 99.775 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9956 |  | ff_hot_wcs | 1.9956 | 1.9956 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9996 |  | ff_hot_wcs | 1.9996 | 1.9996 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50223 |  | ff_hot_wcs | 0.50223 | 0.50223 | met on the schematic |
@@ -151,15 +155,16 @@ Ss devices, 1.08 V, -20 C, resistors and capacitors bcs.
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ss_cold_bcs | 1 | 1 | met on the schematic |
 | Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 30.037 | dB | ss_cold_bcs | 30.037 | 30.037 | met on the schematic |
 | Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.821 | uA | ss_cold_bcs | 12.821 | 12.821 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.4754 | us | ss_cold_bcs | 2.4754 | 2.4754 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 73.342 | deg | ss_cold_bcs | 73.342 | 73.342 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 71.962 | deg | ss_cold_bcs | 71.962 | 71.962 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 89.354 | deg | ss_cold_bcs | 89.354 | 89.354 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.9622 | us | ss_cold_bcs | 2.9622 | 2.9622 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 73.335 | deg | ss_cold_bcs | 73.335 | 73.335 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 75.207 | deg | ss_cold_bcs | 75.207 | 75.207 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 89.352 | deg | ss_cold_bcs | 89.352 | 89.352 | met on the schematic |
 | phase margin of the folded node's local loop | at least 45 | 53.39 | deg | ss_cold_bcs | 53.39 | 53.39 | met on the schematic |
 | phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.427 | deg | ss_cold_bcs | 68.427 | 68.427 | met on the schematic |
 | worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.30272 | dB | ss_cold_bcs bp0=1 bp1=1 | 0.30272 | 0.30272 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ss_cold_bcs bp0=1 bp1=1 | 1 | 1 | met on the schematic |
 | smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 61.836 | nA | ss_cold_bcs | 61.836 | 61.836 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 86.522 | deg | ss_cold_bcs temp=-20 vdd=1.32 | 86.522 | 86.522 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 2 |  | ss_cold_bcs | 2 | 2 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9988 |  | ss_cold_bcs | 1.9988 | 1.9988 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.5 |  | ss_cold_bcs | 0.5 | 0.5 | met on the schematic |
@@ -170,6 +175,6 @@ Ss devices, 1.08 V, -20 C, resistors and capacitors bcs.
 | knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4461 | mV | ss_cold_bcs | 8.4461 | 8.4461 | met on the schematic |
 | knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.669 | mV | ss_cold_bcs | 12.669 | 12.669 | met on the schematic |
 | worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.29208 | % | ss_cold_bcs | 0.29208 | 0.29208 | met on the schematic |
-| worst error of a copy of I_U against its unit count, VCTRL 0.9 V | at most 3 | 0.55908 | % | ss_cold_bcs | 0.55908 | 0.55908 | met on the schematic |
+| worst error of a copy of I_U against its unit count, VCTRL 0.9 V | at most 3 | 0.55909 | % | ss_cold_bcs | 0.55909 | 0.55909 | met on the schematic |
 | highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 24.256 | mV | ss_cold_bcs | 24.256 | 24.256 | met on the schematic |
 | current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 0.079856 | nA | ss_cold_bcs | 0.079856 | 0.079856 | met on the schematic |
