@@ -26,31 +26,38 @@ BP[1:0] -> breakpoint legs into vtoi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cuneslope.toml` of this revision (build/signoff/cuneslope/spec/values.csv), simulated on the schematic with estimated wire loads. The core is drawn and extracted (see Core layout), but these rows still simulate its schematic, and no figure comes from the model. The limits are the specification's; the last four rows are the project's own.
+Every figure below comes from one whole `signoff run signoff/cuneslope.toml` of this revision (build/signoff/cuneslope/spec/values.csv), which simulates the drawn core's extracted netlist (capacitance only) in the whole generator, with the other blocks as schematics with estimated wire loads. The core linearity row comes from `signoff run signoff/core.toml`, and the rows marked schematic from `signoff run signoff/copies.toml` of the same revision, which keeps the core as a schematic because its benches read device currents inside it. No figure comes from the model. The limits down to core linearity are the specification's, and the rows from linearity at BP = 11 on are the project's own.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.31 | 1.08 (missed) | 1.17 (missed) |
+| linearity (dB) | at most 0.8 | 0.20 | 0.25 | 0.25 |
 | monotonic | 1 | 1 | 1 | 1 |
-| span (dB) | 26 to 34 | 29.4 | 31.5 | 22.0 (missed) |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.34 | | |
-| ramp linearity (dB) | at most 0.8 | 0.40 | 1.88 (missed) | 1.20 (missed) |
-| supply ripple (%) | at most 5 | 3.99 | 5.18 (missed) | 4.26 |
-| settling (ns) | at most 500 | 207 | 251 | 189 |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.90 | | |
-| power, IOUT excluded (uA) | at most 300, tt | 86.4 | | |
-| start-up (us) | at most 10 | 2.30 | 3.97 | 2.36 |
-| vtoi loop phase margin (deg) | at least 45 | 57.9 | 64.9 | 56.9 |
-| iref loop phase margin (deg) | at least 45 | 53.1 | 51.2 | 53.4 |
-| summer loop phase margin (deg) | at least 45 | 89.5 | 89.4 | 90.7 |
-| fold loop phase margin (deg) | at least 45 | 53.7 | 50.1 | 57.2 |
-| rectifier loop phase margin (deg) | at least 45 | 77.8 | 74.8 | 74.7 |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.28 | 0.95 (missed) | 1.15 (missed) |
-| replica accuracy (%) | at most 0.5 | 0.33 | 0.49 | 0.56 (missed) |
-| range ratios x2, x1/2, x1/4 | within 2% | within 0.01% | within 0.01% | within 0.6% |
-| knee shift at BP = 01, 10, 11 (mV) | 3.1 to 5.2, 6.3 to 10.4, 9.4 to 15.6 | 4.6, 9.4, 14.0 | 4.6, 9.2, 13.8 | 4.8, 9.6, 14.4 |
+| span (dB) | 26 to 34 | 29.7 | 30.1 | 27.8 |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.47 | | |
+| ramp linearity (dB) | at most 0.8 | 0.32 | 0.43 | 0.38 |
+| supply ripple (%) | at most 5 | 3.79 | 4.65 | {rip_ff} |
+| settling (ns) | at most 500 | 313 | 399 | 279 |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.74 | | |
+| power, IOUT excluded (uA) | at most 300, tt | 105.1 | | |
+| start-up (us) | at most 10 | 3.08 | 4.22 | 2.21 |
+| vtoi loop phase margin (deg) | at least 45 | 76.7 | 81.7 | 68.2 |
+| iref loop phase margin (deg) | at least 45 | 85.9 | 80.3 | 84.0 |
+| summer loop phase margin (deg) | at least 45 | 87.1 | 87.5 | 87.7 |
+| fold loop phase margin (deg) | at least 45 | 51.8 | 49.7 | 54.5 |
+| rectifier loop phase margin (deg) | at least 45 | 51.7 | 51.5 | 54.0 |
+| core linearity, signoff/core.toml (dB) | at most 0.8 | 0.20 | 0.25 | 0.25 |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.27 | 0.33 | 0.24 |
+| smallest step (nA) | at least 10 | 56 | 52 | 53 |
+| iref loop at ff, 1.32 V, -20 C (deg) | at least 45 | | | 93.3 |
+| VX offset (mV) | at most 2 | 1.65 | 1.83 | 1.17 |
+| range ratios x2, x1/2, x1/4 | within 2% | within 0.03% | within 0.04% | within 1.13% |
+| knee shift at BP = 01, 10, 11 (mV) | 3.1 to 5.2, 6.3 to 10.4, 9.4 to 15.6 | 4.2, 8.4, 12.7 | 4.2, 8.4, 12.6 | 4.2, 8.5, 12.7 |
+| replica accuracy (%), schematic | at most 0.5 | 0.20 | 0.17 | 0.45 |
+| every copy of I_U against its units (%), schematic | at most 3 | 0.44 | 0.51 | 2.34 |
+| idle diode voltage (mV), schematic | at most 50 | 26.7 | 23.6 | 34.1 |
+| idle segments' leak into S (nA), schematic | at most 300 | 6.2 | 0.08 | 236 |
 
-The stretch goals are missed (linearity within 0.5 dB, supply ripple within 2%). Model agreement, the logic bench and the logic flow are not built yet. Every figure still missed, and every part not built, is listed in signoff/pending with its reason. doc/design_review.rst lists the review cases and the runs that cover them, and doc/design_notes.md the design failures met so far.
+The linearity stretch goal (0.5 dB) is met at every corner. The supply ripple stretch goal (2%) is missed with the core extracted, although the schematic meets it. Model agreement, the logic bench and the logic flow are not built yet. Every figure still missed, and every part not built, is listed in signoff/pending with its reason. doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, and doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic).
 
 ## Using it
 
