@@ -54,12 +54,12 @@ First review
      - 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple.
      - critical
      - cmim from IOUT to VSS (4 pF for now), output cascode wells on their sources.
-     - Bench ripple, row supply_ripple at every corner: 3.79%, 4.65% and {rip_ff}% (extracted). Run by hand on a copy without the IOUT capacitor, the bench gave 26.4% at tt on the first cut. The output mirror is not drawn, so the capacitor is not yet sized from an extracted C(IOUT, VDD) (pending).
+     - Bench ripple, row supply_ripple at every corner: 3.79%, 4.65% and 3.68% (extracted). Run by hand on a copy without the IOUT capacitor, the bench gave 26.4% at tt on the first cut. The output mirror is not drawn, so the capacitor is not yet sized from an extracted C(IOUT, VDD) (pending).
    * - DR-9
      - 1 mV of outmirror Vsg moves IOUT 2.8%, and Mrc couples up to 4 mV onto the gate line.
      - major
      - At least 2 pF of cmim from the gate line to VDD (10 pF used, see LR-5).
-     - Bench ripple logs the gate-line Vsg: 2.52, 2.54 and {vsg_ff} mV peak-to-peak (extracted), against 2.7 to 3.4 mV with the first cut's 3 pF.
+     - Bench ripple logs the gate-line Vsg: 2.52, 2.54 and 2.63 mV peak-to-peak (extracted), against 2.7 to 3.4 mV with the first cut's 3 pF.
    * - DR-10
      - At ff_hot and idle Vsg(Mt) leaves no saturation margin, and the copy runs 5 to 16% high.
      - major
@@ -92,7 +92,7 @@ Second review
      - Segment 6's bank diode gets 0.5 uA into about 1 pF and needs about 600 ns to rise from off.
      - major
      - Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four.
-     - Bench settle prints segment 6 settling to 1 mV: 661, 610 and 1100 ns (extracted). The fix was made before the case was simulated, so the 600 ns figure was not reproduced.
+     - Bench settle prints segment 6 settling to 1 mV: 661, 610 and 1100 ns (extracted). IOUT itself is within 1% by 279 to 399 ns (row settling), so the diode's slow tail of about 1 mV stays inside the row. The fix was made before the case was simulated, so the 600 ns figure was not reproduced.
    * - R2-3
      - No transistor bench selects another range or breakpoint code, so a miswired leg or a reversed BP leg passes every row.
      - major
@@ -142,7 +142,7 @@ The first transistor-level cut was reviewed against its corner misses, and the c
      - Supply ripple enters upstream of the output mirror: VX moves 23.7 mV, IN_k 27 to 30 mV, the VPU line's Vsg 19 mV and Mrc's current 15.5% at ss_cold, and the row read 5.18%.
      - major
      - vtoi compensated into LOWG instead of through GP, iref's Miller capacitor to GN removed and 1 pF from VPU to VDD added, the starved inverter kept starved at 1.08 V; then the outmirror gate-line capacitor raised to 10 pF.
-     - Bench ripple, row supply_ripple at every corner (extracted): 3.79%, 4.65% and {rip_ff}%. On the schematic the same bench gave 1.28%, 1.60% and 1.93% before the iref loop's zero moved (AR-4) and 1.88% at ss_cold after it. The drawn core's capacitance adds the rest, so the 2% stretch goal is missed with the core extracted (pending); where it enters has not been measured.
+     - Bench ripple, row supply_ripple at every corner (extracted): 3.79%, 4.65% and 3.68%. On the schematic the same bench gave 1.28%, 1.60% and 1.93% before the iref loop's zero moved (AR-4) and 1.88% at ss_cold after it. The drawn core's capacitance adds the rest, so the 2% stretch goal is missed with the core extracted (pending); where it enters has not been measured.
    * - LR-6
      - Loop coverage stopped at one rectifier: loop_fold ran on rectifier 1 and loop_rectifier on rectifier 4, but rectifiers 5 and 6 carry four turn-down copies on TG and a copy cascode four times larger.
      - major

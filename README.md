@@ -35,7 +35,7 @@ Every figure below comes from one whole `signoff run signoff/cuneslope.toml` of 
 | span (dB) | 26 to 34 | 29.7 | 30.1 | 27.8 |
 | midscale IOUT (uA) | 10.2 to 12.4, tt | 11.47 | | |
 | ramp linearity (dB) | at most 0.8 | 0.32 | 0.43 | 0.38 |
-| supply ripple (%) | at most 5 | 3.79 | 4.65 | {rip_ff} |
+| supply ripple (%) | at most 5 | 3.79 | 4.65 | 3.68 |
 | settling (ns) | at most 500 | 313 | 399 | 279 |
 | matching, worst of 30 samples (dB) | at most 1.2, tt | 0.74 | | |
 | power, IOUT excluded (uA) | at most 300, tt | 105.1 | | |
@@ -57,13 +57,13 @@ Every figure below comes from one whole `signoff run signoff/cuneslope.toml` of 
 | idle diode voltage (mV), schematic | at most 50 | 26.7 | 23.6 | 34.1 |
 | idle segments' leak into S (nA), schematic | at most 300 | 6.2 | 0.08 | 236 |
 
-The linearity stretch goal (0.5 dB) is met at every corner. The supply ripple stretch goal (2%) is missed with the core extracted, although the schematic meets it. Model agreement, the logic bench and the logic flow are not built yet. Every figure still missed, and every part not built, is listed in signoff/pending with its reason. doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, and doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic).
+The linearity stretch goal (0.5 dB) is met at every corner. The supply ripple stretch goal (2%) is missed with the core extracted; the schematic gave 1.88% at ss_cold in a single-bench run. Model agreement, the logic bench and the logic flow are not built yet. Every figure still missed, and every part not built, is listed in signoff/pending with its reason. doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, and doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic).
 
 ## Using it
 
 You need a machine with ngspice 45, Yosys with read_slang, Tcl 8.6, Magic 8.3, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Run the law at the typical corner, which prints its figures and rows:
+Draw the core and run the law at the typical corner through its extracted netlist, which prints its figures and rows:
 
 ```
 bash .ci/setup && make law
@@ -87,25 +87,25 @@ bash .ci/setup && make test
 
 Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm and 1 pF across it, and the static pins through 1 kOhm. IOUT feeds a diode-connected sg13_lv_nmos (w = 20 um, l = 1 um, four fingers), and the reported IOUT is the drain current of an identical copy whose drain follows the load through a unity-gain bench source. The loop benches open loops at pairs of lawgen ports and inject a voltage and a current at each cut in turn (two-way injection), and scripts/measure.tcl reads the lowest phase margin over the listed cuts and control voltages.
 
-| bench | what it runs | figures | time at tt (s) |
+| bench | what it runs | figures | time at tt in the CI run (s) |
 |---|---|---|---|
-| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 34 (with BP = 11) |
-| ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves, lag_mv_1 to lag_mv_6 (how far the rising half trails the falling one 30 mV above each design knee) | 7.5 |
-| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) | 235 |
-| settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling | 10.5 |
-| power | VDD current less IOUT at midscale after 5 us | idd_ua | 7.4 |
-| powerup | VDD ramp from 0 in 1 us at midscale | t_start_us | 8.0 |
-| loop_vtoi | VX/FB cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 20.7 |
-| loop_iref | R/RFB cut at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 20.4 |
-| loop_summer | B/BG cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 18.7 |
-| loop_fold | T1/TG1 and T6/TG6 cuts (rectifiers 1 and 6) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 14.9 |
-| loop_rectifier | G4/GF4 and G6/GF6 cuts (rectifiers 4 and 6) at a net input of minus and plus I_U/4 (V_k - 267 mV and V_k) | pm_deg | 11.6 |
-| codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* | 37.7 |
-| replicas | (signoff/copies.toml) vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error | 52 |
-| offset | VX against VREF at VCTRL 0.1, 0.5 and 0.9 V | vx_err_mv (worst magnitude) and each point | 10 |
-| op | (signoff/copies.toml) rectifier and fold operating points at 0.1 and 0.9 V (no row) | in_*, g_*, vsd_* | 8.3 |
+| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 42 (with BP = 11) |
+| ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves, lag_mv_1 to lag_mv_6 (how far the rising half trails the falling one 30 mV above each design knee) | 48 |
+| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) | 1220 (1609 at ff_hot) |
+| settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling | 54 |
+| power | VDD current less IOUT at midscale after 5 us | idd_ua | 16 |
+| powerup | VDD ramp from 0 in 1 us at midscale | t_start_us | 32 |
+| loop_vtoi | VX/FB cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 71 |
+| loop_iref | R/RFB cut at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 59 |
+| loop_summer | B/BG cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 69 |
+| loop_fold | T1/TG1 and T6/TG6 cuts (rectifiers 1 and 6) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 97 |
+| loop_rectifier | G4/GF4 and G6/GF6 cuts (rectifiers 4 and 6) at a net input of minus and plus I_U/4 (V_k - 267 mV and V_k) | pm_deg | 74 |
+| codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* | 175 |
+| replicas | (signoff/copies.toml) vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error | 56 |
+| offset | VX against VREF at VCTRL 0.1, 0.5 and 0.9 V | vx_err_mv (worst magnitude) and each point | 36 |
+| op | (signoff/copies.toml) rectifier and fold operating points at 0.1 and 0.9 V (no row, so `signoff run` skips it; run it with `signoff sim signoff/copies.toml op`) | in_*, g_*, vsd_* | not run in CI |
 
-On a fresh clone with 8 cores, the whole `signoff run signoff/cuneslope.toml` took 257 s of wall time, including the 30 mismatch samples of the law, and all of `.ci/run` took 262 s. Its verdict is SIGNOFF OPEN, because the misses and parts listed in signoff/pending remain.
+On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` took 30 min 36 s of wall time (build/signoff/cuneslope/spec took 1636 s of it, including the 30 mismatch samples of the law). The ripple bench dominates it: with the core extracted, its 50 ps steps over 3 us take 20 to 27 minutes a corner, run side by side. The verdicts are SIGNOFF PASS for signoff/core.toml and signoff/copies.toml and SIGNOFF OPEN for signoff/cuneslope.toml, whose only failing rows are the model, logic and flow rows listed in signoff/pending.
 
 ## Core layout
 
