@@ -22,33 +22,25 @@ foreach end 1 2
   foreach k 1 2 3 4 5 6
     let node = v(xgen.in$k)[length(time) - 1]
     echo in_$name$k = $&node
-    let node = v(xgen.xcore.g1)[length(time) - 1]
+
+    * The gates of rectifiers 4 and 6 and the folds of 1 and 6 are cut ports at this level.
+    set gate = xgen.xcore.g$k
+    set fold = xgen.xcore.t$k
     if $k = 4
-      let node = v(g4)[length(time) - 1]
+      set gate = g4
     end
     if $k = 6
-      let node = v(g6)[length(time) - 1]
+      set gate = g6
+      set fold = t6
     end
-    if $k <> 4
-      if $k <> 6
-        let node = v(xgen.xcore.g$k)[length(time) - 1]
-      end
+    if $k = 1
+      set fold = t1
     end
+    let node = v($gate)[length(time) - 1]
     echo g_$name$k = $&node
     let node = v(VDD)[length(time) - 1] - v(xgen.xcore.xr{$k}.f)[length(time) - 1]
     echo vsd_mt_$name$k = $&node
-    let fold = v(xgen.xcore.xr{$k}.f)[length(time) - 1]
-    if $k = 1
-      let node = fold - v(t1)[length(time) - 1]
-    end
-    if $k = 6
-      let node = fold - v(t6)[length(time) - 1]
-    end
-    if $k <> 1
-      if $k <> 6
-        let node = fold - v(xgen.xcore.t$k)[length(time) - 1]
-      end
-    end
+    let node = v(xgen.xcore.xr{$k}.f)[length(time) - 1] - v($fold)[length(time) - 1]
     echo vsd_mc_$name$k = $&node
     let node = v(VDD)[length(time) - 1] - v(xgen.xcore.xr{$k}.c)[length(time) - 1]
     echo vsd_copy_$name$k = $&node
