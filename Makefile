@@ -34,14 +34,23 @@ cfg:
 cfg-update:
 	yosys -q -c scripts/synth_cfg.tcl
 
-# core.toml reads the drawn core
+# core.toml reads the drawn core. The configurations run side by side, each in its own
+# build/signoff/NAME, so that the short ones finish while cuneslope.toml's ripple bench runs;
+# each log is printed whole when its run ends, and any run that fails fails the target.
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$config:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+		pid=$${entry%%:*}; rest=$${entry#*:}; config=$${rest%%:*}; name=$${rest#*:}; \
+		if wait $$pid; then result=0; else result=$$?; status=1; fi; \
+		echo "signoff run $$config (exit $$result)"; cat build/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 # core layout: Magic draws it from the kit's generators, then the rppd implants are added
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -3,14 +3,15 @@ cuneslope ripple: 50 mVpp 10 MHz square on VDD at midscale
 .include env.inc
 .param vdd=1.2
 
-Vdd VDD 0 PULSE({vdd-0.025} {vdd+0.025} 1u 200p 200p 49.8n 100n)
+* The ripple starts at t=0 from the operating point; ten periods are measured after 1 us of ripple.
+Vdd VDD 0 PULSE({vdd-0.025} {vdd+0.025} 0 200p 200p 49.8n 100n)
 Vctrl vctrl_source 0 0.5015
 Rctrl vctrl_source VCTRL 1k
 xdut VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 cuneslope
 
 .control
 save i(Vcopy) v(VDD) v(xdut.xgen.d) v(xdut.vx) v(xdut.xgen.vpu) v(xdut.xgen.in4) @n.xdut.xgen.xsummer.xmrc.nsg13_lv_nmos[ids]
-tran 50p 3u 1.9u 50p
+tran 50p 2u 0.9u 50p
 
 * log the output and the nodes upstream of the output mirror
 let iout = i(Vcopy)

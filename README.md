@@ -91,7 +91,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 |---|---|---|---|
 | law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 42 (with BP = 11) |
 | ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves, lag_mv_1 to lag_mv_6 (how far the rising half trails the falling one 30 mV above each design knee) | 48 |
-| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) | 1220 (1609 at ff_hot) |
+| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale from t=0, ten periods after 1 us, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) | 1220 (1609 at ff_hot) |
 | settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling | 54 |
 | power | VDD current less IOUT at midscale after 5 us | idd_ua | 16 |
 | powerup | VDD ramp from 0 in 1 us at midscale | t_start_us | 32 |
