@@ -89,23 +89,23 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 
 | bench | what it runs | figures | time at tt in the CI run (s) |
 |---|---|---|---|
-| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 42 (with BP = 11) |
-| ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves, lag_mv_1 to lag_mv_6 (how far the rising half trails the falling one 30 mV above each design knee) | 48 |
-| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale from t=0, ten periods after 1 us, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) | 1220 (1609 at ff_hot) |
-| settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling | 54 |
+| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 55 (with BP = 11, 15) |
+| ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves, lag_mv_1 to lag_mv_6 (how far the rising half trails the falling one 30 mV above each design knee) | 72 |
+| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale from t=0, ten periods after 1 us, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) | 749 (1001 at ff_hot) |
+| settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling | 52 |
 | power | VDD current less IOUT at midscale after 5 us | idd_ua | 16 |
-| powerup | VDD ramp from 0 in 1 us at midscale | t_start_us | 32 |
-| loop_vtoi | VX/FB cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 71 |
-| loop_iref | R/RFB cut at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 59 |
-| loop_summer | B/BG cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 69 |
-| loop_fold | T1/TG1 and T6/TG6 cuts (rectifiers 1 and 6) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 97 |
-| loop_rectifier | G4/GF4 and G6/GF6 cuts (rectifiers 4 and 6) at a net input of minus and plus I_U/4 (V_k - 267 mV and V_k) | pm_deg | 74 |
-| codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* | 175 |
-| replicas | (signoff/copies.toml) vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error | 56 |
-| offset | VX against VREF at VCTRL 0.1, 0.5 and 0.9 V | vx_err_mv (worst magnitude) and each point | 36 |
+| powerup | VDD ramp from 0 in 1 us at midscale | t_start_us | 25 |
+| loop_vtoi | VX/FB cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 58 |
+| loop_iref | R/RFB cut at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 47 |
+| loop_summer | B/BG cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 61 |
+| loop_fold | T1/TG1 and T6/TG6 cuts (rectifiers 1 and 6) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 85 |
+| loop_rectifier | G4/GF4 and G6/GF6 cuts (rectifiers 4 and 6) at a net input of minus and plus I_U/4 (V_k - 267 mV and V_k) | pm_deg | 62 |
+| codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* | 154 |
+| replicas | (signoff/copies.toml) vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error | 83 |
+| offset | VX against VREF at VCTRL 0.1, 0.5 and 0.9 V | vx_err_mv (worst magnitude) and each point | 23 |
 | op | (signoff/copies.toml) rectifier and fold operating points at 0.1 and 0.9 V (no row, so `signoff run` skips it; run it with `signoff sim signoff/copies.toml op`) | in_*, g_*, vsd_* | not run in CI |
 
-On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` took 30 min 36 s of wall time (build/signoff/cuneslope/spec took 1636 s of it, including the 30 mismatch samples of the law). The ripple bench dominates it: with the core extracted, its 50 ps steps over 3 us take 20 to 27 minutes a corner, run side by side. The verdicts are SIGNOFF PASS for signoff/core.toml and signoff/copies.toml and SIGNOFF OPEN for signoff/cuneslope.toml, whose only failing rows are the model, logic and flow rows listed in signoff/pending.
+On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` took 17 min 40 s of wall time (1060 s). `make signoff` runs the three configurations side by side. build/signoff/cuneslope/spec took 1038 s of it, including the 30 mismatch samples of the law, and the ripple bench sets that length: with the core extracted, its 50 ps steps over 2 us take 12 to 17 minutes a corner, run side by side. The verdicts are SIGNOFF PASS for signoff/core.toml and signoff/copies.toml and SIGNOFF OPEN for signoff/cuneslope.toml, whose only failing rows are the model, logic and flow rows listed in signoff/pending.
 
 ## Core layout
 
