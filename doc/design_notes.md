@@ -92,7 +92,7 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 
 **Ramp lag and ripple paths.** The ramp bench prints lag_mv_k, the distance in VCTRL by which the rising half trails the falling half at the current that the falling half has 30 mV above design knee k. The ripple bench logs the peak-to-peak of VX, the VPU line's Vsg and IN4 in mV and Mrc's current in percent of its mean.
 
-**Ripple bench over the run limit.** With the core extracted, the ripple bench's 50 ps steps over 3 us made ff_hot take more than signoff's 30 minutes in a whole run that shared the machine with the crossing runs, and the row got no value. The bench now has `minutes = 60`. Alone on 8 cores, in CI, it took 1220 s at tt and 1609 s at ff_hot, which sets the length of the whole CI run. That made the whole `.ci/run` 30 min 36 s, over its 30 minutes. The bench spent its first microsecond on a quiet supply, which the operating point already gives, so the ripple now starts at t=0 and the same ten periods, after 1 us of ripple, are measured at 1 to 2 us. At tt with the core extracted it gives 3.7909% against 3.79% before. The ripple bench is listed first in signoff/cuneslope.toml so that its three corners start at once, and `make signoff` runs the three configurations side by side. The whole `.ci/run` on a fresh clone then took 17 min 40 s, with the ripple bench at 749 s at tt and 1001 s at ff_hot.
+**Ripple bench over the run limit.** With the core extracted, the ripple bench's 50 ps steps over 3 us made ff_hot take more than signoff's 30 minutes in a whole run that shared the machine with the crossing runs, and the row got no value. The bench now has `minutes = 60`. Alone on 8 cores, in CI, it took 1220 s at tt and 1609 s at ff_hot, which sets the length of the whole CI run. That made the whole `.ci/run` 30 min 36 s, over its 30 minutes. The bench spent its first microsecond on a quiet supply, which the operating point already gives, so the ripple now starts at t=0 and the same ten periods, after 1 us of ripple, are measured at 1 to 2 us. Run alone at tt with the core extracted (`signoff sim signoff/cuneslope.toml ripple --corner tt`), it gives 3.7909% against 3.79% before. The ripple bench is listed first in signoff/cuneslope.toml so that its three corners start at once, and `make signoff` runs the three configurations side by side. The whole `.ci/run` on a fresh clone then took 17 min 40 s, with the ripple bench at 749 s at tt and 1001 s at ff_hot.
 
 **Crossing runs stopped at the first missed row.** signoff sim exits 1 when a row is missed, so `make crossings` stopped after the first crossing with a miss and wrote no table. The loop now goes on, and scripts/crossings.tcl fails only when a crossing wrote no table.
 
