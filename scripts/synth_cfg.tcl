@@ -22,6 +22,12 @@ yosys opt_clean
 yosys stat -liberty $liberty
 yosys write_blif -impltf $blif
 
+# write gate-level Verilog for the logic bench
+if {[info exists ::env(CFG_VERILOG)]} {
+    yosys write_verilog -noattr $::env(CFG_VERILOG)
+    puts "synth_cfg: wrote $::env(CFG_VERILOG)"
+}
+
 # read the pin order of every kit cell
 set stream [open $kit_spice r]
 set order [dict create]
