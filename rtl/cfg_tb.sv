@@ -2,6 +2,8 @@
 
 `timescale 1ns / 1ps
 
+// A breakpoint code moves every knee down by dV/32 (4.17 mV), the step of the I_U/32 and
+// I_U/16 breakpoint legs.
 module cfg_tb #(
     parameter real BP_STEP = 0.4 / 3 / 32,
     parameter real RATIO_TOLERANCE = 1e-3,

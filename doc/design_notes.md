@@ -102,4 +102,4 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 
 **Power grid wider than the first core.** With a core of 35 um, the platform's power grid script stopped with PDN-0185, because its TopMetal1 straps (13.6 um of offset and 40 um of strap width) need more core width than that. The core is now 60 um square in a 95 um die.
 
-**Density markers from the flow's own deck.** `make drc` with the platform's minimal KLayout deck gave 15 markers on the routed decoder, every one a density rule (M1.j/k to M5.j/k, their fill rules, AFil.g and GFil.g) that judges the metal and active cover of the whole layout. The flow's metal fill (USE_FILL) left 13 of them on the 95 um die. These rules belong to the chip after its fill, not to a block of a few cells, so flow/flow.tcl runs the kit's own deck (main and extra rules) with its density rules turned off, which found no marker in `signoff sim signoff/cuneslope.toml flow --corner tt`.
+**Density markers from the flow's own deck.** `make drc` with the platform's minimal KLayout deck gave 15 markers on the decoder routed in a 120 um die, every one a density rule (M1.j/k to M5.j/k, their fill rules, AFil.g and GFil.g) that judges the metal and active cover of the whole layout. The flow's metal fill (USE_FILL) left 13 of them on the 95 um die. These rules belong to the chip after its fill, not to a block of a few cells, so flow/flow.tcl runs the kit's own deck (main and extra rules) with its density rules turned off, which found no marker in `signoff sim signoff/cuneslope.toml flow --corner tt`.
