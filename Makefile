@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: law test scripts rules-test rules cfg cfg-update signoff crossings layout layout-plot clean
+.PHONY: law test scripts rules-test rules cfg cfg-update signoff crossings model-sweep layout layout-plot clean
 
 # main job: the law at the typical corner, through the drawn core
 law: layout
@@ -75,6 +75,17 @@ crossings:
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --schematic --samples 0 --out build/crossings/$$corner || true; \
 	done
 	tclsh scripts/crossings.tcl build/crossings $(CROSSINGS) > doc/crossings.md
+
+# the model's law at every range and breakpoint code in 1 mV steps, outside CI
+# signoff sim exits 1 when a row is missed, which must not stop the record, so the parameter
+# file decides: scripts/model.tcl fails when the run wrote none.
+MODEL_CORNER ?= tt
+
+model-sweep: layout
+	rm -rf build/model_sweep
+	signoff sim signoff/cuneslope.toml model --corner $(MODEL_CORNER) --out build/model_sweep || true
+	tclsh scripts/model.tcl sweep build/model_sweep/spec/model/$(MODEL_CORNER)/model.params $$(git describe --always --dirty) > build/model_sweep.md
+	mv build/model_sweep.md doc/model_sweep.md
 
 clean:
 	rm -rf build
