@@ -5,14 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: law test scripts rules-test rules cfg cfg-update signoff crossings layout layout-plot clean
+.PHONY: law test scripts rules-test plots-test rules cfg cfg-update signoff crossings layout layout-plot plots clean
 
 # main job: the law at the typical corner, through the drawn core
 law: layout
 	signoff sim signoff/cuneslope.toml law --corner tt
 
 # everything CI runs
-test: scripts rules-test cfg layout rules signoff
+test: scripts rules-test plots-test cfg layout rules signoff
 
 scripts:
 	tclsh tests/all.tcl
@@ -20,6 +20,10 @@ scripts:
 # the project's own layout rule measurements
 rules-test:
 	$(PYTHON) tests/rules_test.py
+
+# the datasheet plot script
+plots-test:
+	$(PYTHON) tests/plot_test.py
 
 # LU.b and wide-metal spacing on the drawn core (after make layout)
 rules:
@@ -62,6 +66,14 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
+
+# Datasheet curves in doc/ from a whole signoff run, or from RUN=DIR of signoff sim --out DIR.
+# The script needs matplotlib, which this target installs with pip when it is missing.
+RUN ?= build/signoff/cuneslope
+NOTE ?=
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc --note "$(NOTE)"
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ff_hot_wcs ss_cold_bcs
