@@ -224,7 +224,7 @@ def finish(figure, note, path):
     buffer = BytesIO()
     figure.savefig(buffer, dpi=100, format="png")
     buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
+    Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
     print(f"plot_datasheet: wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
@@ -325,7 +325,8 @@ def plot_settling(pyplot, root, corners, note, path):
         left.plot((times[shown] - STEP_TIME) * 1e9, iout[shown] * 1e6, color=colour, label=run.corner)
         right.plot((times[shown] - STEP_TIME) * 1e9, 100 * (iout[shown] / final - 1), color=colour,
                    label=run.label(f"{delay * 1e9:.0f} ns"))
-        right.plot([delay * 1e9], [0], "o", color=colour, markersize=4)
+        entry = np.interp(STEP_TIME + delay, times, iout)
+        right.plot([delay * 1e9], [100 * (entry / final - 1)], "o", color=colour, markersize=4)
     left.set_xlim(-100, 1500)
     left.set_xlabel("time after the VCTRL step (ns)")
     left.set_ylabel("IOUT (uA)")
