@@ -41,7 +41,7 @@ cfg-update:
 # core.toml reads the drawn core. The configurations run side by side, each in its own
 # build/signoff/NAME, so that the short ones finish while cuneslope.toml's ripple bench runs;
 # each log is printed whole when its run ends, and any run that fails fails the target.
-signoff: layout
+signoff: layout cfg
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@mkdir -p build

@@ -9,6 +9,14 @@ Rctrl vctrl_source VCTRL 1k
 xgen VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 VX VX R R B B T1 T1 G4 G4 T6 T6 G6 G6 lawgen
 
 .control
+* device currents of each fold and its turn-down copy
+set probes = ( all )
+foreach k 1 2 3 4 5 6
+  set probes = ( $probes @n.xgen.xcore.xr{$k}.xmt.nsg13_lv_pmos[ids] @n.xgen.xcore.xr{$k}.xmk.nsg13_lv_pmos[ids] )
+end
+save $probes
+
+set copy_worst = 0
 foreach end 1 2
   if $end = 1
     set name = low
@@ -44,11 +52,26 @@ foreach end 1 2
     echo vsd_mc_$name$k = $&node
     let node = v(VDD)[length(time) - 1] - v(xgen.xcore.xr{$k}.c)[length(time) - 1]
     echo vsd_copy_$name$k = $&node
+
+    * Rectifiers 5 and 6 carry four copies of Mt.
+    let mt = @n.xgen.xcore.xr{$k}.xmt.nsg13_lv_pmos[ids][length(time) - 1]
+    let copy = @n.xgen.xcore.xr{$k}.xmk.nsg13_lv_pmos[ids][length(time) - 1]
+    let copies = 1
+    if $k > 4
+      let copies = 4
+    end
+    let error = 100 * (copy / (copies * mt) - 1)
+    echo copy_err_pct_$name$k = $&error
+    let error = abs(error)
+    if error > $copy_worst
+      set copy_worst = $&error
+    end
     let node = v(VDD)[length(time) - 1] - v(xgen.xcore.xr{$k}.a)[length(time) - 1]
     echo vsd_starve_p_$name$k = $&node
     let node = v(xgen.xcore.xr{$k}.b)[length(time) - 1]
     echo vds_starve_n_$name$k = $&node
   end
 end
+echo copy_err_pct = $copy_worst
 .endc
 .end

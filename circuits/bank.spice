@@ -461,14 +461,14 @@ XMo4g S D4 VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMo4h S D4 VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * segment 5
-XMd5 D5 D5 VSS VSS sg13_lv_nmos w=1.2735u l=2u as=0.433p ad=0.433p ps=3.227u pd=3.227u $ fed by a fourfold copy, W_5/4 = 3.405 against four outputs
+XMd5 D5 D5 VSS VSS sg13_lv_nmos w=1.3112u l=2u as=0.4458p ad=0.4458p ps=3.302u pd=3.302u $ fed by a fourfold copy, W_5/4 = 3.405 against four outputs
 XMo5a S D5 VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMo5b S D5 VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMo5c S D5 VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMo5d S D5 VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * segment 6
-XMd6 D6 D6 VSS VSS sg13_lv_nmos w=0.6213u l=2u as=0.2112p ad=0.2112p ps=1.923u pd=1.923u $ fed by a fourfold copy, W_6/4 = 6.057 against six outputs
+XMd6 D6 D6 VSS VSS sg13_lv_nmos w=0.6411u l=2u as=0.218p ad=0.218p ps=1.962u pd=1.962u $ fed by a fourfold copy, W_6/4 = 6.057 against six outputs
 XMo6a S D6 VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMo6b S D6 VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMo6c S D6 VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u

@@ -28,6 +28,6 @@ XMs8 Q VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * turn-down copy
 XMk C TG VDD VDD sg13_lv_pmos w={copies*4u} l=2u ng={copies} as={copies*1.36p} ad={copies*1.36p} ps={copies*8.68u} pd={copies*8.68u} $ copies of Mt
-XMkc O VBC C VDD sg13_lv_pmos w={copies*8u} l=1u ng={copies*2} as={copies*2.72p} ad={copies*1.52p} ps={copies*17.36u} pd={copies*8.76u} $ copies of Mc, so C equals F at idle and moves little in weak inversion
+XMkc O VBC C VDD sg13_lv_pmos w={copies*16u} l=0.5u ng={copies*2} as={copies*5.44p} ad={copies*3.04p} ps={copies*33.36u} pd={copies*16.76u} $ four times Mc's W/L, so C rises less with the copy's current and the copy's Vsd stays near Mt's
 
 .ends rectifier

@@ -12,7 +12,7 @@ set devices {
     rectifier Mt    pmos 4      2    1   fold     F    TG   VDD
     rectifier Mc    pmos 4      1    2   supply   T    VBC  F
     rectifier Mk    pmos 4      2    c   fold     C    TG   VDD
-    rectifier Mkc   pmos 4      1    2c  supply   O    VBC  C
+    rectifier Mkc   pmos 8      0.5  2c  supply   O    VBC  C
     rectifier Mp    pmos 8      0.25 4   follower VSS  GF   IN
     rectifier Min   nmos 1      1    1   sink     G    IN   B
     rectifier Msn   nmos 5      2    1   sink     B    VBN  VSS
@@ -63,9 +63,9 @@ set devices {
     bank      Mo3   nmos 0.75   2    4   mirror   S    D3   VSS
     bank      Md4   nmos 0.4892 2    1   mirror   D4   D4   VSS
     bank      Mo4   nmos 0.5    2    8   mirror   S    D4   VSS
-    bank      Md5   nmos 1.2735 2    1   mirror   D5   D5   VSS
+    bank      Md5   nmos 1.3112 2    1   mirror   D5   D5   VSS
     bank      Mo5   nmos 1.2    2    4   mirror   S    D5   VSS
-    bank      Md6   nmos 0.6213 2    1   mirror   D6   D6   VSS
+    bank      Md6   nmos 0.6411 2    1   mirror   D6   D6   VSS
     bank      Mo6   nmos 0.7    2    6   mirror   S    D6   VSS
     bank      Rbc   rppd 0.5    20.5 12  passive  VDD  FR   -
     bank      Cbc   cmim 10     10   1   passive  VBC  VDD  -

@@ -12,6 +12,8 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 **Replica error from the master cascode.** At VX = 0.4 V the master's NMOS cascode was near triode and moved the master's drain 4 to 13 mV away from the replicas'. Narrower cascodes (w = 0.5 um, l = 2 um) fixed tt and ss_cold, but the error reaches 0.56% at ff_hot against 0.5% (the replica_accuracy row), because VCN does not track VBN there.
 
+**Replica error at ff, 1.08 V, 85 C.** The crossing runs gave 0.519% against the 0.5% of replica_accuracy at that crossing, with the NMOS output units of the replicas within 26 mV of their saturation knee. The resistor under the VCX replica is now 280 kOhm instead of 240 kOhm, which lifts VCX by about 40 mV and gives the units that much more Vds. On the schematic the replicas bench then gives 0.270% at that crossing, 0.159% at ss_cold and 0.254% at ff_hot (0.452% before), and the offset bench (both on a copy made before the turn-down copy repair below) 1.83 mV at ss_cold and 1.14 mV at ff_hot, as before.
+
 **iref loop unstable.** With the OTA compensated for vtoi, the iref loop (gain of about gm x 200 kOhm after the OTA) had negative phase margin. Miller capacitors of 1 pF from VPU to GP and GN and a 100 kOhm plus 5 pF zero at R give 51 degrees at ss_cold.
 
 **Narrow copies run high.** A w = 1 um copy of the w = 8 um VPU master ran 15% high from the narrow-width effect. Copies were first made at least 2 um wide and scaled by length. Every copy of I_U is now built of repeated unit devices instead (see "Copies of I_U off at the corners").
@@ -55,6 +57,10 @@ Each entry is a failure met while the generator was brought up, first at the typ
 **Inverter not starved at ss_cold.** XMip (4 um x 1 um) and XMin (0.5 um x 2 um) needed more than 1.08 V with IN near 0.53 V, so XMsp had 44 to 48 mV of Vsd and was a resistor. The trip point of every IN then followed VDD at 0.49 V/V, even at DC. XMip is now 16 um x 0.5 um and XMin 1 um x 1 um, which puts IN at 0.47 V at ss_cold (0.40 V at ff_hot) and leaves XMsp 0.14 V. IN moves 0.16 V/V at DC and 0.13 V/V at 10 MHz. XMsn stays in triode on purpose, as the degeneration of XMin.
 
 **Rising ramp late at every knee.** The net input current starts from zero at a knee, and G must cross the dead zone first. Mp's gate-to-well capacitance sits between G and IN, so the inverter's gain multiplies it at IN, and the crossing waits for the input current to deliver that charge. At ss_cold the rising half lagged 28, 21, 18, 7, 4 and 4 mV behind the falling half above knees 1 to 6. Halving Mp's width cut knee 2 to 15 mV and halving Mn changed nothing. Mp is now 32 um x 0.25 um in four fingers (8 um2 of gate instead of 32), whose Vsg at 2.5 uA is only 22 mV higher, and the lags are 18.7, 12.1, 8.2, 5.2, 4.2 and 3.6 mV (ramp bench, lag_mv). A 48 um width gave 19.9 mV at knee 1. Knee 1 sits at 0.101 V at ss_cold, so the rising half stays flat up to about 0.12 V and the ramp still misses there (1.53 dB). With knee 1 moved to 0.055 V in a trial copy of the bank, the same ramp gives 0.43 dB rising and 0.34 dB falling (0.52 and 0.32 dB with the former followers).
+
+**Turn-down copy low at the top of its segment.** The copy's cascode was a copy of Mc on VBC, so C equalled F only at idle. The copy carries Mt's current, up to nine times I_Q, while Mc carries I_Q alone, so the copy cascode's Vsg rose with the current in weak inversion and left the copy of segment 1 at 0.16 V of Vsd against Mt's 0.25 V at ff_hot, VCTRL 0.9 V. The copy then ran 10.4% below Mt (op bench on a copy of the schematic, device currents). The model bench saw it as segment 1 passing 0.98 of its follower's increment at low current and 0.80 in segment 6. A fixed gate can hold C on F at one current only, so the copy cascode is now four times Mc's W/L, which puts the copy's Vsd a little above Mt's at idle and a little below it at the top. Three sizes were run at ff_hot on the schematic: three times Mc's width gave -2.3% at the top, four times its width -1.4%, and four times its W/L at half its length -2.1%. Four times the width needs 32 fingers in the supply row of rectifiers 5 and 6, which made the drawn core 1218 um wide instead of 170 um, so the half-length device (16 um / 0.5 um a copy, in the row's 8 um fingers) was kept. The op bench now prints each copy's error against Mt and the worst as copy_err_pct, which the turn_down_copy row holds to 3%: 1.34% at tt on the schematic, and 0.90% at ss_cold and 2.12% at ff_hot on the trial copy.
+
+**Weights 5 and 6 high after the copy repair.** The diode widths of the weight mirror had been scaled from the segment slopes with the old copy's loss in them. With the repaired copy, the model bench (extracted core, tt) gave W_5 and W_6 3.0% and 3.2% above their design ratios, and W_1 to W_4 within 1.5%. The diodes of segments 5 and 6 were widened by the same 3.0% and 3.2% (1.3112 um and 0.6411 um), which gives a worst weight of 1.47% at tt (W_1). The weights are still set this way from the slopes at tt, not built as unit ratios (see signoff/pending).
 
 ## Summer and output
 
