@@ -9,6 +9,10 @@ Vctrl vctrl_source 0 0.5015
 Rctrl vctrl_source VCTRL 1k
 xdut VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 cuneslope
 
+* Coupling of the IOUT route to VDD, none unless a run sets c_route (--at c_route=30f).
+.param c_route=0
+Croute IOUT VDD {c_route}
+
 .control
 save i(Vcopy) v(VDD) v(xdut.xgen.d) v(xdut.vx) v(xdut.xgen.vpu) v(xdut.xgen.in4) @n.xdut.xgen.xsummer.xmrc.nsg13_lv_nmos[ids]
 tran 50p 2u 0.9u 50p

@@ -432,25 +432,25 @@ XMr6_64 R6 VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMr6c D6 VNC R6 VSS sg13_lv_nmos w=19.2u l=2u ng=64 as=3.738p ad=3.648p ps=44.72u pd=43.52u
 
 * segment 1
-XMd1 D1 D1 VSS VSS sg13_lv_nmos w=0.9177u l=2u as=0.312p ad=0.312p ps=2.515u pd=2.515u $ W_1 = 3.113 against three outputs, trimmed for the 0.1 V Vds step to S
+XMd1 D1 D1 VSS VSS sg13_lv_nmos w=0.9378u l=2u as=0.3189p ad=0.3189p ps=2.556u pd=2.556u $ W_1 = 3.113 against three outputs, trimmed for the 0.1 V Vds step to S
 XMo1a S D1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo1b S D1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo1c S D1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * segment 2
-XMd2 D2 D2 VSS VSS sg13_lv_nmos w=0.7795u l=2u as=0.265p ad=0.265p ps=2.239u pd=2.239u $ W_2 = 2.423 against two outputs
+XMd2 D2 D2 VSS VSS sg13_lv_nmos w=0.7906u l=2u as=0.2688p ad=0.2688p ps=2.261u pd=2.261u $ W_2 = 2.423 against two outputs
 XMo2a S D2 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo2b S D2 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * segment 3
-XMd3 D3 D3 VSS VSS sg13_lv_nmos w=0.6525u l=2u as=0.2218p ad=0.2218p ps=1.985u pd=1.985u $ W_3 = 4.309 against four outputs
+XMd3 D3 D3 VSS VSS sg13_lv_nmos w=0.6661u l=2u as=0.2265p ad=0.2265p ps=2.012u pd=2.012u $ W_3 = 4.309 against four outputs
 XMo3a S D3 VSS VSS sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMo3b S D3 VSS VSS sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMo3c S D3 VSS VSS sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMo3d S D3 VSS VSS sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * segment 4
-XMd4 D4 D4 VSS VSS sg13_lv_nmos w=0.4892u l=2u as=0.1663p ad=0.1663p ps=1.658u pd=1.658u $ W_4 = 7.662 against eight outputs
+XMd4 D4 D4 VSS VSS sg13_lv_nmos w=0.4974u l=2u as=0.1691p ad=0.1691p ps=1.675u pd=1.675u $ W_4 = 7.662 against eight outputs
 XMo4a S D4 VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMo4b S D4 VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMo4c S D4 VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -461,14 +461,14 @@ XMo4g S D4 VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMo4h S D4 VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * segment 5
-XMd5 D5 D5 VSS VSS sg13_lv_nmos w=1.3112u l=2u as=0.4458p ad=0.4458p ps=3.302u pd=3.302u $ fed by a fourfold copy, W_5/4 = 3.405 against four outputs
+XMd5 D5 D5 VSS VSS sg13_lv_nmos w=1.3256u l=2u as=0.4507p ad=0.4507p ps=3.331u pd=3.331u $ fed by a fourfold copy, W_5/4 = 3.405 against four outputs
 XMo5a S D5 VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMo5b S D5 VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMo5c S D5 VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMo5d S D5 VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * segment 6
-XMd6 D6 D6 VSS VSS sg13_lv_nmos w=0.6411u l=2u as=0.218p ad=0.218p ps=1.962u pd=1.962u $ fed by a fourfold copy, W_6/4 = 6.057 against six outputs
+XMd6 D6 D6 VSS VSS sg13_lv_nmos w=0.6482u l=2u as=0.2204p ad=0.2204p ps=1.976u pd=1.976u $ fed by a fourfold copy, W_6/4 = 6.057 against six outputs
 XMo6a S D6 VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMo6b S D6 VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMo6c S D6 VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u

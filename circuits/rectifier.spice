@@ -27,7 +27,11 @@ XMs7 Q VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs8 Q VNU VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * turn-down copy
+* The copy cascode carries Mt's current, up to nine times Mc's, from one fixed gate, so C can
+* equal F at one current only. Four times Mc's W/L and no body effect put the copy's Vsd
+* 0.1 V above Mt's at idle and on it at the top. The well on C also keeps the drain junction,
+* and so VDD, off the bank diode at O.
 XMk C TG VDD VDD sg13_lv_pmos w={copies*4u} l=2u ng={copies} as={copies*1.36p} ad={copies*1.36p} ps={copies*8.68u} pd={copies*8.68u} $ copies of Mt
-XMkc O VBC C VDD sg13_lv_pmos w={copies*16u} l=0.5u ng={copies*2} as={copies*5.44p} ad={copies*3.04p} ps={copies*33.36u} pd={copies*16.76u} $ four times Mc's W/L, so C rises less with the copy's current and the copy's Vsd stays near Mt's
+XMkc O VBC C C sg13_lv_pmos w={copies*16u} l=0.5u ng={copies*2} as={copies*5.44p} ad={copies*3.04p} ps={copies*33.36u} pd={copies*16.76u} $ four times Mc's W/L, in its own well on C
 
 .ends rectifier

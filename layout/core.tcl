@@ -12,7 +12,7 @@ set devices {
     rectifier Mt    pmos 4      2    1   fold     F    TG   VDD
     rectifier Mc    pmos 4      1    2   supply   T    VBC  F
     rectifier Mk    pmos 4      2    c   fold     C    TG   VDD
-    rectifier Mkc   pmos 8      0.5  2c  supply   O    VBC  C
+    rectifier Mkc   pmos 8      0.5  2c  copy     O    VBC  C
     rectifier Mp    pmos 8      0.25 4   follower VSS  GF   IN
     rectifier Min   nmos 1      1    1   sink     G    IN   B
     rectifier Msn   nmos 5      2    1   sink     B    VBN  VSS
@@ -55,17 +55,17 @@ set devices {
     bank      Mr5c  nmos 0.3    2    64  cascode  D5   VNC  R5
     bank      Mr6c  nmos 0.3    2    64  cascode  D6   VNC  R6
     bank      Mfc   nmos 0.3    2    29  cascode  S    VNC  FL
-    bank      Md1   nmos 0.9177 2    1   mirror   D1   D1   VSS
+    bank      Md1   nmos 0.9378 2    1   mirror   D1   D1   VSS
     bank      Mo1   nmos 1      2    3   mirror   S    D1   VSS
-    bank      Md2   nmos 0.7795 2    1   mirror   D2   D2   VSS
+    bank      Md2   nmos 0.7906 2    1   mirror   D2   D2   VSS
     bank      Mo2   nmos 1      2    2   mirror   S    D2   VSS
-    bank      Md3   nmos 0.6525 2    1   mirror   D3   D3   VSS
+    bank      Md3   nmos 0.6661 2    1   mirror   D3   D3   VSS
     bank      Mo3   nmos 0.75   2    4   mirror   S    D3   VSS
-    bank      Md4   nmos 0.4892 2    1   mirror   D4   D4   VSS
+    bank      Md4   nmos 0.4974 2    1   mirror   D4   D4   VSS
     bank      Mo4   nmos 0.5    2    8   mirror   S    D4   VSS
-    bank      Md5   nmos 1.3112 2    1   mirror   D5   D5   VSS
+    bank      Md5   nmos 1.3256 2    1   mirror   D5   D5   VSS
     bank      Mo5   nmos 1.2    2    4   mirror   S    D5   VSS
-    bank      Md6   nmos 0.6411 2    1   mirror   D6   D6   VSS
+    bank      Md6   nmos 0.6482 2    1   mirror   D6   D6   VSS
     bank      Mo6   nmos 0.7    2    6   mirror   S    D6   VSS
     bank      Rbc   rppd 0.5    20.5 12  passive  VDD  FR   -
     bank      Cbc   cmim 10     10   1   passive  VBC  VDD  -
@@ -98,6 +98,7 @@ set rows {
     punit    VDD VDD bank      centroid dummy
     sink     -   VSS rectifier plain    -
     follower IN  IN  rectifier plain    -
+    copy     C   C   rectifier plain    -
     supply   VDD VDD rectifier centroid -
     fold     VDD VDD rectifier centroid -
 }
@@ -390,7 +391,7 @@ proc arrange {groups order ends supply} {
     return $members
 }
 
-# Segments of each row: column, orientation, instances, and the net of an IN well
+# Segments of each row: column, orientation, instances, and the net of a well on IN or C
 set segments_by_row [dict create]
 set column 0
 foreach {inst copies in g gf t tg o orientation} $rectifiers {
@@ -404,7 +405,8 @@ foreach {inst copies in g gf t tg o orientation} $rectifiers {
         }
         set members [arrange $groups $order $ends [expr {$well eq "VDD" ? "VDD" : "VSS"}]]
         if {$orientation eq "mirrored"} {set members [lreverse $members]}
-        dict lappend segments_by_row $row [list $column $orientation $members $in]
+        set well_net [rectifier_net $tap $inst [list $in $g $gf $t $tg $o]]
+        dict lappend segments_by_row $row [list $column $orientation $members $well_net]
     }
     incr column
 }
@@ -544,7 +546,7 @@ foreach {row well tap block order ends} $layout_rows {
             set x [expr {$x1 + $tap_margin}]
         }
         if {$tap ne "-"} {
-            set tap_net [expr {$tap eq "IN" ? $segment_net : $tap}]
+            set tap_net [expr {$tap in {IN C} ? $segment_net : $tap}]
             set well_net [expr {$well eq "-" ? "" : $tap_net}]
             lappend taps [list $row $x1 $x2 $pin_x $well_net $tap_net]
         }

@@ -58,9 +58,14 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 **Rising ramp late at every knee.** The net input current starts from zero at a knee, and G must cross the dead zone first. Mp's gate-to-well capacitance sits between G and IN, so the inverter's gain multiplies it at IN, and the crossing waits for the input current to deliver that charge. At ss_cold the rising half lagged 28, 21, 18, 7, 4 and 4 mV behind the falling half above knees 1 to 6. Halving Mp's width cut knee 2 to 15 mV and halving Mn changed nothing. Mp is now 32 um x 0.25 um in four fingers (8 um2 of gate instead of 32), whose Vsg at 2.5 uA is only 22 mV higher, and the lags are 18.7, 12.1, 8.2, 5.2, 4.2 and 3.6 mV (ramp bench, lag_mv). A 48 um width gave 19.9 mV at knee 1. Knee 1 sits at 0.101 V at ss_cold, so the rising half stays flat up to about 0.12 V and the ramp still misses there (1.53 dB). With knee 1 moved to 0.055 V in a trial copy of the bank, the same ramp gives 0.43 dB rising and 0.34 dB falling (0.52 and 0.32 dB with the former followers).
 
-**Turn-down copy low at the top of its segment.** The copy's cascode was a copy of Mc on VBC, so C equalled F only at idle. The copy carries Mt's current, up to nine times I_Q, while Mc carries I_Q alone, so the copy cascode's Vsg rose with the current in weak inversion and left the copy of segment 1 at 0.16 V of Vsd against Mt's 0.25 V at ff_hot, VCTRL 0.9 V. The copy then ran 10.4% below Mt (op bench on a copy of the schematic, device currents). The model bench saw it as segment 1 passing 0.98 of its follower's increment at low current and 0.80 in segment 6. A fixed gate can hold C on F at one current only, so the copy cascode is now four times Mc's W/L, which puts the copy's Vsd a little above Mt's at idle and a little below it at the top. Three sizes were run at ff_hot on the schematic: three times Mc's width gave -2.3% at the top, four times its width -1.4%, and four times its W/L at half its length -2.1%. Four times the width needs 32 fingers in the supply row of rectifiers 5 and 6, which made the drawn core 1218 um wide instead of 170 um, so the half-length device (16 um / 0.5 um a copy, in the row's 8 um fingers) was kept. The op bench now prints each copy's error against Mt and the worst as copy_err_pct, which the turn_down_copy row holds to 3%: 1.34% at tt on the schematic, and 0.90% at ss_cold and 2.12% at ff_hot on the trial copy.
+**Turn-down copy low at the top of its segment.** The copy's cascode was a copy of Mc on VBC, so C equalled F only at idle. The copy carries Mt's current, up to nine times I_Q, while Mc carries I_Q alone, so the copy cascode's Vsg rose with the current in weak inversion and left the copy of segment 1 at 0.16 V of Vsd against Mt's 0.25 V at ff_hot, VCTRL 0.9 V. The copy then ran 10.4% below Mt (op bench on a copy of the schematic, device currents). The model bench saw it as segment 1 passing 0.98 of its follower's increment at low current and 0.80 in segment 6. A fixed gate can hold C on F at one current only, so the copy cascode was widened. On the schematic at ff_hot, three times Mc's width gave -2.3% at the top, four times its width -1.4%, and four times its W/L at half its length -2.1%. Four times the width needs 32 fingers in the supply row of rectifiers 5 and 6, which made the drawn core 1218 um wide instead of 170 um. The wider cascodes also raised the supply ripple on the schematic at ss_cold, from 1.88% to 2.20% at four times the W/L and 2.86% at 16 um by 1 um fingers, because their drain junctions, in the VDD well, couple VDD onto the bank diodes at O. A larger VBC capacitor (25.5 um plate) changed nothing, which rules out the VBC line. The copy cascode now has four times Mc's W/L at half its length (16 um by 0.5 um a copy) in its own n-well on C, in a row of its own. Without body effect its Vsg is lower, so at ff_hot the copy sits 0.1 V above Mt's Vsd at idle and on it at the top, and runs 0.09 to 0.90% high, and its drain junction now couples O to C instead of VDD. The ripple bench then gives 1.92% at ss_cold on the schematic. The same well on C with the old 8 um by 1 um cascode gave -5.5% at the top and 1.76%. The op bench prints each copy's error against Mt and the worst as copy_err_pct, which the turn_down_copy row holds to 3% at every corner.
 
-**Weights 5 and 6 high after the copy repair.** The diode widths of the weight mirror had been scaled from the segment slopes with the old copy's loss in them. With the repaired copy, the model bench (extracted core, tt) gave W_5 and W_6 3.0% and 3.2% above their design ratios, and W_1 to W_4 within 1.5%. The diodes of segments 5 and 6 were widened by the same 3.0% and 3.2% (1.3112 um and 0.6411 um), which gives a worst weight of 1.47% at tt (W_1). The weights are still set this way from the slopes at tt, not built as unit ratios (see signoff/pending).
+**Weights high after the copy repair.** The diode widths of the weight mirror had been scaled from the segment slopes with the old copy's loss in them. With the repaired copy, the model bench (extracted core, tt) gave every weight 1.1 to 2.2% above its design ratio (worst W_1, 2.19%). Each diode was widened by its own weight's excess, which gives a worst weight of 0.73% at tt. The weights are still set this way from the slopes at tt, not built as unit ratios (see signoff/pending and the next entry).
+
+**Weight mirror diodes above S.** Each segment diode sits at its own Vgs, 0.26 to 0.42 V over its segment at tt, while its output legs sit at S (0.28 V). A weak-inversion NMOS at L = 2 um changes its current by about 4% for 0.1 V of Vds, so the mirror ratio falls as the segment's current rises. With the diodes drawn at their design width ratios, the model bench (schematic core, tt) gives weights 3 to 7.7% low. Unit ratios are not practical here, because the design weights are irrational and a close unit ratio (28 to 9 for W_1) needs several times the output width, whose leakage the idle_leak row allows only about 0.3 uA at ff_hot. Three ways have been tried:
+- Diode widths scaled from the simulated segment slopes at tt (the committed design): worst weight 0.73% at tt (extracted core). Before the last copy repair, the same method gave 1.47% at tt and 10.6% at ff_hot on the schematic, where W_6 was low and W_2 high.
+- Output legs four times longer at the same width (see "Idle leak at ff_hot"): the diodes then sat up to 0.26 V above S at ss_cold and IOUT at 0.9 V fell 17% at ff_hot.
+- A cascode on each diode, biased from a stack of a replica of the summer's booster and a diode of cascode density (fed by two VBP units), with the diodes at their design width ratios: worst weight 1.97% at tt and 7.8% at ff_hot on the schematic (W_2 high at ff_hot in both this and the committed design), at the cost of nine devices, a new bias line and a VBP port on the bank. It holds the diode's drain near S, but leaves no margin at tt, so it was not kept.
 
 ## Summer and output
 
