@@ -12,7 +12,7 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 **Replica error from the master cascode.** At VX = 0.4 V the master's NMOS cascode was near triode and moved the master's drain 4 to 13 mV away from the replicas'. Narrower cascodes (w = 0.5 um, l = 2 um) fixed tt and ss_cold, but the error reaches 0.56% at ff_hot against 0.5% (the replica_accuracy row), because VCN does not track VBN there.
 
-**Replica error at ff, 1.08 V, 85 C.** The crossing runs gave 0.519% against the 0.5% of replica_accuracy at that crossing, with the NMOS output units of the replicas within 26 mV of their saturation knee. The resistor under the VCX replica is now 280 kOhm instead of 240 kOhm, which lifts VCX by about 40 mV and gives the units that much more Vds. On the schematic the replicas bench then gives 0.270% at that crossing, 0.159% at ss_cold and 0.254% at ff_hot (0.452% before), and the offset bench (both on a copy made before the turn-down copy repair below) 1.83 mV at ss_cold and 1.14 mV at ff_hot, as before.
+**Replica error at ff, 1.08 V, 85 C.** The crossing runs gave 0.519% against the 0.5% of replica_accuracy at that crossing, with the NMOS output units of the replicas within 26 mV of their saturation knee. The resistor under the VCX replica sets the units' Vds, and its drop follows the rppd spread. At 280 kOhm instead of 240 kOhm the replicas bench gave 0.270% at that crossing (bcs resistors), but 0.516% at ff, 1.32 V, 85 C with wcs resistors, where it had been 0.242%, because the higher VCX pushes the master's cascode toward triode there. The resistor is now 260 kOhm: 0.365% at the first crossing, 0.327% at the second, 0.321% at ff_hot and 0.161% at ss_cold (replicas bench, schematic). A VCX made from a device drop instead of a resistor would follow the units and not the resistor, and was not tried.
 
 **iref loop unstable.** With the OTA compensated for vtoi, the iref loop (gain of about gm x 200 kOhm after the OTA) had negative phase margin. Miller capacitors of 1 pF from VPU to GP and GN and a 100 kOhm plus 5 pF zero at R give 51 degrees at ss_cold.
 
@@ -72,6 +72,8 @@ Each entry is a failure met while the generator was brought up, first at the typ
 **Summer over-compensated.** A 2.4 pF capacitor on the booster output gave 83 to 91 degrees but a 1.8 MHz crossover, and B slewed slowly. It is now 1.1 pF, giving about 4 MHz and 89 degrees or more.
 
 **Supply ripple over 2%.** Mrc's drain and gate-drain capacitance (40 um wide) coupled VDD steps onto the outmirror gate line. Mrc was narrowed to 20 um and the gate-line capacitor raised from 2 to 3 pF. The whole circuit still showed 4.0% at tt and 5.2% at ss_cold against the 5% row, because most of the ripple entered upstream. With the converter, reference and inverter paths mended (see above), Mrc's current still moves 8 to 11% peak to peak at 10 MHz, and the gate-line capacitor, with the diode's 3 kOhm at midscale, is the filter that remains. It is now 10 pF (a 5 MHz pole), which gives 1.28% at tt, 1.60% at ss_cold and 1.93% at ff_hot, and adds about 15 ns to the settling.
+
+**IOUT capacitor against the route's coupling.** The output mirror is not drawn, so the coupling of IOUT and its route to VDD cannot be extracted. The ripple bench takes it as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every signoff run. With the 4 pF IOUT capacitor, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, twice the top of the architecture's estimate, so each 10 fF adds about 0.19% at the worst corner. A larger capacitor would slow the settling at the bottom of the range, where the load's 1/gm is largest. The 4 pF stays, and the datasheet gives the coupling that the route may add.
 
 **Decoder output on an input net.** ENB2 equals RNG1, and a SPICE subcircuit cannot join two ports without an element between them, so synthesis inserts a buffer (insbuf) on that output.
 
