@@ -13,8 +13,8 @@ XCc VX LOWG cap_cmim w=14.1u l=14.1u                                            
 * VCX sits one cascode Vgs above a resistor drop, so the output units keep their Vds clear of
 * the saturation knee at every corner. The global VCN is too high for VX at ff_hot. The drop
 * follows the rppd spread, so it is set between the crossings it must serve: 240 kOhm left the
-* units within 26 mV of their knee at ff, 1.08 V, 85 C with bcs resistors, and 280 kOhm pushed
-* the master's cascode toward triode at ff, 1.32 V, 85 C with wcs resistors.
+* units within 26 mV of their knee at ff, 1.08 V, 85 C with bcs resistors, and 280 kOhm let the
+* replica error reach 0.52% at ff, 1.32 V, 85 C with wcs resistors, where the drop is largest.
 XMl1 VCX VBP VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; one VBP unit, 1 uA
 XMl2 VCX VCX XS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u           ; cascode replica at output unit density
 XRl XS VSS VSS rppd w=0.5u l=512u b=0                                                      ; 260 kOhm, 0.26 V at 1 uA

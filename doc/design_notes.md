@@ -12,7 +12,7 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 **Replica error from the master cascode.** At VX = 0.4 V the master's NMOS cascode was near triode and moved the master's drain 4 to 13 mV away from the replicas'. Narrower cascodes (w = 0.5 um, l = 2 um) fixed tt and ss_cold, but the error reaches 0.56% at ff_hot against 0.5% (the replica_accuracy row), because VCN does not track VBN there.
 
-**Replica error at ff, 1.08 V, 85 C.** The crossing runs gave 0.519% against the 0.5% of replica_accuracy at that crossing, with the NMOS output units of the replicas within 26 mV of their saturation knee. The resistor under the VCX replica sets the units' Vds, and its drop follows the rppd spread. At 280 kOhm instead of 240 kOhm the replicas bench gave 0.270% at that crossing (bcs resistors), but 0.516% at ff, 1.32 V, 85 C with wcs resistors, where it had been 0.242%, because the higher VCX pushes the master's cascode toward triode there. The resistor is now 260 kOhm: 0.365% at the first crossing, 0.327% at the second, 0.321% at ff_hot and 0.161% at ss_cold (replicas bench, schematic). A VCX made from a device drop instead of a resistor would follow the units and not the resistor, and was not tried.
+**Replica error at ff, 1.08 V, 85 C.** The crossing runs gave 0.519% against the 0.5% of replica_accuracy at that crossing, with the NMOS output units of the replicas within 26 mV of their saturation knee. The resistor under the VCX replica sets the units' Vds, and its drop follows the rppd spread. At 280 kOhm instead of 240 kOhm the replicas bench gave 0.270% at that crossing (bcs resistors), but 0.516% at ff, 1.32 V, 85 C with wcs resistors, where the drop is largest and where 240 kOhm had given 0.242%. Which device of the output pair runs short there was not probed. The resistor is now 260 kOhm: 0.365% at the first crossing, 0.327% at the second, 0.321% at ff_hot and 0.161% at ss_cold (replicas bench, schematic). A VCX made from a device drop instead of a resistor would follow the units and not the resistor, and was not tried.
 
 **iref loop unstable.** With the OTA compensated for vtoi, the iref loop (gain of about gm x 200 kOhm after the OTA) had negative phase margin. Miller capacitors of 1 pF from VPU to GP and GN and a 100 kOhm plus 5 pF zero at R give 51 degrees at ss_cold.
 
