@@ -10,34 +10,34 @@ Ss devices, 1.08 V, 85 C, resistors and capacitors wcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.19813 | dB | ss_hot_low | 0.19813 | 0.19813 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.19813 | dB | ss_hot_low | 0.19813 | 0.19813 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.23028 | dB | ss_hot_low | 0.23028 | 0.23028 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.23028 | dB | ss_hot_low | 0.23028 | 0.23028 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ss_hot_low | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.336 | dB | ss_hot_low | 29.336 | 29.336 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.295 | uA | ss_hot_low | 10.295 | 10.295 | met on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.9043 | us | ss_hot_low | 3.9043 | 3.9043 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 81.645 | deg | ss_hot_low | 81.645 | 81.645 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.549 | dB | ss_hot_low | 29.549 | 29.549 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.604 | uA | ss_hot_low | 10.604 | 10.604 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.7882 | us | ss_hot_low | 3.7882 | 3.7882 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 81.358 | deg | ss_hot_low | 81.358 | 81.358 | met on the schematic |
 | phase margin of the unit-current reference loop | at least 45 | 78.952 | deg | ss_hot_low | 78.952 | 78.952 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.052 | deg | ss_hot_low | 90.052 | 90.052 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 56.086 | deg | ss_hot_low | 56.086 | 56.086 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 69.785 | deg | ss_hot_low | 69.785 | 69.785 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.27145 | dB | ss_hot_low bp0=1 bp1=1 | 0.27145 | 0.27145 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.071 | deg | ss_hot_low | 90.071 | 90.071 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 53.478 | deg | ss_hot_low | 53.478 | 53.478 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 69.765 | deg | ss_hot_low | 69.765 | 69.765 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.32709 | dB | ss_hot_low bp0=1 bp1=1 | 0.32709 | 0.32709 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ss_hot_low bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 50.141 | nA | ss_hot_low | 50.141 | 50.141 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 92.314 | deg | ss_hot_low temp=-20 vdd=1.32 | 92.314 | 92.314 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 50.521 | nA | ss_hot_low | 50.521 | 50.521 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 92.313 | deg | ss_hot_low temp=-20 vdd=1.32 | 92.313 | 92.313 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9995 |  | ss_hot_low | 1.9995 | 1.9995 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9994 |  | ss_hot_low | 1.9994 | 1.9994 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50025 |  | ss_hot_low | 0.50025 | 0.50025 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.5001 |  | ss_hot_low | 0.5001 | 0.5001 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25037 |  | ss_hot_low | 0.25037 | 0.25037 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25009 |  | ss_hot_low | 0.25009 | 0.25009 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2152 | mV | ss_hot_low | 4.2152 | 4.2152 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4297 | mV | ss_hot_low | 8.4297 | 8.4297 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9993 |  | ss_hot_low | 1.9993 | 1.9993 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50024 |  | ss_hot_low | 0.50024 | 0.50024 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50011 |  | ss_hot_low | 0.50011 | 0.50011 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25036 |  | ss_hot_low | 0.25036 | 0.25036 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.2501 |  | ss_hot_low | 0.2501 | 0.2501 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2156 | mV | ss_hot_low | 4.2156 | 4.2156 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4303 | mV | ss_hot_low | 8.4303 | 8.4303 | met on the schematic |
 | knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.645 | mV | ss_hot_low | 12.645 | 12.645 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.27185 | % | ss_hot_low | 0.27185 | 0.27185 | met on the schematic |
-| worst error of a copy of I_U against its unit count, VCTRL 0.9 V | at most 3 | 0.34589 | % | ss_hot_low | 0.34589 | 0.34589 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 31.728 | mV | ss_hot_low | 31.728 | 31.728 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 18.516 | nA | ss_hot_low | 18.516 | 18.516 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.21964 | % | ss_hot_low | 0.21964 | 0.21964 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.34626 | % | ss_hot_low | 0.34626 | 0.34626 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 32.082 | mV | ss_hot_low | 32.082 | 32.082 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 18.69 | nA | ss_hot_low | 18.69 | 18.69 | met on the schematic |
 
 ## ff_cold_high
 
@@ -45,34 +45,34 @@ Ff devices, 1.32 V, -20 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.20909 | dB | ff_cold_high | 0.20909 | 0.20909 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.20909 | dB | ff_cold_high | 0.20909 | 0.20909 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.20167 | dB | ff_cold_high | 0.20167 | 0.20167 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.20167 | dB | ff_cold_high | 0.20167 | 0.20167 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_cold_high | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.778 | dB | ff_cold_high | 29.778 | 29.778 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.761 | uA | ff_cold_high | 12.761 | 12.761 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.4214 | us | ff_cold_high | 2.4214 | 2.4214 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 70.37 | deg | ff_cold_high | 70.37 | 70.37 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 94.001 | deg | ff_cold_high | 94.001 | 94.001 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 88.914 | deg | ff_cold_high | 88.914 | 88.914 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 53.873 | deg | ff_cold_high | 53.873 | 53.873 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 67.774 | deg | ff_cold_high | 67.774 | 67.774 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.25255 | dB | ff_cold_high bp0=1 bp1=1 | 0.25255 | 0.25255 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.752 | dB | ff_cold_high | 29.752 | 29.752 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.968 | uA | ff_cold_high | 12.968 | 12.968 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.381 | us | ff_cold_high | 2.381 | 2.381 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 70.502 | deg | ff_cold_high | 70.502 | 70.502 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 93.999 | deg | ff_cold_high | 93.999 | 93.999 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 88.937 | deg | ff_cold_high | 88.937 | 88.937 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 51.329 | deg | ff_cold_high | 51.329 | 51.329 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 67.751 | deg | ff_cold_high | 67.751 | 67.751 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.29991 | dB | ff_cold_high bp0=1 bp1=1 | 0.29991 | 0.29991 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_cold_high bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 60.156 | nA | ff_cold_high | 60.156 | 60.156 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 94.001 | deg | ff_cold_high temp=-20 vdd=1.32 | 94.001 | 94.001 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 60.824 | nA | ff_cold_high | 60.824 | 60.824 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 93.999 | deg | ff_cold_high temp=-20 vdd=1.32 | 93.999 | 93.999 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 2 |  | ff_cold_high | 2 | 2 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9996 |  | ff_cold_high | 1.9996 | 1.9996 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50002 |  | ff_cold_high | 0.50002 | 0.50002 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50007 |  | ff_cold_high | 0.50007 | 0.50007 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50008 |  | ff_cold_high | 0.50008 | 0.50008 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25004 |  | ff_cold_high | 0.25004 | 0.25004 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25006 |  | ff_cold_high | 0.25006 | 0.25006 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2261 | mV | ff_cold_high | 4.2261 | 4.2261 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.452 | mV | ff_cold_high | 8.452 | 8.452 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.678 | mV | ff_cold_high | 12.678 | 12.678 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.18207 | % | ff_cold_high | 0.18207 | 0.18207 | met on the schematic |
-| worst error of a copy of I_U against its unit count, VCTRL 0.9 V | at most 3 | 0.57495 | % | ff_cold_high | 0.57495 | 0.57495 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 22.978 | mV | ff_cold_high | 22.978 | 22.978 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 2.6438 | nA | ff_cold_high | 2.6438 | 2.6438 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25007 |  | ff_cold_high | 0.25007 | 0.25007 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2262 | mV | ff_cold_high | 4.2262 | 4.2262 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4522 | mV | ff_cold_high | 8.4522 | 8.4522 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.679 | mV | ff_cold_high | 12.679 | 12.679 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.17197 | % | ff_cold_high | 0.17197 | 0.17197 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.57495 | % | ff_cold_high | 0.57495 | 0.57495 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 23.271 | mV | ff_cold_high | 23.271 | 23.271 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 2.673 | nA | ff_cold_high | 2.673 | 2.673 | met on the schematic |
 
 ## ff_hot_low
 
@@ -80,34 +80,34 @@ Ff devices, 1.08 V, 85 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.24803 | dB | ff_hot_low | 0.24803 | 0.24803 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.24803 | dB | ff_hot_low | 0.24803 | 0.24803 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.26321 | dB | ff_hot_low | 0.26321 | 0.26321 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.26321 | dB | ff_hot_low | 0.26321 | 0.26321 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_hot_low | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 27.681 | dB | ff_hot_low | 27.681 | 27.681 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.955 | uA | ff_hot_low | 12.955 | 12.955 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.2458 | us | ff_hot_low | 2.2458 | 2.2458 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 66.585 | deg | ff_hot_low | 66.585 | 66.585 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 79.973 | deg | ff_hot_low | 79.973 | 79.973 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.1 | deg | ff_hot_low | 90.1 | 90.1 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 57.136 | deg | ff_hot_low | 57.136 | 57.136 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.783 | deg | ff_hot_low | 68.783 | 68.783 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.24003 | dB | ff_hot_low bp0=1 bp1=1 | 0.24003 | 0.24003 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 28.012 | dB | ff_hot_low | 28.012 | 28.012 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 13.416 | uA | ff_hot_low | 13.416 | 13.416 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.156 | us | ff_hot_low | 2.156 | 2.156 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 66.475 | deg | ff_hot_low | 66.475 | 66.475 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 79.971 | deg | ff_hot_low | 79.971 | 79.971 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.118 | deg | ff_hot_low | 90.118 | 90.118 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 55.191 | deg | ff_hot_low | 55.191 | 55.191 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.756 | deg | ff_hot_low | 68.756 | 68.756 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.25336 | dB | ff_hot_low bp0=1 bp1=1 | 0.25336 | 0.25336 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_hot_low bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 52.125 | nA | ff_hot_low | 52.125 | 52.125 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 94.001 | deg | ff_hot_low temp=-20 vdd=1.32 | 94.001 | 94.001 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 53.62 | nA | ff_hot_low | 53.62 | 53.62 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 93.999 | deg | ff_hot_low temp=-20 vdd=1.32 | 93.999 | 93.999 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9964 |  | ff_hot_low | 1.9964 | 1.9964 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9993 |  | ff_hot_low | 1.9993 | 1.9993 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50184 |  | ff_hot_low | 0.50184 | 0.50184 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50017 |  | ff_hot_low | 0.50017 | 0.50017 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25278 |  | ff_hot_low | 0.25278 | 0.25278 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9992 |  | ff_hot_low | 1.9992 | 1.9992 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50182 |  | ff_hot_low | 0.50182 | 0.50182 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50018 |  | ff_hot_low | 0.50018 | 0.50018 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25274 |  | ff_hot_low | 0.25274 | 0.25274 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.2502 |  | ff_hot_low | 0.2502 | 0.2502 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2253 | mV | ff_hot_low | 4.2253 | 4.2253 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4561 | mV | ff_hot_low | 8.4561 | 8.4561 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.681 | mV | ff_hot_low | 12.681 | 12.681 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.5186 | % | ff_hot_low | 0.5186 | 0.5186 | missed on the schematic |
-| worst error of a copy of I_U against its unit count, VCTRL 0.9 V | at most 3 | 1.749 | % | ff_hot_low | 1.749 | 1.749 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 33.875 | mV | ff_hot_low | 33.875 | 33.875 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 232.84 | nA | ff_hot_low | 232.84 | 232.84 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2257 | mV | ff_hot_low | 4.2257 | 4.2257 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4565 | mV | ff_hot_low | 8.4565 | 8.4565 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.682 | mV | ff_hot_low | 12.682 | 12.682 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.36518 | % | ff_hot_low | 0.36518 | 0.36518 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 1.749 | % | ff_hot_low | 1.749 | 1.749 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 34.255 | mV | ff_hot_low | 34.255 | 34.255 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 235.12 | nA | ff_hot_low | 235.12 | 235.12 | met on the schematic |
 
 ## ff_hot_wcs
 
@@ -115,34 +115,34 @@ Ff devices, 1.32 V, 85 C, resistors and capacitors wcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.29561 | dB | ff_hot_wcs | 0.29561 | 0.29561 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.29561 | dB | ff_hot_wcs | 0.29561 | 0.29561 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.30498 | dB | ff_hot_wcs | 0.30498 | 0.30498 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.30498 | dB | ff_hot_wcs | 0.30498 | 0.30498 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_hot_wcs | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 27.701 | dB | ff_hot_wcs | 27.701 | 27.701 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.996 | uA | ff_hot_wcs | 10.996 | 10.996 | met on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.3816 | us | ff_hot_wcs | 3.3816 | 3.3816 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 76.66 | deg | ff_hot_wcs | 76.66 | 76.66 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 27.864 | dB | ff_hot_wcs | 27.864 | 27.864 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 11.262 | uA | ff_hot_wcs | 11.262 | 11.262 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.2735 | us | ff_hot_wcs | 3.2735 | 3.2735 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 74.763 | deg | ff_hot_wcs | 74.763 | 74.763 | met on the schematic |
 | phase margin of the unit-current reference loop | at least 45 | 89.488 | deg | ff_hot_wcs | 89.488 | 89.488 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.156 | deg | ff_hot_wcs | 90.156 | 90.156 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 56.49 | deg | ff_hot_wcs | 56.49 | 56.49 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.213 | deg | ff_hot_wcs | 68.213 | 68.213 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.28352 | dB | ff_hot_wcs bp0=1 bp1=1 | 0.28352 | 0.28352 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.173 | deg | ff_hot_wcs | 90.173 | 90.173 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 53.193 | deg | ff_hot_wcs | 53.193 | 53.193 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 67.668 | deg | ff_hot_wcs | 67.668 | 67.668 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.29176 | dB | ff_hot_wcs bp0=1 bp1=1 | 0.29176 | 0.29176 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_hot_wcs bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 43.758 | nA | ff_hot_wcs | 43.758 | 43.758 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 99.775 | deg | ff_hot_wcs temp=-20 vdd=1.32 | 99.775 | 99.775 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9956 |  | ff_hot_wcs | 1.9956 | 1.9956 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 44.721 | nA | ff_hot_wcs | 44.721 | 44.721 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 99.774 | deg | ff_hot_wcs temp=-20 vdd=1.32 | 99.774 | 99.774 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9957 |  | ff_hot_wcs | 1.9957 | 1.9957 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9996 |  | ff_hot_wcs | 1.9996 | 1.9996 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50223 |  | ff_hot_wcs | 0.50223 | 0.50223 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.5022 |  | ff_hot_wcs | 0.5022 | 0.5022 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50013 |  | ff_hot_wcs | 0.50013 | 0.50013 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25335 |  | ff_hot_wcs | 0.25335 | 0.25335 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25332 |  | ff_hot_wcs | 0.25332 | 0.25332 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25017 |  | ff_hot_wcs | 0.25017 | 0.25017 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2123 | mV | ff_hot_wcs | 4.2123 | 4.2123 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4298 | mV | ff_hot_wcs | 8.4298 | 8.4298 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.642 | mV | ff_hot_wcs | 12.642 | 12.642 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.24225 | % | ff_hot_wcs | 0.24225 | 0.24225 | met on the schematic |
-| worst error of a copy of I_U against its unit count, VCTRL 0.9 V | at most 3 | 2.9003 | % | ff_hot_wcs | 2.9003 | 2.9003 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 33.139 | mV | ff_hot_wcs | 33.139 | 33.139 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 229.71 | nA | ff_hot_wcs | 229.71 | 229.71 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.213 | mV | ff_hot_wcs | 4.213 | 4.213 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4305 | mV | ff_hot_wcs | 8.4305 | 8.4305 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.643 | mV | ff_hot_wcs | 12.643 | 12.643 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.32704 | % | ff_hot_wcs | 0.32704 | 0.32704 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 2.9002 | % | ff_hot_wcs | 2.9002 | 2.9002 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 33.489 | mV | ff_hot_wcs | 33.489 | 33.489 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 231.81 | nA | ff_hot_wcs | 231.81 | 231.81 | met on the schematic |
 
 ## ss_cold_bcs
 
@@ -150,31 +150,31 @@ Ss devices, 1.08 V, -20 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.27969 | dB | ss_cold_bcs | 0.27969 | 0.27969 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.27969 | dB | ss_cold_bcs | 0.27969 | 0.27969 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.25605 | dB | ss_cold_bcs | 0.25605 | 0.25605 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.25605 | dB | ss_cold_bcs | 0.25605 | 0.25605 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ss_cold_bcs | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 30.037 | dB | ss_cold_bcs | 30.037 | 30.037 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.821 | uA | ss_cold_bcs | 12.821 | 12.821 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.9622 | us | ss_cold_bcs | 2.9622 | 2.9622 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 73.335 | deg | ss_cold_bcs | 73.335 | 73.335 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 75.207 | deg | ss_cold_bcs | 75.207 | 75.207 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 89.352 | deg | ss_cold_bcs | 89.352 | 89.352 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 53.39 | deg | ss_cold_bcs | 53.39 | 53.39 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.427 | deg | ss_cold_bcs | 68.427 | 68.427 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.30272 | dB | ss_cold_bcs bp0=1 bp1=1 | 0.30272 | 0.30272 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.99 | dB | ss_cold_bcs | 29.99 | 29.99 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.999 | uA | ss_cold_bcs | 12.999 | 12.999 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.9089 | us | ss_cold_bcs | 2.9089 | 2.9089 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 73.563 | deg | ss_cold_bcs | 73.563 | 73.563 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 75.205 | deg | ss_cold_bcs | 75.205 | 75.205 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 89.37 | deg | ss_cold_bcs | 89.37 | 89.37 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 50.456 | deg | ss_cold_bcs | 50.456 | 50.456 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.432 | deg | ss_cold_bcs | 68.432 | 68.432 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.3493 | dB | ss_cold_bcs bp0=1 bp1=1 | 0.3493 | 0.3493 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ss_cold_bcs bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 61.836 | nA | ss_cold_bcs | 61.836 | 61.836 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 86.522 | deg | ss_cold_bcs temp=-20 vdd=1.32 | 86.522 | 86.522 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 62.076 | nA | ss_cold_bcs | 62.076 | 62.076 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 86.523 | deg | ss_cold_bcs temp=-20 vdd=1.32 | 86.523 | 86.523 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 2 |  | ss_cold_bcs | 2 | 2 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9988 |  | ss_cold_bcs | 1.9988 | 1.9988 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.5 |  | ss_cold_bcs | 0.5 | 0.5 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50001 |  | ss_cold_bcs | 0.50001 | 0.50001 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.5002 |  | ss_cold_bcs | 0.5002 | 0.5002 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25 |  | ss_cold_bcs | 0.25 | 0.25 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25017 |  | ss_cold_bcs | 0.25017 | 0.25017 | met on the schematic |
 | knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2238 | mV | ss_cold_bcs | 4.2238 | 4.2238 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4461 | mV | ss_cold_bcs | 8.4461 | 8.4461 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4463 | mV | ss_cold_bcs | 8.4463 | 8.4463 | met on the schematic |
 | knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.669 | mV | ss_cold_bcs | 12.669 | 12.669 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.29208 | % | ss_cold_bcs | 0.29208 | 0.29208 | met on the schematic |
-| worst error of a copy of I_U against its unit count, VCTRL 0.9 V | at most 3 | 0.55909 | % | ss_cold_bcs | 0.55909 | 0.55909 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 24.256 | mV | ss_cold_bcs | 24.256 | 24.256 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 0.079856 | nA | ss_cold_bcs | 0.079856 | 0.079856 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.21422 | % | ss_cold_bcs | 0.21422 | 0.21422 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.55917 | % | ss_cold_bcs | 0.55917 | 0.55917 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 24.587 | mV | ss_cold_bcs | 24.587 | 24.587 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 0.080852 | nA | ss_cold_bcs | 0.080852 | 0.080852 | met on the schematic |
