@@ -50,7 +50,7 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 **iref loop short at ff and cold.** The crossing runs found the iref loop at 39.9 degrees at ff, 1.32 V, -20 C, where the master's gm is highest: the shelf between the R-node zero and the OTA's gate-node poles stayed above 0 dB up to 10 MHz. An 8 pF Miller capacitor gave only 49 degrees there. The R-node zero is now 33 kOhm and 15 pF, at the same 318 kHz, which lowers the loop gain above the zero by a factor of 2.4: the loop crosses at 1.1 to 1.9 MHz with 81 to 94 degrees at tt, ss_cold, ff_hot and that crossing (schematic), settling stays at 296 ns at ss_cold and the ripple bench gives 1.88% at ss_cold on the schematic. The case is kept as the row iref_loop_fast_cold.
 
-**Supply ripple through VNU.** The ripple bench gives 5.14% at tt and 6.86% at ss_cold, against 3.99% and 5.18% before the unit copies. VX, IN_k and the Vsg of the VPU line carry the same ripple as before. The extra part comes through the VNU line, which moves by 2.2 mV peak-to-peak: with VNU held by an ideal source the tt figure falls to 3.57%, while holding VNC changes nothing. Weak-inversion units turn that into about 7% on every NMOS copy at ss_cold. 10 pF more on VNU brings ss_cold only to 6.15% and slows the settling tail, so it was not kept. These figures were taken before the ripple repairs of the converter and reference and the 10 pF gate line were merged. With them, the schematic gives 1.6% at ss_cold, and removing the second VNU diode moves that only to 1.65%. With the core extracted, the whole run gives 3.79% at tt, 4.65% at ss_cold and 3.68% at ff_hot, within the 5% row but above the 2% stretch goal. Where the drawn core's capacitance lets that ripple in has not been measured yet.
+**Supply ripple through VNU.** The ripple bench gives 5.14% at tt and 6.86% at ss_cold, against 3.99% and 5.18% before the unit copies. VX, IN_k and the Vsg of the VPU line carry the same ripple as before. The extra part comes through the VNU line, which moves by 2.2 mV peak-to-peak: with VNU held by an ideal source the tt figure falls to 3.57%, while holding VNC changes nothing. Weak-inversion units turn that into about 7% on every NMOS copy at ss_cold. 10 pF more on VNU brings ss_cold only to 6.15% and slows the settling tail, so it was not kept. These figures were taken before the ripple repairs of the converter and reference and the 10 pF gate line were merged. With them, the schematic gives 1.6% at ss_cold, and removing the second VNU diode moves that only to 1.65%. With the core extracted, the whole run gives 3.79% at tt, 4.65% at ss_cold and 3.68% at ff_hot, within the 5% row but above the 2% stretch goal. Where the drawn core lets that ripple in is measured under Supply ripple in the drawn core.
 
 **Settling 285 ns, segment 6 slow.** The 80 um x 1 um PMOS follower loaded G with too much gate area for a 3 uA inverter. Mp is now 64 um x 0.5 um and the inverter runs at 4 uA, which gives 207 ns at tt for the whole circuit. Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four, so that their diodes are driven by four times the current.
 
@@ -120,3 +120,17 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 ## Model
 
 **Weights off their design ratios.** The model bench takes each W_k from the rise in slope of the law where segment k turns on, divided by the replicas' transconductance. With the core extracted (`signoff sim signoff/cuneslope.toml model`), the worst weight is 2.44% from its design ratio at tt (W_4 low, W_2 and W_3 1.8% and 1.6% low), 3.45% at ss_cold and 12.9% at ff_hot, against the 2% of the weight_ratios row. Fit windows moved by 10 to 20 mV keep the worst weight between 2.31% and 2.49% at tt, so the measurement is not the cause. Leg currents read in a probe deck with the schematic core at tt show that each segment's own weight, within its own segment, is within 1% of design for segments 1 to 4 and 3.5% high for segments 5 and 6. An earlier segment's increment then shrinks as its current rises: segment 1 gives 3.12 in its own segment and 2.46 in segment 6. Two stages compress. The turn-down copy of segment 1 passes 0.984 of Mn's increment at low current and 0.798 in segment 6, as its Vsd falls, and the weight mirror's ratio falls from 3.21 to 3.08 as D1 rises from 0.26 to 0.42 V while its output legs stay at S (0.28 V). The slope of the law at a knee therefore rises by less than the new segment's own weight. This is open. A repair must hold each output leg at its diode's drain voltage and the turn-down copy at Mt's Vsd.
+
+## Supply ripple in the drawn core
+
+**Supply ripple through the drawn core's wiring.** These runs were made at revision 9cc6520, before the turn-down copy repair. The extra ripple of the extracted core was traced at tt with ngspice on copies of the extracted core netlist that `signoff sim signoff/cuneslope.toml ripple --corner tt` writes, each run 1 us long and measured from 0.6 to 1 us. That shorter run gives 3.77% against the full bench's 3.79%, and 1.34% on the schematic against 1.28%. With every wiring capacitance of the core removed it gives 1.53%, so the drawn devices add little and the wiring carries the rest. About half of the excess is coupling from nets that follow VDD into nets that follow VSS. The fold nodes move with VDD (T1 by 60 mV and T6 by 48 mV peak to peak), and their Metal4 tracks and Metal5 trunks run beside the fold sink node of rectifier 1, D4, FL and VNC (19.0, 15.4, 8.5 and 5.1 fF from T1 alone). Moving the couplings of T1 to T6 into those nets over to VSS gives 2.67% (3.05% for T1 alone), and splitting every coupling between the two kinds of net into a load on each net's own rail gives 2.60%. Moving the couplings of VDD, VBC or the PMOS bias lines makes it worse (4.21%, 4.12% and 4.11%), probably because those couplings help the rectifier inputs follow VDD. The other part is the load on the rectifier inputs, 80 to 119 fF of wiring on each of IN1 to IN6 against the 20 fF estimate. The inverter's trip point follows VDD, so each input has to be recharged at every edge, and the likely path for that charge is through the followers and the fold into the copies. With every coupling turned into a load on its rail the copy gives 2.48%, and 2.04% once the inputs' loads are removed as well, so the layout alone cannot bring tt under 2%.
+
+Three repairs were tried on copies of the project. Each figure below comes from `signoff sim signoff/cuneslope.toml BENCH --corner tt` on that copy, with the core extracted. The law bench gave the same figures in every copy (0.198 dB, 29.68 dB, 11.466 uA at midscale, 0.274 dB at BP = 11), and the unchanged revision gave 313 ns of settling in the same kind of run.
+
+| repair | ripple at tt (%) | settling at tt (ns) |
+|---|---|---|
+| tracks of nets that follow VDD (VDD, PMOS bias lines, fold nodes, the rectifiers' PMOS inner nodes) packed above the others in each channel with one spare track between, and their trunks two pitches from the others | 3.04 | 325 |
+| the first repair with IN1 to IN6 as a third class of their own, which cuts their wiring in all from 547 to 439 fF | 3.01 | 320 |
+| the second repair with the output mirror's gate-line capacitor raised from 10 to 20 pF (XCG 116 um square) | 2.0008 | 353 |
+
+The first two layouts pass `make rules` and `signoff run signoff/core.toml --only drc,lvs,pex`. None of the three reaches 2% at tt, and ss_cold ran 1.23 times tt in the whole run, so none was kept. Closing the gap needs an input whose trip point follows VDD less, or a gate line filter larger than 20 pF.
