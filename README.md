@@ -26,42 +26,51 @@ BP[1:0] -> breakpoint legs into vtoi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cuneslope.toml` of this revision (build/signoff/cuneslope/spec/values.csv), which simulates the drawn core's extracted netlist (capacitance only) in the whole generator, with the other blocks as schematics with estimated wire loads. The core linearity row comes from `signoff run signoff/core.toml`, and the rows marked schematic from `signoff run signoff/copies.toml` of the same revision, which keeps the core as a schematic because its benches read device currents inside it. No figure comes from the model. The limits down to core linearity are the specification's, and the rows from linearity at BP = 11 on are the project's own.
+Every figure below comes from one whole `.ci/run` of revision 1d20679 on a fresh clone, whose circuits are those of this revision. The rows of signoff/cuneslope.toml simulate the drawn core's extracted netlist (capacitance only) in the whole generator, with the other blocks as schematics with estimated wire loads (build/signoff/cuneslope/spec/values.csv). The core linearity row comes from signoff/core.toml, and the rows marked schematic from signoff/copies.toml, which keeps the core as a schematic because its benches read device currents inside it. Model agreement compares the real-number model, with parameters from block simulations of the extracted core, with the transistor law, and the weights are those block simulations' segment slopes. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The limits down to the flow slack are the specification's, and the rows from linearity at BP = 11 on are the project's own.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.20 | 0.25 | 0.25 |
+| linearity (dB) | at most 0.8 | 0.23 | 0.28 | 0.27 |
 | monotonic | 1 | 1 | 1 | 1 |
-| span (dB) | 26 to 34 | 29.7 | 30.1 | 27.8 |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.47 | | |
-| ramp linearity (dB) | at most 0.8 | 0.32 | 0.43 | 0.38 |
-| supply ripple (%) | at most 5 | 3.79 | 4.65 | 3.68 |
-| settling (ns) | at most 500 | 313 | 399 | 279 |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.74 | | |
-| power, IOUT excluded (uA) | at most 300, tt | 105.1 | | |
-| start-up (us) | at most 10 | 3.08 | 4.22 | 2.21 |
-| vtoi loop phase margin (deg) | at least 45 | 76.7 | 81.7 | 68.2 |
-| iref loop phase margin (deg) | at least 45 | 85.9 | 80.3 | 84.0 |
+| span (dB) | 26 to 34 | 29.7 | 30.0 | 28.0 |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.67 | | |
+| ramp linearity (dB) | at most 0.8 | 0.28 | 0.37 | 0.39 |
+| supply ripple (%) | at most 5 | 3.06 | 3.87 | 3.05 |
+| settling (ns) | at most 500 | 361 | 422 | 387 |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.59 | | |
+| power, IOUT excluded (uA) | at most 300, tt | 105.5 | | |
+| start-up (us) | at most 10 | 2.98 | 4.09 | 2.10 |
+| vtoi loop phase margin (deg) | at least 45 | 76.7 | 81.8 | 67.8 |
+| iref loop phase margin (deg) | at least 45 | 85.9 | 80.4 | 84.0 |
 | summer loop phase margin (deg) | at least 45 | 87.1 | 87.5 | 87.7 |
-| fold loop phase margin (deg) | at least 45 | 51.8 | 49.7 | 54.5 |
-| rectifier loop phase margin (deg) | at least 45 | 51.7 | 51.5 | 54.0 |
-| core linearity, signoff/core.toml (dB) | at most 0.8 | 0.20 | 0.25 | 0.25 |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.27 | 0.33 | 0.24 |
-| smallest step (nA) | at least 10 | 56 | 52 | 53 |
+| fold loop phase margin (deg) | at least 45 | 49.2 | 47.9 | 52.2 |
+| rectifier loop phase margin (deg) | at least 45 | 51.0 | 50.7 | 53.8 |
+| core linearity, signoff/core.toml (dB) | at most 0.8 | 0.23 | 0.28 | 0.27 |
+| model agreement (dB), model against transistors | at most 0.3, tt | 0.154 | | |
+| logic bench failures (Icarus, RTL and gates) | 0 | 0 | | |
+| outputs unknown after reset (Icarus) | 0 | 0 | | |
+| flow violations (routed decoder) | 0 | 0 | | |
+| flow slack at the slow and fast corner, 5% derate (ns) | at least 0 | 4.36, 4.14 | | |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.33 | 0.38 | 0.26 |
+| smallest step (nA) | at least 10 | 56 | 52 | 54 |
 | iref loop at ff, 1.32 V, -20 C (deg) | at least 45 | | | 93.3 |
-| VX offset (mV) | at most 2 | 1.65 | 1.83 | 1.17 |
-| range ratios x2, x1/2, x1/4 | within 2% | within 0.03% | within 0.04% | within 1.13% |
+| VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 |
+| range ratios x2, x1/2, x1/4 | within 2% | within 0.03% | within 0.05% | within 1.12% |
 | knee shift at BP = 01, 10, 11 (mV) | 3.1 to 5.2, 6.3 to 10.4, 9.4 to 15.6 | 4.2, 8.4, 12.7 | 4.2, 8.4, 12.6 | 4.2, 8.5, 12.7 |
-| replica accuracy (%), schematic | at most 0.5 | 0.20 | 0.17 | 0.45 |
+| weights against the design ratios (%), model bench | at most 2, tt | 0.73 | | |
+| replica accuracy (%), schematic | at most 0.5 | 0.18 | 0.16 | 0.32 |
 | every copy of I_U against its units (%), schematic | at most 3 | 0.44 | 0.51 | 2.34 |
-| idle diode voltage (mV), schematic | at most 50 | 26.7 | 23.6 | 34.1 |
-| idle segments' leak into S (nA), schematic | at most 300 | 6.2 | 0.08 | 236 |
+| idle diode voltage (mV), schematic | at most 50 | 27.1 | 23.9 | 34.5 |
+| idle segments' leak into S (nA), schematic | at most 300 | 6.2 | 0.08 | 238 |
+| turn-down copies against Mt (%), schematic | at most 3 | 0.86 | 0.89 | 0.90 |
 
-The linearity stretch goal (0.5 dB) is met at every corner. The supply ripple stretch goal (2%) is missed with the core extracted; the schematic gave 1.88% at ss_cold in a single-bench run. Model agreement, the logic bench and the logic flow are not built yet. Every figure still missed, and every part not built, is listed in signoff/pending with its reason. doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, and doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic).
+The planted faults of that run were all caught: the missing tie strip of the sink row by the LU.b measurement, the fold sink cascode on VNU by core linearity (1.29 to 2.53 dB), the missing output leg of segment 4 by the weight comparison (11.9%) and the swapped range code by the logic bench (8 failures).
+
+The linearity stretch goal (0.5 dB) is met at every corner. The supply ripple stretch goal (2%) is missed with the core extracted, and the schematic gives 1.91% at ss_cold in a single-bench run. Every figure still missed stands in signoff/pending with its reason. doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic), and doc/model_sweep.md the model's law at every range and breakpoint code.
 
 ## Using it
 
-You need a machine with ngspice 45, Yosys with read_slang, Tcl 8.6, Magic 8.3, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need a machine with ngspice 45, Yosys with read_slang, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6, Magic 8.3, KLayout with its Python module (in `$PYTHON_EXE`, which also needs matplotlib for the plots), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending. `bash .ci/setup` installs what is missing (Tcl, make, Icarus, the KLayout module and matplotlib) and fails on any tool it cannot find.
 
 Draw the core and run the law at the typical corner through its extracted netlist, which prints its figures and rows:
 
@@ -69,41 +78,44 @@ Draw the core and run the law at the typical corner through its extracted netlis
 bash .ci/setup && make law
 ```
 
-Run the tests that CI runs (the measurement script tests, the rule script tests, the decoder's gate netlist rebuilt from rtl/cfg.sv and compared with the committed one, the core drawn by Magic and measured by the rule scripts, and `signoff run` on every configuration in signoff/):
+Run the tests that CI runs (the measurement, model, logic and flow script tests, the rule script tests, the plot script tests, the decoder's gate netlist rebuilt from rtl/cfg.sv and compared with the committed one, the core drawn by Magic and measured by the rule scripts, and `signoff run` on every configuration in signoff/ with its planted faults):
 
 ```
 bash .ci/setup && make test
 ```
 
-`make cfg-update` regenerates circuits/cfg.spice from rtl/cfg.sv. `signoff sim signoff/cuneslope.toml BENCH --corner tt` runs one bench at one corner with the extracted core (add `--schematic` for the schematic). `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI, and writes doc/crossings.md.
+`make cfg-update` regenerates circuits/cfg.spice from rtl/cfg.sv. `signoff sim signoff/cuneslope.toml BENCH --corner tt` runs one bench at one corner with the extracted core (add `--schematic` for the schematic). Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes doc/crossings.md, `make model-sweep` sweeps the model's law in 1 mV steps at every RNG and BP code and writes doc/model_sweep.md, and `make plots RUN=DIR` draws the datasheet's curves from a whole run's folder.
 
 | configuration | kind | what it signs off |
 |---|---|---|
-| signoff/cuneslope.toml | models | every locked row and the project's own rows on the whole generator, with the core extracted from build/layout/core.gds |
-| signoff/core.toml | analog | DRC and LVS of the drawn core, its extraction, the locked core_linearity row, and the planted layout fault |
-| signoff/copies.toml | models | the project's rows that read device currents inside the core (every copy of I_U, the idle segments, the converter replicas) and the operating-point bench, on the schematic |
+| signoff/cuneslope.toml | models | every locked row and the project's own rows on the whole generator, with the core extracted from build/layout/core.gds; the model, logic and flow benches; the weight and logic faults |
+| signoff/core.toml | analog | DRC and LVS of the drawn core, its extraction, the locked core_linearity row, the planted layout fault and the fold cascode fault |
+| signoff/copies.toml | models | the project's rows that read device currents inside the core (every copy of I_U, the idle segments, the converter replicas, the turn-down copies), on the schematic |
 
 ## Benches
 
 Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm and 1 pF across it, and the static pins through 1 kOhm. IOUT feeds a diode-connected sg13_lv_nmos (w = 20 um, l = 1 um, four fingers), and the reported IOUT is the drain current of an identical copy whose drain follows the load through a unity-gain bench source. The loop benches open loops at pairs of lawgen ports and inject a voltage and a current at each cut in turn (two-way injection), and scripts/measure.tcl reads the lowest phase margin over the listed cuts and control voltages.
 
-| bench | what it runs | figures | time at tt in the CI run (s) |
-|---|---|---|---|
-| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na | 55 (with BP = 11, 15) |
-| ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves, lag_mv_1 to lag_mv_6 (how far the rising half trails the falling one 30 mV above each design knee) | 72 |
-| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale from t=0, ten periods after 1 us, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) | 749 (1001 at ff_hot) |
-| settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling | 52 |
-| power | VDD current less IOUT at midscale after 5 us | idd_ua | 16 |
-| powerup | VDD ramp from 0 in 1 us at midscale | t_start_us | 25 |
-| loop_vtoi | VX/FB cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 58 |
-| loop_iref | R/RFB cut at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 47 |
-| loop_summer | B/BG cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg | 61 |
-| loop_fold | T1/TG1 and T6/TG6 cuts (rectifiers 1 and 6) at VCTRL 0.1, 0.5, 0.9 V | pm_deg | 85 |
-| loop_rectifier | G4/GF4 and G6/GF6 cuts (rectifiers 4 and 6) at a net input of minus and plus I_U/4 (V_k - 267 mV and V_k) | pm_deg | 62 |
-| codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* | 154 |
-| replicas | (signoff/copies.toml) vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error | 83 |
-| offset | VX against VREF at VCTRL 0.1, 0.5 and 0.9 V | vx_err_mv (worst magnitude) and each point | 23 |
-| op | (signoff/copies.toml) rectifier and fold operating points at 0.1 and 0.9 V (no row, so `signoff run` skips it; run it with `signoff sim signoff/copies.toml op`) | in_*, g_*, vsd_* | not run in CI |
+| bench | what it runs | figures |
+|---|---|---|
+| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na |
+| ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves, lag_mv_1 to lag_mv_6 (how far the rising half trails the falling one 30 mV above each design knee) |
+| ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale from t=0, ten periods after 1 us, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) |
+| settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling |
+| power | VDD current less IOUT at midscale after 5 us | idd_ua |
+| powerup | VDD ramp from 0 in 1 us at midscale | t_start_us |
+| loop_vtoi | VX/FB cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg |
+| loop_iref | R/RFB cut at VCTRL 0.1, 0.5, 0.9 V | pm_deg |
+| loop_summer | B/BG cut at VCTRL 0.1, 0.4, 0.5, 0.9 V | pm_deg |
+| loop_fold | T1/TG1 and T6/TG6 cuts (rectifiers 1 and 6) at VCTRL 0.1, 0.5, 0.9 V | pm_deg |
+| loop_rectifier | G4/GF4 and G6/GF6 cuts (rectifiers 4 and 6) at a net input of minus and plus I_U/4 (V_k - 267 mV and V_k) | pm_deg |
+| codes | IOUT ratio of each RNG code at 0.1 and 0.9 V, knee shift of each BP code | ratio_*, shift_mv_bp* |
+| replicas | (signoff/copies.toml) vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error |
+| offset | VX against VREF at VCTRL 0.1, 0.5 and 0.9 V | vx_err_mv (worst magnitude) and each point |
+| op | (signoff/copies.toml) rectifier and fold operating points at 0.1 and 0.9 V, and each turn-down copy's current against Mt | in_*, g_*, vsd_*, copy_err_pct_*, copy_err_pct (worst) |
+| model | (command) the reference alone for I_U, then bias, iref, vtoi, the core and the summer with each replica read through a 0 V source, swept from 0.02 to 0.915 V; the model in Icarus with the extracted parameters against the law bench's whole circuit | v_k, w_k, w_err_pct, law_err_db |
+| logic | (command, no corners) the decoder's self-checking bench and reset run in Icarus, on the RTL and on the gate netlist, with the model | failures, unknown_outputs |
+| flow | (command, no corners) cfg through the stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 
 On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` took 17 min 40 s of wall time (1060 s). `make signoff` runs the three configurations side by side. build/signoff/cuneslope/spec took 1038 s of it, including the 30 mismatch samples of the law, and the ripple bench sets that length: with the core extracted, its 50 ps steps over 2 us take 12 to 17 minutes a corner, run side by side. The verdicts are SIGNOFF PASS for signoff/core.toml and signoff/copies.toml and SIGNOFF OPEN for signoff/cuneslope.toml, whose only failing rows are the model, logic and flow rows listed in signoff/pending.
 
@@ -115,7 +127,7 @@ The rectifier array and the bank are drawn by layout/core.tcl, a Magic script th
 
 | row, bottom to top | contents |
 |---|---|
-| passive | XRbc as 12 rppd segments of 0.5 um by 20.5 um in series, XCbc (cmim, 10 um by 10 um) and XCgn (cmim, 36 um by 36 um) |
+| passive | XRbc as 12 rppd segments of 0.5 um by 20.5 um in series, XCbc (cmim, 10 um by 10 um) and XCgn (cmim, two plates of 25.5 um by 25.5 um) |
 | mirror | segment diodes and output legs in common centroid, a shorted dummy at each end |
 | unit | every VNU unit of the core (master diodes, breakpoint legs, idle removal, floor, and the rectifiers' fold sinks) in lines of the same mix, each line in common centroid with a shorted dummy at each end |
 | cascode | the 0.3 um NMOS cascode fingers of those units, in lines |
@@ -123,7 +135,8 @@ The rectifier array and the bank are drawn by layout/core.tcl, a Magic script th
 | punit | VPU units in common centroid, a shorted dummy at each end |
 | sink | rectifier NMOS: inverter and followers Mn |
 | follower | rectifier followers Mp, each rectifier's in its own n-well tied to IN |
-| supply | rectifier PMOS: inverter, and the fold and turn-down cascodes in common centroid |
+| copy | the turn-down copies' cascodes Mkc, each rectifier's in its own n-well tied to C |
+| supply | rectifier PMOS: inverter and the fold cascode Mc in common centroid |
 | fold | rectifier fold device Mt amid its turn-down copies |
 
 The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three. A bank row longer than 160 um is split into lines. The matched rows deal each device's units round their lines in pairs, so that every line holds the same mix, and the cascode rows are cut in table order, so that each line carries few nets. The rectifiers' fold sinks and their cascodes stand in the bank's unit and cascode arrays, beside the removal legs that they must match. Every row has its own tie strip along its bottom edge (ptap, or an ntap 1 um wide inside the well). Each pin is taken up on Metal3 to a Metal4 track in the channel above its row, and a Metal5 trunk joins the tracks of a net that reaches several rows. The ports are labelled on their trunks, and VCN, which no device of the core uses since the cascodes moved to VNC, on a piece of Metal5 of its own. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
@@ -149,7 +162,7 @@ The figures below come from one `signoff run signoff/core.toml` of this revision
 | midscale IOUT at tt (uA) | 11.466 | 11.459 |
 | smallest step at tt (nA) | 55.6 | 55.8 |
 
-The law bench is a DC sweep, so the extracted capacitance does not move these figures. The small differences come from the drawn junctions (every finger is its own instance, so no diffusion is shared) and from the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt). Magic's own rules flag one thing that the kit's deck passes: the 36 um top plate of XCgn is wider than the 30 um that Magic allows on TopMetal1 without slots (Slt.c).
+The law bench is a DC sweep, so the extracted capacitance does not move these figures. The small differences come from the drawn junctions (every finger is its own instance, so no diffusion is shared) and from the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt).
 
 ## Layout of the project
 
@@ -157,11 +170,12 @@ The law bench is a DC sweep, so the extracted capacitance does not move these fi
 |---|---|
 | circuits/ | one hand-written subcircuit a file; cfg.spice is generated |
 | benches/ | ngspice decks and their shared environment |
-| rtl/ | the range decoder in SystemVerilog |
-| scripts/ | measurement script (Tcl), decoder synthesis (Yosys Tcl) |
+| rtl/ | the range decoder in SystemVerilog, the real-number model of the law, the decoder's testbench and reset run, and the model's sweep harness |
+| scripts/ | measurement script, model bench and logic bench (Tcl), decoder synthesis (Yosys Tcl), datasheet and layout plots (Python) |
 | layout/ | the core layout script (Magic Tcl), the rppd implant step, the LU.b and wide-metal spacing measurements (KLayout Python) |
 | signoff/ | configurations, the copies of the locked limits, pending list |
 | tests/ | script and rule tests; tests/cases/ holds the inputs that the tests write, tests/faults/ the planted faults |
-| doc/ | design review, design notes, crossing table, layout plot |
+| flow/ | the decoder's configuration, constraints and run script for the stock OpenROAD flow |
+| doc/ | datasheet and its plots, design review, design notes, crossing table, model sweep, layout plot |
 
 The references are "A Piecewise-Linear Function Approximation Using Current Mode Circuits" by Ramírez-Angulo, Sánchez-Sinencio and Rodríguez-Vázquez (section II for the sum of shifted rectifiers) and "Nonlinear Circuit Synthesis Using Integrated Circuits" by Delgado-Restituto, Vidal and Rodríguez-Vázquez (sections Comparison and Rectification for the class AB current-comparator rectifier).
