@@ -45,7 +45,7 @@ The rectifiers and the bank form the core, which is drawn in layout. The other b
 | bias | IBIAS 10 uA, from a source with 10 MOhm and 1 pF across it in every testbench |
 | load | a diode-connected sg13_lv_nmos, W = 20 um in four fingers, L = 1 um |
 | static pins | 0 V or VDD, driven through 1 kOhm in every testbench |
-| supply current at midscale, IOUT excluded | 105.1 uA at tt (extracted core, the run named under Performance) |
+| supply current at midscale, IOUT excluded | 105.5 uA at tt (extracted core, the run named under Performance) |
 
 The corners of the figures below are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08 V, -20 C, resistors and capacitors wcs) and ff_hot (ff devices, 1.32 V, 85 C, resistors and capacitors bcs).
 
@@ -69,57 +69,59 @@ where u+ passes only positive values. The weights are W_k = 4 w_k with r = 10^(1
 
 ![IOUT against VCTRL](law.png)
 
-The curves and figures of this section come from the law bench of the whole signoff run named under Performance, with the core extracted. The law at the three corners follows the ideal law closely. ff_hot runs high at the bottom of the range (2.73 uA at 0.1 V), which narrows its span to 27.8 dB. ss_cold runs 7 to 11% below tt over the range (1.84 uA at 0.1 V, 58.9 uA at 0.9 V), with a span of 30.1 dB.
+The curves and figures of this section come from the law bench of the run named under Performance, with the core extracted. The law at the three corners follows the ideal law closely. At tt, IOUT is 2.10 uA at 0.1 V, 11.67 uA at midscale and 64.2 uA at 0.9 V. ff_hot runs 8 to 31% above tt, most at the bottom of the range (2.76 uA at 0.1 V), which narrows its span to 28.0 dB. ss_cold runs 8 to 11% below tt over the range (1.87 uA at 0.1 V, 59.0 uA at 0.9 V), with a span of 30.0 dB.
 
 ![dB error against VCTRL](law_error.png)
 
-The dB error is the deviation of 20 log10(IOUT) from its least-squares line between 0.1 and 0.9 V, which is the measure of the linearity row. The ideal law itself deviates by 0.24 dB, because its chords lie above the exponential. The transistor law stays within 0.25 dB of its line at every corner.
+The dB error is the deviation of 20 log10(IOUT) from its least-squares line between 0.1 and 0.9 V, which is the measure of the linearity row. The ideal law itself deviates by 0.24 dB, because its chords lie above the exponential. The transistor law stays within 0.28 dB of its line at every corner.
 
 ## Performance
 
-Every figure below comes from one whole signoff run of commit 9cc6520 on a fresh clone (`make signoff`, which runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
+Every figure below comes from one whole CI run of revision 1d20679 on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
 
 - extracted core: the whole generator with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics with estimated wire loads (signoff/cuneslope.toml and signoff/core.toml). signoff's own value table marks the rows of signoff/cuneslope.toml as schematic, because the blocks around the core are not drawn, while each bench's netlist holds the core as extracted by Magic.
 - schematic: the core as a schematic, because the bench reads device currents inside it (signoff/copies.toml).
 - layout: a check of the drawn core's GDS (signoff/core.toml).
-- model: no figure in this run comes from the model.
+- model: the real-number model of the law, whose parameters the model bench takes from block simulations with the core extracted (see Model).
+- logic: the range decoder's RTL and its gate netlist in Icarus (logic bench).
+- flow: the range decoder placed and routed by the OpenROAD flow and timed at the kit's slow and fast Liberty corners with 5% derate (flow bench).
 
 The margin is the distance of the worst corner from the limit, in the row's unit. Rows down to core LVS are the specification's, and the rows from linearity at BP = 11 on are the project's own. Stretch goals gate nothing.
 
 | row | limit | tt | ss_cold | ff_hot | worst margin | source |
 |---|---|---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.198 | 0.251 | 0.251 | 0.549 | extracted core |
-| linearity stretch goal (dB) | at most 0.5 | 0.198 | 0.251 | 0.251 | 0.249 | extracted core |
+| linearity (dB) | at most 0.8 | 0.227 | 0.282 | 0.267 | 0.518 | extracted core |
+| linearity stretch goal (dB) | at most 0.5 | 0.227 | 0.282 | 0.267 | 0.218 | extracted core |
 | monotonic | 1 | 1 | 1 | 1 | met | extracted core |
-| span (dB) | 26 to 34 | 29.68 | 30.11 | 27.77 | 1.77 | extracted core |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.47 | | | 0.93 | extracted core |
-| ramp linearity (dB) | at most 0.8 | 0.316 | 0.425 | 0.377 | 0.375 | extracted core |
-| supply ripple (%) | at most 5 | 3.79 | 4.65 | 3.68 | 0.35 | extracted core |
-| supply ripple stretch goal (%) | at most 2 | 3.79 | 4.65 | 3.68 | missed by 2.65 | extracted core |
-| settling (ns) | at most 500 | 313 | 399 | 279 | 101 | extracted core |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.745 | | | 0.455 | extracted core |
-| power, IOUT excluded (uA) | at most 300, tt | 105.1 | | | 194.9 | extracted core |
-| start-up (us) | at most 10 | 3.08 | 4.22 | 2.21 | 5.78 | extracted core |
-| vtoi loop phase margin (deg) | at least 45 | 76.7 | 81.7 | 68.2 | 23.2 | extracted core |
-| iref loop phase margin (deg) | at least 45 | 85.9 | 80.3 | 84.0 | 35.3 | extracted core |
+| span (dB) | 26 to 34 | 29.71 | 30.01 | 28.04 | 2.04 | extracted core |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.67 | | | 0.73 | extracted core |
+| ramp linearity (dB) | at most 0.8 | 0.282 | 0.369 | 0.386 | 0.414 | extracted core |
+| supply ripple (%) | at most 5 | 3.06 | 3.87 | 3.05 | 1.13 | extracted core |
+| supply ripple stretch goal (%) | at most 2 | 3.06 | 3.87 | 3.05 | missed by 1.87 | extracted core |
+| settling (ns) | at most 500 | 361 | 422 | 387 | 78 | extracted core |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.586 | | | 0.615 | extracted core |
+| power, IOUT excluded (uA) | at most 300, tt | 105.5 | | | 194.5 | extracted core |
+| start-up (us) | at most 10 | 2.98 | 4.09 | 2.10 | 5.91 | extracted core |
+| vtoi loop phase margin (deg) | at least 45 | 76.7 | 81.8 | 67.8 | 22.8 | extracted core |
+| iref loop phase margin (deg) | at least 45 | 85.9 | 80.4 | 84.0 | 35.4 | extracted core |
 | summer loop phase margin (deg) | at least 45 | 87.1 | 87.5 | 87.7 | 42.1 | extracted core |
-| fold loop phase margin (deg) | at least 45 | 51.8 | 49.7 | 54.5 | 4.7 | extracted core |
-| rectifier loop phase margin (deg) | at least 45 | 51.7 | 51.5 | 54.0 | 6.5 | extracted core |
-| model agreement (dB) | at most 0.3, tt | not in this run | | | | |
-| logic bench failures | 0 | not in this run | | | | |
-| logic outputs unknown after reset | 0 | not in this run | | | | |
-| flow violations | 0 | not in this run | | | | |
-| flow slack, slow corner (ns) | at least 0 | not in this run | | | | |
-| flow slack, fast corner (ns) | at least 0 | not in this run | | | | |
-| core linearity (dB) | at most 0.8 | 0.198 | 0.251 | 0.251 | 0.549 | extracted core |
+| fold loop phase margin (deg) | at least 45 | 49.2 | 47.9 | 52.2 | 2.9 | extracted core |
+| rectifier loop phase margin (deg) | at least 45 | 51.0 | 50.7 | 53.8 | 5.7 | extracted core |
+| model agreement (dB) | at most 0.3, tt | 0.154 | | | 0.146 | model against extracted core |
+| logic bench failures | 0 | 0 | | | met | logic |
+| logic outputs unknown after reset | 0 | 0 | | | met | logic |
+| flow violations | 0 | 0 | | | met | flow |
+| flow slack, slow corner (ns) | at least 0 | 4.36 | | | 4.36 | flow |
+| flow slack, fast corner (ns) | at least 0 | 4.14 | | | 4.14 | flow |
+| core linearity (dB) | at most 0.8 | 0.227 | 0.282 | 0.267 | 0.518 | extracted core |
 | core DRC markers (kit's KLayout deck) | 0 | 0 | | | met | layout |
 | core LVS | match | 579 devices and 23 ports match | | | met | layout |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.274 | 0.325 | 0.244 | 0.475 | extracted core |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.326 | 0.378 | 0.257 | 0.422 | extracted core |
 | monotonic at BP = 11 | 1 | 1 | 1 | 1 | met | extracted core |
-| smallest step (nA) | at least 10 | 55.6 | 52.4 | 52.8 | 42.4 | extracted core |
-| VX offset (mV) | at most 2 | 1.65 | 1.83 | 1.17 | 0.17 | extracted core |
+| smallest step (nA) | at least 10 | 55.8 | 52.1 | 54.2 | 42.1 | extracted core |
+| VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 | 0.17 | extracted core |
 | iref loop at ff, 1.32 V, -20 C (deg) | at least 45 | | | 93.3 | 48.3 | extracted core |
-| range x2 at 0.1 V | 1.96 to 2.04 | 2.0000 | 2.0000 | 1.9963 | 0.036 | extracted core |
+| range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9964 | 0.036 | extracted core |
 | range x2 at 0.9 V | 1.96 to 2.04 | 1.9995 | 1.9993 | 1.9995 | 0.039 | extracted core |
 | range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5019 | 0.0081 | extracted core |
 | range x1/2 at 0.9 V | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5001 | 0.0099 | extracted core |
@@ -128,28 +130,32 @@ The margin is the distance of the worst corner from the limit, in the row's unit
 | knee shift at BP = 01 (mV) | 3.1 to 5.2 | 4.22 | 4.21 | 4.23 | 0.97 | extracted core |
 | knee shift at BP = 10 (mV) | 6.3 to 10.4 | 8.44 | 8.42 | 8.46 | 1.94 | extracted core |
 | knee shift at BP = 11 (mV) | 9.4 to 15.6 | 12.66 | 12.63 | 12.68 | 2.92 | extracted core |
-| replica accuracy (%) | at most 0.5 | 0.20 | 0.17 | 0.45 | 0.05 | schematic |
+| weights against their design ratios (%) | at most 2, tt | 0.73 | | | 1.27 | model bench, extracted core |
+| replica accuracy (%) | at most 0.5 | 0.18 | 0.16 | 0.32 | 0.18 | schematic |
 | every copy of I_U against its units (%) | at most 3 | 0.44 | 0.51 | 2.34 | 0.66 | schematic |
-| idle diode voltage (mV) | at most 50 | 26.7 | 23.6 | 34.1 | 15.9 | schematic |
-| idle segments' leak into S (nA) | at most 300 | 6.2 | 0.08 | 236 | 64 | schematic |
+| idle diode voltage (mV) | at most 50 | 27.1 | 23.9 | 34.5 | 15.5 | schematic |
+| idle segments' leak into S (nA) | at most 300 | 6.2 | 0.08 | 238 | 62 | schematic |
+| turn-down copy against Mt (%) | at most 3 | 0.86 | 0.89 | 0.90 | 2.10 | schematic (op bench) |
 
-In that run, signoff/core.toml and signoff/copies.toml ended SIGNOFF PASS. signoff/cuneslope.toml left the model, logic and flow rows open (they are not built yet) and ended SIGNOFF FAIL on its rebuilt check alone, because `make signoff` does not build the decoder's gate netlist that the check compares with the committed one. Every other row of it was met, except the supply ripple stretch goal, which gates nothing.
+The weights and the model agreement are specified at tt only. The model bench also ran at ss_cold and ff_hot outside that run, and its figures there, which gate nothing, are given under Model.
 
-Each block's shortest bench was also run once, outside CI, at the crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Apart from the midscale current, which is specified at tt only, the one row missed there is listed under Limitations.
+In that run, signoff/core.toml and signoff/copies.toml ended SIGNOFF PASS, and both planted faults of signoff/core.toml were caught. signoff/cuneslope.toml ended SIGNOFF FAIL on its spec check alone, and the CI run exited with code 2 after 1157 s. Every row of signoff/cuneslope.toml was met except the supply ripple stretch goal, which gates nothing, and its rebuilt check and its two planted faults passed. The spec check failed because the pending list of revision 1d20679 still named the six model, logic and flow rows as not built, and signoff fails a pending entry under which nothing fails. That run therefore leaves those six rows open, met but not signed off. Revision 65e3923 removed the six entries and changed no circuit, and the two entries that the pending list still holds are under Limitations.
+
+Each block's shortest bench was also run once at revision 1d20679, outside CI, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row is met there except the midscale current, which is specified at tt only and reaches 13.42 uA at ff, 1.08 V, 85 C.
 
 ## Dynamic behaviour
 
 ![VCTRL ramp](ramp.png)
 
-The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 V in 20 us and falling back. Each half is fitted to its own line. The rising half trails the falling half just above each knee, by 6.5 to 24.5 mV over the three corners and most at knee 1, because each rectifier's gate must cross its dead zone before its follower conducts. The worst half stays within 0.43 dB of its line.
+The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 V in 20 us and falling back. Each half is fitted to its own line. The rising half trails the falling half just above each knee, by 6.0 to 23.7 mV over the three corners and most at knee 1, because each rectifier's gate must cross its dead zone before its follower conducts. The worst half, the rising one at ff_hot, stays within 0.39 dB of its line.
 
 ![Supply ripple](supply_ripple.png)
 
-A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 3.7 to 4.7% peak to peak with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations).
+A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 3.06% peak to peak at tt, 3.87% at ss_cold and 3.05% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations).
 
 ![Settling](settling.png)
 
-After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 279 to 399 ns. The marker on each curve is the point where it enters the band for good.
+After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 361 ns at tt, 422 ns at ss_cold and 387 ns at ff_hot. The marker on each curve is the point where it enters the band for good.
 
 ## Modes
 
@@ -162,11 +168,33 @@ RNG[1:0] selects the output range. The decoder (cfg) enables four, eight, two or
 | 10 | 2 | x1/2 |
 | 11 | 1 | x1/4 |
 
-Every row of the specification is judged at RNG = 00. The range ratios hold within 0.05% at tt and ss_cold and within 1.13% at ff_hot, where the idle leak at 0.1 V is largest.
+Every row of the specification is judged at RNG = 00. In the codes bench the range ratios hold within 0.05% of their design values at tt and ss_cold, and within 1.12% at ff_hot, where x1/4 gives 0.2528 at 0.1 V.
 
-BP[1:0] moves every breakpoint down together by injecting BP x I_U/32 into VX, so each step shifts the law 4.17 mV toward lower VCTRL (12.5 mV at BP = 11). Shifts go down only, so the first knee never enters the range. BP = 11 keeps the law within 0.33 dB of its line at every corner. BP = 01 and 10 were run only through the codes bench (knee shift at the midscale crossing), not through a full law sweep.
+BP[1:0] moves every breakpoint down together by injecting BP x I_U/32 into VX, so each step shifts the law 4.17 mV toward lower VCTRL (12.5 mV at BP = 11). The codes bench measures 4.21 to 4.23 mV a step and 12.63 to 12.68 mV at BP = 11. Shifts go down only, so the first knee never enters the range. BP = 11 keeps the law within 0.38 dB of its line at every corner. BP = 01 and 10 were run through the codes bench (knee shift at the midscale crossing) and through the model sweep, not through a transistor law sweep.
 
 RNG and BP are static pins. No bench changes them while the law is running, so set them before you rely on IOUT.
+
+## Model
+
+rtl/cuneslope_model.sv is a real-number model of the law in SystemVerilog for your system simulations in Icarus. It computes IOUT as FLOOR plus the sum of W_k u+(VCTRL - V_k + shift) / (4 R_U) over the six segments, where the shift is BP x I_U R_U / 32, and scales the sum by the range of RNG. An unknown RNG or BP bit gives no current. Its parameters are I_U, R_U, FLOOR, V_1 to V_6 and W_1 to W_6, which default to the design values of Transfer law.
+
+The model bench (`signoff sim signoff/cuneslope.toml model --corner CORNER`) measures the parameters of the circuit at one corner. It simulates the reference alone for I_U, and the core and summer driven by the converter's replicas for the rest. It fits the floor 33 to 53 mV below the first knee and one line to each segment, from 40 mV above its knee to 25 mV below the next. Each knee V_k is where two lines meet, and each W_k is the rise in slope at V_k divided by the transconductance of the replicas, from which R_U follows. The model then runs in Icarus with these parameters, and its law is compared with the law bench of the whole circuit. The bench writes the parameters to model.params in its run folder, and you can set them on the model's instance for the corner you simulate.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I_U (uA) | 1.994 | 1.824 | 2.196 |
+| R_U (kOhm) | 66.80 | 72.90 | 60.85 |
+| FLOOR (uA) | 1.812 | 1.645 | 2.345 |
+| V_1 to V_6 (mV) | 77.3, 228.2, 361.9, 495.4, 628.8, 762.3 | 79.8, 229.0, 362.5, 496.0, 629.4, 762.3 | 77.2, 236.5, 371.1, 502.4, 632.0, 760.8 |
+| W_1 to W_6 | 3.113, 2.425, 4.300, 7.713, 13.60, 24.12 | 3.132, 2.494, 4.353, 7.689, 13.52, 24.52 | 3.220, 2.580, 4.417, 7.599, 13.44, 21.75 |
+| worst weight against its design ratio (%) | 0.73 | 3.01 (W_2 high) | 10.22 (W_6 low) |
+| model against the circuit (dB) | 0.154 | 0.062 | 0.388 |
+
+The tt column comes from the run named under Performance, with the core extracted. The ss_cold and ff_hot columns come from `signoff sim signoff/cuneslope.toml model --corner ss_cold` and `--corner ff_hot` at revision 65e3923, whose circuits are those of 1d20679, also with the core extracted. The specification holds the weights and the model's agreement at tt only, so the ss_cold and ff_hot figures gate nothing. At ff_hot the model departs from the circuit by 0.388 dB even with that corner's own parameters, more than the 0.3 dB that the agreement row allows at tt, so you should allow for that error in model figures at ff_hot.
+
+The model sweep (`make model-sweep`) runs the model with the tt parameters at every range and breakpoint code in 1 mV steps. Its record, "Model sweep", was made at revision 7aadfb6 and gives 0.260 dB at BP = 00 and 0.359 dB at BP = 11, with every one of the 16 codes monotonic and within 0.8 dB. These are model figures, not transistor figures.
+
+The logic bench runs a self-checking testbench of the decoder and the model (84 checks of the range ratios and the breakpoint shift) and a power-up run that counts outputs still unknown once the static pins settle, each on the RTL and on the gate netlist. In the run named under Performance it found no failed check and no unknown output. The flow bench places and routes the decoder with the OpenROAD flow in a 95 um die and found no routing or DRC violation, with worst slacks of 4.36 ns at the slow corner and 4.14 ns at the fast corner against a 10 ns virtual clock.
 
 ## Integration
 
@@ -178,7 +206,7 @@ RNG and BP are static pins. No bench changes them while the law is running, so s
 
 | node | capacitor | purpose |
 |---|---|---|
-| IOUT | 4 pF cmim to VSS | holds IOUT against the supply step coupled through the output cascodes |
+| IOUT | 4 pF cmim to VSS | holds IOUT against the supply step coupled through the output cascodes and the IOUT route |
 | output mirror gate line | 10 pF cmim to VDD | with the diode's 3 kOhm at midscale, a 5 MHz pole under the 10 MHz ripple |
 | VPU line | 1 pF cmim to VDD | holds the unit-current gate voltage through supply edges |
 | VNC line | 2 pF cmim to VSS | takes the charge that the removal cascodes dump when a segment turns on |
@@ -186,7 +214,7 @@ RNG and BP are static pins. No bench changes them while the law is running, so s
 
 You should drive VREF and IBIAS from sources at least as quiet as the testbench's (VREF through 1 kOhm, IBIAS from a 10 uA source with 10 MOhm and 1 pF across it). The supply ripple figures assume the 50 mVpp square on VDD alone, with VREF, IBIAS and VCTRL held.
 
-**IOUT capacitor.** The 4 pF on IOUT was set by estimate, not sized from extraction. The cuneslope architecture (section Budgets) gives 10 to 15 fF of C(IOUT, VDD) from the output cascodes' drains and the decoupled gate line, which would give 7 to 11% of ripple without the capacitor, and a run without it gave 26.4% at tt on the first transistor-level cut (Design review, DR-8). The output mirror is not drawn yet, so C(IOUT, VDD) has not been extracted and the capacitor has not been checked against it. The ripple and settling rows are met with the 4 pF in place.
+**IOUT capacitor and route coupling.** Every capacitance from IOUT to VDD turns the supply ripple into IOUT ripple, and the 4 pF on IOUT is sized against it. The output mirror is not drawn, so neither its own coupling nor that of your IOUT route can be extracted. The ripple bench takes the coupling as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every figure of this datasheet. On the schematic at ss_cold, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, which is about 0.19% for each 10 fF. With the core extracted, the run named under Performance gives 3.87% at ss_cold, 1.13% under the 5% row. If the schematic's slope holds with the core extracted, the output mirror's wiring and your route together may add about 58 fF from IOUT to VDD before the row is missed, so keep the route's coupling to VDD well under 50 fF. This budget has not been checked with the core extracted and c_route set, and any coupling adds to the stretch goal, which is already missed. A larger IOUT capacitor would slow the settling at the bottom of the range, where the load's 1/gm is largest.
 
 **Control voltage.** The converter's resistor takes its current straight from VCTRL, so your driver must source up to 7.5 uA at 0.9 V and sink up to 4.5 uA at 0.1 V. Every figure was taken with VCTRL driven through 1 kOhm with 10 ns edges.
 
@@ -194,21 +222,20 @@ You should drive VREF and IBIAS from sources at least as quiet as the testbench'
 
 ![Core layout](core_layout.png)
 
-The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators. It measures 170.3 um by 364.3 um as drawn by `make layout` of this revision, and signoff reports 62,083 um2. The bank's unit devices stand in common centroid with dummies, and the rectifier array is mirrored about its centre. The figures of the core linearity row come from its extracted netlist in the whole generator. The other blocks are not drawn yet.
+The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators. As drawn by `make layout` in the run named under Performance, it measures 170.3 um by 378.0 um, and signoff/core.toml reports 64,379 um2. The bank's unit devices stand in common centroid with dummies, and the rectifier array is mirrored about its centre. Each rectifier's turn-down copy cascode (XMkc, 16 um by 0.5 um a copy) sits in a row of its own between the follower and supply rows, in an n-well tied to the rectifier's node C. The extraction holds 7.35 pF of wiring capacitance and no resistance. The figures of the core linearity row come from the extracted netlist in the whole generator. The other blocks are not drawn yet.
+
+The picture above was drawn by `make layout-plot` before the copy row was added, so it does not show that row.
 
 ## Limitations
 
 The following stand open in this revision.
 
-- The stretch goal of the supply ripple row (2%) is missed with the core extracted (3.79% at tt, 4.65% at ss_cold, 3.68% at ff_hot). The schematic gives 1.9% at ss_cold, and where the drawn core's capacitance lets the extra ripple in has not been measured.
-- At ff, 1.08 V and 85 C (a crossing, schematic), the converter's replica accuracy is 0.52% against the project's 0.5% row. The vtoi output units and their cascode sit within 26 mV of their saturation knee at ff_hot, and this crossing has not been analysed further.
-- The IOUT capacitor is 4 pF by estimate (see Integration).
-- The weight mirror's diode and output widths are set from simulated segment slopes at tt, not built as unit ratios. Segment 1's weight runs about 11% high at 0.1 V at tt, where its diode sits 65 mV below S. The law rows are met.
-- At VCTRL 0.9 V the turn-down copy of segment 1 sits at 0.16 V of Vsd at ff_hot and 0.17 V at ss_cold against Mt's 0.25 V (schematic), so its cascode does not yet hold it at Mt's own Vsd. The law rows are met.
-- At ff_hot the copies of I_U run up to 2.34% off their unit counts, because the cascode fingers move their sources with the drain voltage (Design notes, section Rectifiers, fold and bank, entry Cascode drift at ff_hot).
-- At ff_hot and VCTRL 0.1 V the idle segments leak 236 nA into S (schematic), and IOUT is 2.73 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
-- On an intermediate layout, the extracted law at ss_cold once lost its operating point and jumped at 0.370 V. The committed layout converges directly, the cause was not found, and the monotonic and smallest-step rows guard against it.
-- The SystemVerilog model of the law, its self-checking bench, the reset run and the decoder's flow are not built, so the model, logic and flow rows were not in this run. Of the planted faults, the missing tie strip (layout) and the fold cascode gate on the wrong bias line (circuit) are in place. The weight slip, which the model must catch, and the logic fault come with the model.
+- The stretch goal of the supply ripple row (2%) is missed with the core extracted (3.06% at tt, 3.87% at ss_cold, 3.05% at ff_hot), while the schematic gives 1.91% at ss_cold. The extra ripple enters through the drawn core's wiring, as measured at tt on copies of the extracted netlist at revision 9cc6520, before the copy repair (Design notes, section Supply ripple in the drawn core). With every wiring capacitance removed, a 1 us run fell from 3.77% to 1.53%. About half of the excess is coupling from nets that follow VDD, chiefly the fold nodes T1 to T6, into nets that follow VSS. The rest is the 80 to 119 fF of wiring on each rectifier input, against 20 fF estimated, which must be recharged at every edge because the inverter's trip point follows VDD. Three layout repairs gave 3.04%, 3.01% and 2.00% at tt, and none was kept. Closing the gap needs an input whose trip point follows VDD less, or an output gate-line filter larger than 20 pF.
+- The weights meet their 2% row at tt (0.73%, extracted core) only because the weight mirror's diode widths are set from the simulated segment slopes at tt, not built as unit ratios. Unit ratios would need several times the output width, whose leakage the idle leak row does not allow at ff_hot. Away from tt, the model bench gives 3.01% at ss_cold (W_2 high) and 10.22% at ff_hot (W_6 low), where the model's law departs from the circuit by 0.388 dB (model, see Model). These gate nothing, and the law rows are met at every corner. Three attempts are recorded in the design notes (section Rectifiers, fold and bank, entry Weight mirror diodes above S).
+- At ff_hot and VCTRL 0.1 V the idle segments leak 238 nA into S against the 300 nA row (schematic), and IOUT is 2.76 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
+- At ff_hot the copies of I_U run up to 2.34% off their unit counts (schematic), and 2.90% at the crossing of ff, 1.32 V, 85 C with wcs resistors, against the 3% row. The cascode fingers move their sources with the drain voltage (Design notes, section Rectifiers, fold and bank, entry Cascode drift at ff_hot).
+- The absolute level of IOUT moves with the corner. Midscale IOUT is 11.67 uA at tt, 10.68 uA at ss_cold and 13.53 uA at ff_hot (extracted core), and the specification holds it only at tt.
+- Only the core is drawn. The converter, reference, bias, summer, output mirror and decoder are simulated as schematics with estimated wire loads, so their coupling to IOUT and the IOUT compliance are not measured (see Integration).
 
 ## Changes from the original architecture
 
@@ -216,7 +243,7 @@ The specification describes the rectifier's NMOS follower landing on a folded no
 
 | change | reason | record |
 |---|---|---|
-| The fold is a flipped voltage follower. Mc (gate VBC) carries I_Q = I_U/4 into a sink, its drain T drives Mt, which feeds F, and a PMOS copy of Mt, cascoded from a replica of Mc, turns the rectified current down into the bank. Each bank diode first loses I_Q through a removal leg matched to the fold's sink. | A fold with a fixed bias delivers the complement of the rectified current, and cancelling a pedestal of about 62 uA at a 2 uA floor fails the linearity and matching rows. Removing I_Q per fold, before the weights, leaves only the rectified current in each diode. | cuneslope architecture, section Changes from the original architecture. Design review, DR-4 and DR-10. |
+| The fold is a flipped voltage follower. Mc (gate VBC) carries I_Q = I_U/4 into a sink, its drain T drives Mt, which feeds F, and a PMOS copy of Mt, cascoded on VBC, turns the rectified current down into the bank. Each bank diode first loses I_Q through a removal leg matched to the fold's sink. | A fold with a fixed bias delivers the complement of the rectified current, and cancelling a pedestal of about 62 uA at a 2 uA floor fails the linearity and matching rows. Removing I_Q per fold, before the weights, leaves only the rectified current in each diode. | cuneslope architecture, section Changes from the original architecture. Design review, DR-4 and DR-10. |
 | The removal legs sink 2 I_Q and are cascoded like the fold's sink, and every breakpoint leg carries the same excess. | Uncascoded legs at the idle diode voltage sank only 0.83 to 0.90 I_Q, so the idle segments leaked 2.7 uA into S at ff_hot. With the excess, every idle diode sits below 35 mV and the knees stay at their design voltages. | Design review, LR-1. Design notes, Idle removal lost its excess. |
 | Each rectifier receives a quarter of the input current, from six cascoded quarter-scale replicas in the converter, with I_Q = I_U/4 and the weights four times larger. | The followers stay below 3.1 uA, so the dead zone is crossed quickly, and the fold runs about 8:1 over I_Q at its peak instead of 49:1, where its loop had 18 degrees of margin. | Design review, DR-5 and DR-6. |
 | The first knee sits at 0.0833 V, below the range, and the floor is cut to 0.903 I_U. | The law rises from the first step at 0.1 V. With the knee on 0.1 V, a short leg or a shifted knee left the first steps flat and failed the monotonic row. | Design review, DR-2. |
@@ -226,13 +253,15 @@ The specification describes the rectifier's NMOS follower landing on a folded no
 | Every amplifier loop closes through a pair of ports one level up (VX/FB, R/RFB and B/BG in lawgen, T1/TG1, T6/TG6, G4/GF4 and G6/GF6 in the core), joined in the top cell. | A two-way loop injection needs a series source at a cut, which a testbench cannot insert inside a subcircuit. Rectifier 6 got its own cuts because it carries four turn-down copies. | Design notes, section Benches, Inner loops could not be opened. Design review, LR-6. |
 | Every copy of I_U is built from repeated unit devices (NMOS 2 um by 4 um, PMOS 2 um by 1 um, I_U/32 each) in weak inversion, with masters of the same units, and each copy is cascoded to its master's drain voltage (VNC line for NMOS copies, VCP for PMOS copies). The VNU master is a plain diode, a second VNU diode speeds its recovery, and 2 pF hold VNC. | The hand-set leg widths held their ratios at tt only. At ss_cold the breakpoint legs came 6 to 35% low, knees 5 and 6 came 40 mV late, and a cascoded VNU master went into triode at ff_hot. | Design review, LR-2. Design notes, Copies of I_U off at the corners, VNU master cascode in triode at ff_hot, Settling tail from the VNU line. |
 | The converter's ota uses self-cascode mirrors, longer output units, its own output cascode line VCX and a wider input pair. | VX sat up to 17.7 mV off VREF at ff_hot, which moves every knee. | Design review, LR-3. Design notes, VX off VREF at the ends of the range. |
+| The VCX replica's resistor is 260 kOhm instead of 240 kOhm. | The crossings gave a replica accuracy of 0.519% against 0.5% at ff, 1.08 V, 85 C, where the replicas' NMOS output units sat within 26 mV of their saturation knee, and the resistor's drop sets their Vds. 280 kOhm moved the miss to ff, 1.32 V, 85 C with wcs resistors (0.516%). With 260 kOhm the replicas bench gives 0.365% and 0.327% at those two crossings and 0.32% at ff_hot (schematic). | Design notes, Replica error at ff, 1.08 V, 85 C. |
 | The converter loop is compensated into the lower node of its GN sink, the reference loop lost its Miller capacitor to GN and gained 1 pF from VPU to VDD, and the PMOS follower Mp is 32 um by 0.25 um. | The old compensation carried VDD into VX and VPU, and Mp's gate-to-well charge made the rising ramp lag each knee. | Design review, LR-4 and LR-5. Design notes, Supply ripple through the compensation, Rising ramp late at every knee. |
 | The reference loop has a 4 pF, 2 kOhm Miller network to GP and an R-node zero of 33 kOhm and 15 pF. | With the unit-built master, the loop crossed between two poles with negative margin, and the crossings found 39.9 degrees at ff, 1.32 V, -20 C. | Design review, AR-4. Design notes, iref loop with the unit master, iref loop short at ff and cold. |
 | Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four. | Segment 6's diode gets only 0.5 uA into about 1 pF, which the review put at about 600 ns to rise from off, against the 500 ns settling row. | Design review, R2-2. Design notes, Settling 285 ns, segment 6 slow. |
+| The turn-down copy's cascode XMkc is four times Mc's W/L at half its length (16 um by 0.5 um a copy), in an n-well of its own on node C and in a row of its own in the drawn core, and the weight mirror's diodes were rescaled to the repaired copy. | A copy of Mc on VBC held C on F only at idle. The copy carries up to nine times I_Q, so at ff_hot and VCTRL 0.9 V the copy of segment 1 sat at 0.16 V of Vsd against Mt's 0.25 V and ran 10.4% below Mt. The wider cascode in the VDD well coupled VDD onto the bank diodes through its drain junction and raised the schematic's ripple at ss_cold from 1.88% to 2.20%. In its own well on C the copy runs within 0.90% of Mt at every corner (turn_down_copy row), and the schematic's ripple at ss_cold is 1.92%. | Design notes, Turn-down copy low at the top of its segment, Weights high after the copy repair. |
 
 ## References
 
 - J. Ramírez-Angulo, E. Sánchez-Sinencio and A. Rodríguez-Vázquez, "A Piecewise-Linear Function Approximation Using Current Mode Circuits", section II.
 - M. Delgado-Restituto, F. Vidal and A. Rodríguez-Vázquez, "Nonlinear Circuit Synthesis Using Integrated Circuits", sections Comparison and Rectification.
 
-The curves in this datasheet were drawn by `make plots RUN=DIR` (scripts/plot_datasheet.py) from the run folders of the whole signoff run named under Performance. The core layout picture comes from `make layout-plot`.
+The curves in this datasheet were drawn by `make plots RUN=DIR` (scripts/plot_datasheet.py) from the run folders of the whole CI run named under Performance, and each names that run at its foot. The core layout picture comes from `make layout-plot`.
