@@ -69,7 +69,7 @@ First review
      - A one-unit weight slip moves linearity by 0.03 dB, so no locked row catches it.
      - major
      - Each planted fault flips a locked row or an own test that moves twofold; the weight fault is caught by a test of the model's extracted W_k.
-     - Four planted faults, each a patch on a copy, in the whole CI run of revision 1d20679: the weight slip (one of segment 4's eight output legs left out, in the schematic and the drawing) gives 11.9% on the weight_ratios row against 0.73% clean; the fold sink cascode on VNU instead of VNC gives 1.29 to 2.53 dB on core_linearity against 0.23 to 0.28 dB; the swapped range codes 01 and 10 give 8 logic bench failures against 0; the sink row without its tie strip fails LU.b (41.2 um against 20 um; 6.68 um clean). Each was caught, and each clean row passed.
+     - Four planted faults, each a patch on a copy, in the whole CI run of revision 65e3923: the weight slip (one of segment 4's eight output legs left out, in the schematic and the drawing) gives 11.9% on the weight_ratios row against 0.73% clean; the fold sink cascode on VNU instead of VNC gives 1.29 to 2.53 dB on core_linearity against 0.23 to 0.28 dB; the swapped range codes 01 and 10 give 8 logic bench failures against 0; the sink row without its tie strip fails LU.b (41.2 um against 20 um; 6.68 um clean). Each was caught, and each clean row passed.
 
 Second review
 -------------

@@ -26,7 +26,7 @@ BP[1:0] -> breakpoint legs into vtoi
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` of revision 1d20679 on a fresh clone, whose circuits are those of this revision. The rows of signoff/cuneslope.toml simulate the drawn core's extracted netlist (capacitance only) in the whole generator, with the other blocks as schematics with estimated wire loads (build/signoff/cuneslope/spec/values.csv). The core linearity row comes from signoff/core.toml, and the rows marked schematic from signoff/copies.toml, which keeps the core as a schematic because its benches read device currents inside it. Model agreement compares the real-number model, with parameters from block simulations of the extracted core, with the transistor law, and the weights are those block simulations' segment slopes. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The limits down to the flow slack are the specification's, and the rows from linearity at BP = 11 on are the project's own.
+Every figure below comes from one whole `.ci/run` of revision 65e3923 on a fresh clone, whose circuits are those of this revision. The rows of signoff/cuneslope.toml simulate the drawn core's extracted netlist (capacitance only) in the whole generator, with the other blocks as schematics with estimated wire loads (build/signoff/cuneslope/spec/values.csv). The core linearity row comes from signoff/core.toml, and the rows marked schematic from signoff/copies.toml, which keeps the core as a schematic because its benches read device currents inside it. Model agreement compares the real-number model, with parameters from block simulations of the extracted core, with the transistor law, and the weights are those block simulations' segment slopes. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The limits down to the flow slack are the specification's, and the rows from linearity at BP = 11 on are the project's own.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -117,7 +117,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | logic | (command, no corners) the decoder's self-checking bench and reset run in Icarus, on the RTL and on the gate netlist, with the model | failures, unknown_outputs |
 | flow | (command, no corners) cfg through the stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 
-On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` took 17 min 40 s of wall time (1060 s). `make signoff` runs the three configurations side by side. build/signoff/cuneslope/spec took 1038 s of it, including the 30 mismatch samples of the law, and the ripple bench sets that length: with the core extracted, its 50 ps steps over 2 us take 12 to 17 minutes a corner, run side by side. The verdicts are SIGNOFF PASS for signoff/core.toml and signoff/copies.toml and SIGNOFF OPEN for signoff/cuneslope.toml, whose only failing rows are the model, logic and flow rows listed in signoff/pending.
+On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision 65e3923 took 19 min 18 s of wall time (1158 s). `make signoff` runs the three configurations side by side. build/signoff/cuneslope/spec took 1050 s of it, including the 30 mismatch samples of the law, the model, logic and flow benches and the weight and logic faults, and the ripple bench sets that length: with the core extracted, its 50 ps steps over 2 us take 12 to 17 minutes a corner, run side by side. The verdicts are SIGNOFF PASS for all three configurations. The supply ripple stretch goal is printed as missed and gates nothing.
 
 ## Core layout
 
@@ -149,20 +149,18 @@ make layout-plot
 signoff run signoff/core.toml
 ```
 
-The figures below come from one `signoff run signoff/core.toml` of this revision, which checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and runs the law bench with the core's extracted netlist (capacitance only) in the whole generator. The schematic column is `signoff sim signoff/cuneslope.toml law --corner tt --samples 0`.
+The figures below come from `signoff run signoff/core.toml` in the whole CI run of revision 65e3923, which checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and runs the law bench with the core's extracted netlist (capacitance only) in the whole generator.
 
-| figure | extracted core | schematic |
-|---|---|---|
-| size | 170.3 um by 374.8 um (63,872 um2) | |
-| DRC markers | 0 | |
-| LVS | match | |
-| extracted wiring capacitance | 7398 fF | |
-| linearity at tt, ss_cold, ff_hot (dB) | 0.198, 0.251, 0.251 | 0.200, 0.260, 0.245 |
-| span at tt, ss_cold, ff_hot (dB) | 29.68, 30.11, 27.77 | 29.66, 30.10, 27.74 |
-| midscale IOUT at tt (uA) | 11.466 | 11.459 |
-| smallest step at tt (nA) | 55.6 | 55.8 |
+| figure | extracted core |
+|---|---|
+| size | 170.3 um by 378.0 um (64,379 um2) |
+| DRC markers | 0 |
+| LVS | 579 devices and 23 ports match |
+| extracted wiring capacitance | 7351 fF |
+| linearity at tt, ss_cold, ff_hot (dB) | 0.227, 0.282, 0.267 |
+| LU.b, worst distance to a substrate tie (layout/rules.py) | 6.68 um |
 
-The law bench is a DC sweep, so the extracted capacitance does not move these figures. The small differences come from the drawn junctions (every finger is its own instance, so no diffusion is shared) and from the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt).
+The law bench is a DC sweep, so the extracted capacitance does not move its figures. The drawn junctions (every finger is its own instance, so no diffusion is shared) and the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt), move them slightly from the schematic's.
 
 ## Layout of the project
 

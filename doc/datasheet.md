@@ -77,7 +77,7 @@ The dB error is the deviation of 20 log10(IOUT) from its least-squares line betw
 
 ## Performance
 
-Every figure below comes from one whole CI run of revision 1d20679 on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
+Every figure below comes from one whole CI run of revision 65e3923 on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
 
 - extracted core: the whole generator with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics with estimated wire loads (signoff/cuneslope.toml and signoff/core.toml). signoff's own value table marks the rows of signoff/cuneslope.toml as schematic, because the blocks around the core are not drawn, while each bench's netlist holds the core as extracted by Magic.
 - schematic: the core as a schematic, because the bench reads device currents inside it (signoff/copies.toml).
@@ -139,9 +139,9 @@ The margin is the distance of the worst corner from the limit, in the row's unit
 
 The weights and the model agreement are specified at tt only. The model bench also ran at ss_cold and ff_hot outside that run, and its figures there, which gate nothing, are given under Model.
 
-In that run, signoff/core.toml and signoff/copies.toml ended SIGNOFF PASS, and both planted faults of signoff/core.toml were caught. signoff/cuneslope.toml ended SIGNOFF FAIL on its spec check alone, and the CI run exited with code 2 after 1157 s. Every row of signoff/cuneslope.toml was met except the supply ripple stretch goal, which gates nothing, and its rebuilt check and its two planted faults passed. The spec check failed because the pending list of revision 1d20679 still named the six model, logic and flow rows as not built, and signoff fails a pending entry under which nothing fails. That run therefore leaves those six rows open, met but not signed off. Revision 65e3923 removed the six entries and changed no circuit, and the two entries that the pending list still holds are under Limitations.
+In that run, all three configurations ended SIGNOFF PASS, every planted fault was caught, and `.ci/run` passed in 1158 s. Every row was met except the supply ripple stretch goal, which gates nothing. An earlier CI run of revision 1d20679, with the same circuits, gave the same figures and failed only because its pending list still named the model, logic and flow rows, which it met.
 
-Each block's shortest bench was also run once at revision 1d20679, outside CI, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row is met there except the midscale current, which is specified at tt only and reaches 13.42 uA at ff, 1.08 V, 85 C.
+Each block's shortest bench was also run once at revision 85b3cbf, whose circuits are those of this revision, outside CI, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row is met there except the midscale current, which is specified at tt only and reaches 13.42 uA at ff, 1.08 V, 85 C.
 
 ## Dynamic behaviour
 
@@ -190,7 +190,7 @@ The model bench (`signoff sim signoff/cuneslope.toml model --corner CORNER`) mea
 | worst weight against its design ratio (%) | 0.73 | 3.01 (W_2 high) | 10.22 (W_6 low) |
 | model against the circuit (dB) | 0.154 | 0.062 | 0.388 |
 
-The tt column comes from the run named under Performance, with the core extracted. The ss_cold and ff_hot columns come from `signoff sim signoff/cuneslope.toml model --corner ss_cold` and `--corner ff_hot` at revision 65e3923, whose circuits are those of 1d20679, also with the core extracted. The specification holds the weights and the model's agreement at tt only, so the ss_cold and ff_hot figures gate nothing. At ff_hot the model departs from the circuit by 0.388 dB even with that corner's own parameters, more than the 0.3 dB that the agreement row allows at tt, so you should allow for that error in model figures at ff_hot.
+The tt column comes from the run named under Performance, with the core extracted. The ss_cold and ff_hot columns come from `signoff sim signoff/cuneslope.toml model --corner ss_cold` and `--corner ff_hot` at revision 65e3923, also with the core extracted. The specification holds the weights and the model's agreement at tt only, so the ss_cold and ff_hot figures gate nothing. At ff_hot the model departs from the circuit by 0.388 dB even with that corner's own parameters, more than the 0.3 dB that the agreement row allows at tt, so you should allow for that error in model figures at ff_hot.
 
 The model sweep (`make model-sweep`) runs the model with the tt parameters at every range and breakpoint code in 1 mV steps. Its record, "Model sweep", was made at revision 7aadfb6 and gives 0.260 dB at BP = 00 and 0.359 dB at BP = 11, with every one of the 16 codes monotonic and within 0.8 dB. These are model figures, not transistor figures.
 
@@ -224,7 +224,6 @@ You should drive VREF and IBIAS from sources at least as quiet as the testbench'
 
 The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators. As drawn by `make layout` in the run named under Performance, it measures 170.3 um by 378.0 um, and signoff/core.toml reports 64,379 um2. The bank's unit devices stand in common centroid with dummies, and the rectifier array is mirrored about its centre. Each rectifier's turn-down copy cascode (XMkc, 16 um by 0.5 um a copy) sits in a row of its own between the follower and supply rows, in an n-well tied to the rectifier's node C. The extraction holds 7.35 pF of wiring capacitance and no resistance. The figures of the core linearity row come from the extracted netlist in the whole generator. The other blocks are not drawn yet.
 
-The picture above was drawn by `make layout-plot` before the copy row was added, so it does not show that row.
 
 ## Limitations
 

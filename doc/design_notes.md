@@ -50,7 +50,7 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 **iref loop short at ff and cold.** The crossing runs found the iref loop at 39.9 degrees at ff, 1.32 V, -20 C, where the master's gm is highest: the shelf between the R-node zero and the OTA's gate-node poles stayed above 0 dB up to 10 MHz. An 8 pF Miller capacitor gave only 49 degrees there. The R-node zero is now 33 kOhm and 15 pF, at the same 318 kHz, which lowers the loop gain above the zero by a factor of 2.4: the loop crosses at 1.1 to 1.9 MHz with 81 to 94 degrees at tt, ss_cold, ff_hot and that crossing (schematic), settling stays at 296 ns at ss_cold and the ripple bench gives 1.88% at ss_cold on the schematic. The case is kept as the row iref_loop_fast_cold.
 
-**Supply ripple through VNU.** The ripple bench gives 5.14% at tt and 6.86% at ss_cold, against 3.99% and 5.18% before the unit copies. VX, IN_k and the Vsg of the VPU line carry the same ripple as before. The extra part comes through the VNU line, which moves by 2.2 mV peak-to-peak: with VNU held by an ideal source the tt figure falls to 3.57%, while holding VNC changes nothing. Weak-inversion units turn that into about 7% on every NMOS copy at ss_cold. 10 pF more on VNU brings ss_cold only to 6.15% and slows the settling tail, so it was not kept. These figures were taken before the ripple repairs of the converter and reference and the 10 pF gate line were merged. With them, the schematic gives 1.6% at ss_cold, and removing the second VNU diode moves that only to 1.65%. With the core extracted, the whole run gave 3.79% at tt, 4.65% at ss_cold and 3.68% at ff_hot, within the 5% row but above the 2% stretch goal. Once the turn-down copy's cascode moved into its own well on C (see below), the whole CI run of revision 1d20679 gave 3.06%, 3.87% and 3.05%. Where the drawn core lets that ripple in is measured under Supply ripple in the drawn core.
+**Supply ripple through VNU.** The ripple bench gives 5.14% at tt and 6.86% at ss_cold, against 3.99% and 5.18% before the unit copies. VX, IN_k and the Vsg of the VPU line carry the same ripple as before. The extra part comes through the VNU line, which moves by 2.2 mV peak-to-peak: with VNU held by an ideal source the tt figure falls to 3.57%, while holding VNC changes nothing. Weak-inversion units turn that into about 7% on every NMOS copy at ss_cold. 10 pF more on VNU brings ss_cold only to 6.15% and slows the settling tail, so it was not kept. These figures were taken before the ripple repairs of the converter and reference and the 10 pF gate line were merged. With them, the schematic gives 1.6% at ss_cold, and removing the second VNU diode moves that only to 1.65%. With the core extracted, the whole run gave 3.79% at tt, 4.65% at ss_cold and 3.68% at ff_hot, within the 5% row but above the 2% stretch goal. Once the turn-down copy's cascode moved into its own well on C (see below), the whole CI run of revision 65e3923 gave 3.06%, 3.87% and 3.05%. Where the drawn core lets that ripple in is measured under Supply ripple in the drawn core.
 
 **Settling 285 ns, segment 6 slow.** The 80 um x 1 um PMOS follower loaded G with too much gate area for a 3 uA inverter. Mp is now 64 um x 0.5 um and the inverter runs at 4 uA, which gives 207 ns at tt for the whole circuit. Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four, so that their diodes are driven by four times the current.
 
