@@ -246,6 +246,18 @@ def plot_law(pyplot, root, corners, note, path):
     finish(figure, note, path)
 
 
+def error_axes(axes, xlabel, ylabel, legend_size):
+    """dB error axes over the control range, with the 0.8 dB limit."""
+    for limit in (-0.8, 0.8):
+        axes.axhline(limit, color="#888888", linestyle=":", linewidth=1)
+    axes.set_xlim(0.1, 0.9)
+    axes.set_ylim(-1.0, 1.0)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower center", fontsize=legend_size)
+
+
 def plot_law_error(pyplot, root, corners, note, path):
     runs = [Run(root, "law", corner) for corner in corners]
     figure, axes = new_figure(pyplot)
@@ -256,14 +268,7 @@ def plot_law_error(pyplot, root, corners, note, path):
     sweep = np.arange(0.1, 0.9 + TOLERANCE, 0.005)
     x, error = line_error(sweep, ideal_law(sweep))
     axes.plot(x, error, "k--", linewidth=1, label=f"ideal law: {worst(error):.2f} dB")
-    for limit in (-0.8, 0.8):
-        axes.axhline(limit, color="#888888", linestyle=":", linewidth=1)
-    axes.set_xlim(0.1, 0.9)
-    axes.set_ylim(-1.0, 1.0)
-    axes.set_xlabel("VCTRL (V)")
-    axes.set_ylabel("20 log10(IOUT) less its least-squares line (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower center", fontsize=9)
+    error_axes(axes, "VCTRL (V)", "20 log10(IOUT) less its least-squares line (dB)", 9)
     axes.set_title(title("dB error against VCTRL (limit 0.8 dB)", runs), fontsize=11)
     finish(figure, note, path)
 
@@ -281,14 +286,7 @@ def plot_ramp(pyplot, root, corners, note, path):
     left.set_xlabel("time (us)")
     current_axis(left)
     left.legend(fontsize=9)
-    for limit in (-0.8, 0.8):
-        right.axhline(limit, color="#888888", linestyle=":", linewidth=1)
-    right.set_xlim(0.1, 0.9)
-    right.set_ylim(-1.0, 1.0)
-    right.set_xlabel("VCTRL (V), rising solid, falling dashed")
-    right.set_ylabel("dB error of each half (dB)")
-    right.grid(True, alpha=0.3)
-    right.legend(loc="lower center", fontsize=8)
+    error_axes(right, "VCTRL (V), rising solid, falling dashed", "dB error of each half (dB)", 8)
     figure.suptitle(title("VCTRL ramp 0.1 to 0.9 to 0.1 V over 40 us", runs), fontsize=11)
     finish(figure, note, path)
 
