@@ -391,7 +391,7 @@ proc arrange {groups order ends supply} {
     return $members
 }
 
-# Segments of each row: column, orientation, instances, and the net of a well on IN or C
+# Segments of each row: column, orientation, instances, and the net of its taps
 set segments_by_row [dict create]
 set column 0
 foreach {inst copies in g gf t tg o orientation} $rectifiers {
@@ -405,8 +405,8 @@ foreach {inst copies in g gf t tg o orientation} $rectifiers {
         }
         set members [arrange $groups $order $ends [expr {$well eq "VDD" ? "VDD" : "VSS"}]]
         if {$orientation eq "mirrored"} {set members [lreverse $members]}
-        set well_net [rectifier_net $tap $inst [list $in $g $gf $t $tg $o]]
-        dict lappend segments_by_row $row [list $column $orientation $members $well_net]
+        set tap_net [rectifier_net $tap $inst [list $in $g $gf $t $tg $o]]
+        dict lappend segments_by_row $row [list $column $orientation $members $tap_net]
     }
     incr column
 }
@@ -530,7 +530,7 @@ set placed {}
 set taps {}
 foreach {row well tap block order ends} $layout_rows {
     foreach segment [dict get $segments_by_row $row] {
-        lassign $segment column orientation members segment_net
+        lassign $segment column orientation members tap_net
         set width [segment_width $members]
         if {$column eq "bank"} {
             set x1 [expr {$centre - $width / 2.0}]
@@ -546,7 +546,6 @@ foreach {row well tap block order ends} $layout_rows {
             set x [expr {$x1 + $tap_margin}]
         }
         if {$tap ne "-"} {
-            set tap_net [expr {$tap in {IN C} ? $segment_net : $tap}]
             set well_net [expr {$well eq "-" ? "" : $tap_net}]
             lappend taps [list $row $x1 $x2 $pin_x $well_net $tap_net]
         }
