@@ -68,11 +68,10 @@ layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 # Datasheet curves in doc/ from a whole signoff run, or from RUN=DIR of signoff sim --out DIR.
-# The script needs matplotlib, which this target installs with pip when it is missing.
+# The script needs matplotlib, which .ci/setup installs.
 RUN ?= build/signoff/cuneslope
 NOTE ?=
 plots:
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc --note "$(NOTE)"
 
 # each block's shortest bench at the crossings of the ranges, outside CI
