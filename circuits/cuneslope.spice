@@ -7,6 +7,7 @@
 .include summer.spice
 .include outmirror.spice
 .include cfg.spice
+.include wells.spice
 .include lawgen.spice
 
 * Every amplifier loop is closed here, so that a loop bench can open one at lawgen.

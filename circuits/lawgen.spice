@@ -9,7 +9,11 @@ xiref VDD VSS VREF R RFB VPU VNU VBP VCP VCN iref
 xvtoi VDD VSS VCTRL VREF VX FB IN1 IN2 IN3 IN4 IN5 IN6 BP0 BP1 VBP VCP VCN VPU vtoi
 
 * rectifiers and weights
-xcore VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6 core
+xcore VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6 C1 C2 C3 C4 C5 C6 core
+
+* n-well junctions of the core
+* Magic's extraction of the kit gives no well junction, so the wells on signal nets are added here.
+xwells VSS IN1 IN2 IN3 IN4 IN5 IN6 C1 C2 C3 C4 C5 C6 wells
 
 * summing node and output
 xsummer VDD VSS S D B BG VBP VBN VCP VCN summer

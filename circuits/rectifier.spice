@@ -1,5 +1,5 @@
 * class AB current rectifier with fold
-.subckt rectifier VDD VSS IN G GF T TG O VBC VNU VCN VBP VBN copies=1
+.subckt rectifier VDD VSS IN G GF T TG O C VBC VNU VCN VBP VBN copies=1
 
 * starved inverter
 * XMsp must stay saturated at 1.08 V. In triode it lets the trip point of IN follow VDD by
