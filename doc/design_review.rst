@@ -54,7 +54,7 @@ First review
      - 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple.
      - critical
      - cmim from IOUT to VSS (4 pF for now), output cascode wells on their sources.
-     - Bench ripple, row supply_ripple at every corner: 3.06%, 3.87% and 3.05% (extracted). Run by hand on a copy without the IOUT capacitor, the bench gave 26.4% at tt on the first cut. The output mirror is not drawn, so C(IOUT, VDD) of its wiring cannot be extracted. The bench takes a route coupling c_route instead: with the 4 pF, 30 fF from IOUT to VDD raises ss_cold from 1.91% to 2.49% on the schematic (revision 7aadfb6), and the datasheet gives the coupling that the route may add.
+     - Bench ripple, row supply_ripple at every corner: 3.06%, 3.87% and 3.05% (extracted). On a copy of the first cut (revision 8496d32, schematic) without the IOUT capacitor, `signoff sim` of the ripple bench gave 26.4% at tt. The output mirror is not drawn, so C(IOUT, VDD) of its wiring cannot be extracted. The bench takes a route coupling c_route instead: with the 4 pF, 30 fF from IOUT to VDD raises ss_cold from 1.91% to 2.49% on the schematic (revision 7aadfb6), and the datasheet gives the coupling that the route may add.
    * - DR-9
      - 1 mV of outmirror Vsg moves IOUT 2.8%, and Mrc couples up to 4 mV onto the gate line.
      - major

@@ -119,7 +119,7 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 
 ## Model
 
-**Weights off their design ratios.** The model bench takes each W_k from the rise in slope of the law where segment k turns on, divided by the replicas' transconductance. With the core extracted (`signoff sim signoff/cuneslope.toml model`), the worst weight is 2.44% from its design ratio at tt (W_4 low, W_2 and W_3 1.8% and 1.6% low), 3.45% at ss_cold and 12.9% at ff_hot, against the 2% of the weight_ratios row. Fit windows moved by 10 to 20 mV keep the worst weight between 2.31% and 2.49% at tt, so the measurement is not the cause. Leg currents read in a probe deck with the schematic core at tt show that each segment's own weight, within its own segment, is within 1% of design for segments 1 to 4 and 3.5% high for segments 5 and 6. An earlier segment's increment then shrinks as its current rises: segment 1 gives 3.12 in its own segment and 2.46 in segment 6. Two stages compress. The turn-down copy of segment 1 passes 0.984 of Mn's increment at low current and 0.798 in segment 6, as its Vsd falls, and the weight mirror's ratio falls from 3.21 to 3.08 as D1 rises from 0.26 to 0.42 V while its output legs stay at S (0.28 V). The slope of the law at a knee therefore rises by less than the new segment's own weight. This is open. A repair must hold each output leg at its diode's drain voltage and the turn-down copy at Mt's Vsd.
+**Weights off their design ratios.** The model bench takes each W_k from the rise in slope of the law where segment k turns on, divided by the replicas' transconductance. At revision 2af3fac, before the diodes were rescaled to the repaired copy, `signoff sim signoff/cuneslope.toml model` with the core extracted put the worst weight 2.44% from its design ratio at tt (W_4 low, W_2 and W_3 1.8% and 1.6% low), 3.45% at ss_cold and 12.9% at ff_hot, against the 2% of the weight_ratios row. Fit windows moved by 10 to 20 mV keep the worst weight between 2.31% and 2.49% at tt, so the measurement is not the cause. Leg currents read in a probe deck with the schematic core at tt show that each segment's own weight, within its own segment, is within 1% of design for segments 1 to 4 and 3.5% high for segments 5 and 6. An earlier segment's increment then shrinks as its current rises: segment 1 gives 3.12 in its own segment and 2.46 in segment 6. Two stages compress. The turn-down copy of segment 1 passes 0.984 of Mn's increment at low current and 0.798 in segment 6, as its Vsd falls, and the weight mirror's ratio falls from 3.21 to 3.08 as D1 rises from 0.26 to 0.42 V while its output legs stay at S (0.28 V). The slope of the law at a knee therefore rises by less than the new segment's own weight. This is open. A repair must hold each output leg at its diode's drain voltage and the turn-down copy at Mt's Vsd.
 
 ## Supply ripple in the drawn core
 
