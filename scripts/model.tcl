@@ -334,7 +334,7 @@ proc model::head {title} {
     return [join [list "cuneslope model: $title" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
-        [circuit vtoi] [circuit iref] {}] \n]
+        [circuit vtoi] [circuit iref] [circuit wells] {}] \n]
 }
 
 # bench sources of the blocks
@@ -391,7 +391,8 @@ Vin3 REP3 IN3 0
 Vin4 REP4 IN4 0
 Vin5 REP5 IN5 0
 Vin6 REP6 IN6 0
-xcore VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 T1 G4 G4 T6 T6 G6 G6 core
+xcore VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 T1 G4 G4 T6 T6 G6 G6 C1 C2 C3 C4 C5 C6 core
+xwells 0 IN1 IN2 IN3 IN4 IN5 IN6 C1 C2 C3 C4 C5 C6 wells
 xsummer VDD 0 S D B B VBP VBN VCP VCN summer
 Vd VDD D 0.45
 
