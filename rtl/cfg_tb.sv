@@ -21,7 +21,7 @@ module cfg_tb #(
     real levels[3] = '{0.1, 0.5, 0.9};
 
     cfg decoder (.rng(rng), .en(en), .en_b(en_b));
-    cuneslope_model model (.vctrl(vctrl), .rng(rng), .bp(bp), .iout(iout));
+    cuneslope_model model (.vctrl(vctrl), .en(en), .bp(bp), .iout(iout));
 
     // look up the gain of a range code
     function automatic real gain(input logic [1:0] code);

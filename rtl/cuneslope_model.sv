@@ -18,7 +18,7 @@ module cuneslope_model #(
     parameter real W_6 = 24.22
 ) (
     input  real        vctrl,
-    input  logic [1:0] rng,
+    input  logic [3:0] en,
     input  logic [1:0] bp,
     output real        iout
 );
@@ -47,13 +47,11 @@ module cuneslope_model #(
         + W_5 * rectified(vctrl - V_5 + shift)
         + W_6 * rectified(vctrl - V_6 + shift);
 
-    // output range
-    assign gain = rng == 2'b00 ? 1.0
-                : rng == 2'b01 ? 2.0
-                : rng == 2'b10 ? 0.5
-                : 0.25;
+    // output legs of the decoder's enables
+    // EN0 and EN1 switch one output unit each, EN2 two and EN3 four, against a diode of four units.
+    assign gain = (1.0 * en[0] + 1.0 * en[1] + 2.0 * en[2] + 4.0 * en[3]) / 4.0;
 
-    // An unknown code gives no current rather than a plausible one.
-    assign iout = $isunknown({rng, bp}) ? 0.0 : gain * sum;
+    // An unknown enable or code gives no current rather than a plausible one.
+    assign iout = $isunknown({en, bp}) ? 0.0 : gain * sum;
 
 endmodule

@@ -6,6 +6,8 @@ module model_sweep;
     real vctrl;
     logic [1:0] rng;
     logic [1:0] bp;
+    logic [3:0] en;
+    logic [3:0] en_b;
     real iout;
 
     real low;
@@ -15,9 +17,15 @@ module model_sweep;
     int points;
     int count;
 
+    cfg decoder (
+        .rng(rng),
+        .en(en),
+        .en_b(en_b)
+    );
+
     cuneslope_model model (
         .vctrl(vctrl),
-        .rng(rng),
+        .en(en),
         .bp(bp),
         .iout(iout)
     );

@@ -46,9 +46,11 @@ proc logic::simulate {work name top sources} {
 # count failed checks of the self-checking bench
 proc logic::bench {work view decoder model} {
     set text [simulate $work bench_$view cfg_tb [list rtl/cfg_tb.sv {*}$decoder $model]]
-    if {[count $text checks] == 0} {
+    set checks [count $text checks]
+    if {$checks == 0} {
         fail "the $view bench made no check"
     }
+    puts "checks_$view = $checks"
     foreach line [complaints $text] {
         puts "$view: $line"
     }

@@ -147,6 +147,24 @@ proc model::weight_error {weights design} {
     return $worst
 }
 
+# worst |V_k - V_k,design| in mV
+proc model::knee_error {knees design} {
+    if {[llength $knees] != [llength $design] || ![llength $design]} {
+        fail "[llength $knees] knees against [llength $design] design knees"
+    }
+    set worst 0.0
+    foreach knee $knees reference $design {
+        if {![string is double -strict $knee] || ![string is double -strict $reference]} {
+            fail "knee '$knee' or design knee '$reference' is not a number"
+        }
+        set error [expr {1e3 * abs($knee - $reference)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
 # worst dB difference of the model from the circuit at the circuit's points in the range
 proc model::deviation {circuit model {low 0.1} {high 0.9}} {
     set circuit [measure::sorted {*}$circuit]
@@ -250,7 +268,7 @@ proc model::icarus {folder parameters low high step {all 0}} {
     puts -nonewline $stream [defparams $parameters]
     close $stream
     set program [file join $folder model_sweep.vvp]
-    if {[catch {exec iverilog -g2012 -o $program [file join $root rtl cuneslope_model.sv] \
+    if {[catch {exec iverilog -g2012 -o $program [file join $root rtl cfg.sv] [file join $root rtl cuneslope_model.sv] \
             [file join $root rtl model_sweep.sv] $source 2>@1} message]} {
         fail "iverilog failed: $message"
     }
@@ -334,7 +352,7 @@ proc model::head {title} {
     return [join [list "cuneslope model: $title" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
-        [circuit vtoi] [circuit iref] {}] \n]
+        [circuit vtoi] [circuit iref] [circuit wells] {}] \n]
 }
 
 # bench sources of the blocks
@@ -391,7 +409,8 @@ Vin3 REP3 IN3 0
 Vin4 REP4 IN4 0
 Vin5 REP5 IN5 0
 Vin6 REP6 IN6 0
-xcore VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 T1 G4 G4 T6 T6 G6 G6 core
+xcore VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 T1 G4 G4 T6 T6 G6 G6 C1 C2 C3 C4 C5 C6 core
+xwells 0 IN1 IN2 IN3 IN4 IN5 IN6 C1 C2 C3 C4 C5 C6 wells
 xsummer VDD 0 S D B B VBP VBN VCP VCN summer
 Vd VDD D 0.45
 
@@ -509,6 +528,7 @@ proc model::bench {} {
     foreach weight $weights k {1 2 3 4 5 6} {
         print w_$k $weight
     }
+    print knee_err_mv [knee_error $knees $design_knees]
     print w_err_pct [weight_error $weights $design_weights]
     print law_err_at_v $where
     print law_err_db $worst

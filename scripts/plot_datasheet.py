@@ -16,6 +16,9 @@ VREF = 0.4
 I_U = 2e-6
 KNEE_UNITS = [-19, -10, -2, 6, 14, 22]
 
+# figures of the law whose mismatch spread the datasheet gives
+SAMPLED = ["v1_v", "iout_mid_ua"]
+
 # bench timing
 RIPPLE_WINDOW = (1e-6, 2e-6)
 STEP_TIME = 0.5e-6
@@ -154,6 +157,44 @@ def ripple(times, iout, start, stop):
         raise DataError(f"only {inside.sum()} samples between {start} and {stop} s")
     mean = window_mean(times, iout, start, stop)
     return 100 * (iout[inside].max() - iout[inside].min()) / abs(mean), mean
+
+
+def printed(path, names):
+    """Each name's value from a log of 'name = value' lines, printed exactly once."""
+    if not os.path.isfile(path):
+        raise DataError(f"no log {path}")
+    with open(path) as stream:
+        text = stream.read()
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise DataError(f"{path} prints {name} {len(found)} times, expected once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise DataError(f"{path}: {name} = '{found[0]}' is not a number")
+        values[name] = value
+    return values
+
+
+def sample_sigmas(root, count, bench="law", corner="tt", names=SAMPLED):
+    """Mean and sample sigma of each figure over the mismatch samples of one bench at one corner."""
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)$")
+    folder = os.path.join(root, bench)
+    samples = sorted(name for name in (os.listdir(folder) if os.path.isdir(folder) else []) if pattern.match(name))
+    if len(samples) != count:
+        raise DataError(f"{folder} holds {len(samples)} mismatch samples at {corner}, expected {count}")
+    if count < 2:
+        raise DataError("a sigma needs 2 samples or more")
+    columns = {name: [] for name in names}
+    for sample in samples:
+        values = printed(os.path.join(folder, sample, "post.log"), names)
+        for name in names:
+            columns[name].append(values[name])
+    return {name: (float(np.mean(values)), float(np.std(values, ddof=1))) for name, values in columns.items()}
 
 
 class Run:
@@ -350,6 +391,8 @@ def main(arguments):
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners, comma-separated")
     parser.add_argument("--plots", default=",".join(PLOTS), help=f"plots, comma-separated, of {' '.join(PLOTS)}")
     parser.add_argument("--note", default="", help="line printed at the foot of every plot, naming the run")
+    parser.add_argument("--samples", type=int, default=0,
+                        help="print the sigma of the first knee and of midscale IOUT over this many law samples at tt")
     options = parser.parse_args(arguments)
 
     corners = [corner for corner in options.corners.split(",") if corner]
@@ -371,9 +414,18 @@ def main(arguments):
                     raise DataError(f"no data file {path} for the {plot} plot; "
                                     f"run the {bench} bench at {corner} first")
                 Run(root, bench, corner)
+        sigmas = sample_sigmas(root, options.samples) if options.samples else {}
     except DataError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
+
+    # print the mismatch spread
+    if sigmas:
+        (knee, knee_sigma), (midscale, midscale_sigma) = sigmas["v1_v"], sigmas["iout_mid_ua"]
+        print(f"plot_datasheet: law at tt over {options.samples} mismatch samples")
+        print(f"first knee v1_v: mean {knee * 1e3:.2f} mV, sigma {knee_sigma * 1e3:.3f} mV")
+        print(f"midscale iout_mid_ua: mean {midscale:.3f} uA, sigma {midscale_sigma:.4f} uA "
+              f"({100 * midscale_sigma / midscale:.2f}%)")
 
     import matplotlib
     matplotlib.use("Agg")

@@ -34,20 +34,18 @@ endmodule
 "
 }
 
-# A straight line stands in for the law, with range gains and a knee shift of
-# STEP volts a breakpoint code, so that every figure of the bench has a known answer.
-proc line_model {name {gains {1.0 2.0 0.5 0.25}} {step "0.4 / 3 / 32"} {codes "bp"}} {
-    lassign $gains zero one two three
-    write_case $name "module cuneslope_model (input real vctrl, input logic \[1:0\] rng, input logic \[1:0\] bp, output real iout);
+# A straight line stands in for the law, with output legs of LEGS quarter units on the enables
+# that the decoder drives and a knee shift of STEP volts a breakpoint code, so that every figure
+# of the bench has a known answer.
+proc line_model {name {legs {1 1 2 4}} {step "0.4 / 3 / 32"} {codes "bp"} {enables "en"}} {
+    lassign $legs zero one two three
+    write_case $name "module cuneslope_model (input real vctrl, input logic \[3:0\] en, input logic \[1:0\] bp, output real iout);
     real gain;
+    logic \[3:0\] legs;
     logic \[1:0\] code;
     always @* begin
-        case (rng)
-            2'b00: gain = $zero;
-            2'b01: gain = $one;
-            2'b10: gain = $two;
-            default: gain = $three;
-        endcase
+        legs = $enables;
+        gain = ($zero * legs\[0\] + $one * legs\[1\] + $two * legs\[2\] + $three * legs\[3\]) / 4.0;
         code = $codes;
         iout = gain * 1e-6 * (1.0 + 10.0 * (vctrl + code * ($step)));
     end
@@ -104,17 +102,21 @@ test bench-good {the designed decoder and a true model pass} -body {
     bench $good_decoder $good_model
 } -result 0
 
-test bench-swapped-codes {codes 01 and 10 swapped fail their enables and gains} -body {
+test bench-swapped-codes {codes 01 and 10 swapped fail their enables and gains, and every ratio of both} -body {
     bench [decoder cfg_swapped.sv {0111 0011 1111 0001}] $good_model
-} -result 4
+} -result 28
 
 test bench-wrong-leg {a gain of x1/4 on the wrong unit leg fails once} -body {
     bench [decoder cfg_leg.sv {0111 1111 0011 0010}] $good_model
 } -result 1
 
-test bench-wrong-gain {an enable set with the wrong gain fails twice} -body {
+test bench-wrong-legs {x1/4 on the two-unit leg fails its enables, its gain and its ratios} -body {
+    bench [decoder cfg_legs.sv {0111 1111 0011 0100}] $good_model
+} -result 14
+
+test bench-wrong-gain {an x2 enable set at code 00 fails its enables, its gain and every ratio against it} -body {
     bench [decoder cfg_gain.sv {1111 1111 0011 0001}] $good_model
-} -result 2
+} -result 38
 
 test bench-no-complement {complements equal to the enables fail on every leg} -body {
     bench [decoder cfg_same.sv $good_legs en] $good_model
@@ -134,24 +136,24 @@ test bench-missing-model {a missing model fails} -body {
 
 puts "logic.test: model checks in Icarus"
 
-test bench-half-gain {a range gain off by a factor of 2 fails at every level and breakpoint code} -body {
-    bench $good_decoder [line_model model_half.sv {1.0 2.0 0.5 0.5}]
+test bench-half-leg {an EN3 leg of half its units fails x2 at every level and breakpoint code} -body {
+    bench $good_decoder [line_model model_half.sv {1 1 2 2}]
 } -result 12
 
-test bench-double-gain-swap {gains of codes 01 and 10 swapped fail twice as often} -body {
-    bench $good_decoder [line_model model_swap.sv {1.0 0.5 2.0 0.25}]
-} -result 24
+test bench-reversed-enables {enables read in reverse order fail every ratio} -body {
+    bench $good_decoder [line_model model_reversed.sv {1 1 2 4} "0.4 / 3 / 32" bp "{en\[0\], en\[1\], en\[2\], en\[3\]}"]
+} -result 36
 
 test bench-step-twice {a knee step of dV/16 fails every shift} -body {
-    bench $good_decoder [line_model model_step.sv {1.0 2.0 0.5 0.25} "0.4 / 3 / 16"]
+    bench $good_decoder [line_model model_step.sv {1 1 2 4} "0.4 / 3 / 16"]
 } -result 12
 
 test bench-shift-up {knees moved up instead of down fail every shift} -body {
-    bench $good_decoder [line_model model_up.sv {1.0 2.0 0.5 0.25} "-0.4 / 3 / 32"]
+    bench $good_decoder [line_model model_up.sv {1 1 2 4} "-0.4 / 3 / 32"]
 } -result 12
 
 test bench-breakpoint-codes {breakpoint codes 01 and 10 swapped fail both shifts} -body {
-    bench $good_decoder [line_model model_codes.sv {1.0 2.0 0.5 0.25} "0.4 / 3 / 32" "{bp\[0\], bp\[1\]}"]
+    bench $good_decoder [line_model model_codes.sv {1 1 2 4} "0.4 / 3 / 32" "{bp\[0\], bp\[1\]}"]
 } -result 8
 
 puts "logic.test: reset run in Icarus"
@@ -187,6 +189,7 @@ test main-good {RTL and gates of the decoder pass with a true model} -body {
         unset -nocomplain ::env(SIGNOFF_DIR)
         array set ::env $saved
     }
-    list [logic::count $output failures_rtl] [logic::count $output failures_gates] \
+    list [logic::count $output checks_rtl] [logic::count $output checks_gates] \
+        [logic::count $output failures_rtl] [logic::count $output failures_gates] \
         [logic::count $output failures] [logic::count $output unknown_outputs]
-} -result {0 0 0 0}
+} -result {84 84 0 0 0 0}

@@ -189,6 +189,27 @@ test model-weight-error-count {unequal counts fail} -body {
     modeltest::fails {model::weight_error {1 2} {1 2 3}} "*2 weights against 3*"
 } -result 1
 
+# knees against the design
+test model-knee-error-known {knee 3 moved 15.9 mV up is 15.9 mV off, the design knees 0 mV} -body {
+    set knees $modeltest::knees
+    lset knees 2 [expr {[lindex $knees 2] + 0.0159}]
+    list [modeltest::near [model::knee_error $knees $modeltest::knees] 15.9 1e-9] \
+        [modeltest::near [model::knee_error $modeltest::knees $modeltest::knees] 0.0 1e-12]
+} -result {1 1}
+
+test model-knee-error-worst {the larger error is reported, in either order, high or low} -body {
+    set first [model::knee_error {0.087 0.23333 0.36167} {0.08333 0.23333 0.36667}]
+    set second [model::knee_error {0.08033 0.23333 0.37367} {0.08333 0.23333 0.36667}]
+    list [modeltest::near $first 5.0 1e-9] [modeltest::near $second 7.0 1e-9]
+} -result {1 1}
+
+test model-knee-error-count {a missing, short or garbled knee list fails} -body {
+    list [modeltest::fails {model::knee_error {} $modeltest::knees} "*0 knees against 6*"] \
+        [modeltest::fails {model::knee_error [lrange $modeltest::knees 0 4] $modeltest::knees} "*5 knees against 6*"] \
+        [modeltest::fails {model::knee_error {} {}} "*0 knees against 0*"] \
+        [modeltest::fails {model::knee_error {0.08 0.23 x 0.5 0.63 0.77} $modeltest::knees} "*not a number*"]
+} -result {1 1 1 1}
+
 # model against circuit
 proc modeltest::columns {pairs} {
     list [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}]

@@ -172,6 +172,42 @@ with open(path, "w") as stream:
     stream.write("time iout\n")
 fails("header only", lambda: plots.read_table(path, ["iout"]), "no data")
 
+# Mismatch spread of the law's samples
+print("sample sigmas")
+
+
+def write_samples(root, knees, midscales, corner="tt"):
+    for number, (knee, midscale) in enumerate(zip(knees, midscales), start=1):
+        folder = os.path.join(root, "law", f"{corner}_sample_{number}")
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "post.log"), "w") as stream:
+            stream.write(f"lin_err_db = 0.3\niout_mid_ua = {midscale}\nv1_v = {knee}\nmin_step_na = 50\n")
+
+
+samples = os.path.join(CASES, "samples", "spec")
+write_samples(samples, [0.081, 0.083, 0.085, 0.087], [10.0, 11.0, 12.0, 13.0])
+write_samples(samples, [0.1, 0.2], [1.0, 2.0], corner="ff_hot")
+sigmas = plots.sample_sigmas(samples, 4)
+knee, knee_sigma = sigmas["v1_v"]
+midscale, midscale_sigma = sigmas["iout_mid_ua"]
+check("knee mean and sigma", abs(knee - 0.084) < 1e-12 and abs(knee_sigma - math.sqrt(20e-6 / 3)) < 1e-12, sigmas)
+check("midscale mean and sigma", abs(midscale - 11.5) < 1e-12 and abs(midscale_sigma - math.sqrt(5 / 3)) < 1e-12, sigmas)
+check("samples of other corners left out", len(os.listdir(os.path.join(samples, "law"))) == 6)
+fails("sample count", lambda: plots.sample_sigmas(samples, 100), "holds 4 mismatch samples at tt, expected 100")
+fails("no samples", lambda: plots.sample_sigmas(os.path.join(CASES, "none"), 100), "holds 0 mismatch samples")
+log = os.path.join(samples, "law", "tt_sample_3", "post.log")
+with open(log, "a") as stream:
+    stream.write("v1_v = 0.09\n")
+fails("figure printed twice", lambda: plots.sample_sigmas(samples, 4), "prints v1_v 2 times")
+with open(log, "w") as stream:
+    stream.write("v1_v = 0.085\n")
+fails("figure missing", lambda: plots.sample_sigmas(samples, 4), "prints iout_mid_ua 0 times")
+with open(log, "w") as stream:
+    stream.write("v1_v = 0.085\niout_mid_ua = nan\n")
+fails("figure garbled", lambda: plots.sample_sigmas(samples, 4), "is not a number")
+os.remove(log)
+fails("log missing", lambda: plots.sample_sigmas(samples, 4), "no log")
+
 # Whole run: five plots, and their sources
 print("whole run")
 root = os.path.join(CASES, "run")
@@ -185,6 +221,14 @@ for name in names:
     good = os.path.isfile(path) and png_size(path) == (800, 500) and os.path.getsize(path) < 80000
     check(f"{name} 800 x 500, small", good, text)
 check("source of an extracted run", plots.Run(os.path.join(root, "spec"), "law", "tt").source == "extracted core")
+write_samples(os.path.join(root, "spec"), [0.081, 0.083, 0.085, 0.087], [10.0, 11.0, 12.0, 13.0])
+spread = os.path.join(CASES, "spread")
+status, text = run_script(root, spread, "--plots", "law", "--samples", "4")
+check("sigmas printed", status == 0 and "over 4 mismatch samples" in text and "sigma 2.582 mV" in text
+      and "sigma 1.2910 uA (11.23%)" in text, text)
+shutil.rmtree(spread)
+status, text = run_script(root, spread, "--plots", "law", "--samples", "100")
+check("too few samples", status == 1 and "expected 100" in text and not os.path.exists(spread), text)
 write_run(os.path.join(root, "spec"), "law", "tt", "law.dat", ["vctrl", "iout"],
           [sweep, plots.ideal_law(sweep)], extracted=False)
 check("source of a schematic run", plots.Run(os.path.join(root, "spec"), "law", "tt").source == "schematic")
