@@ -147,6 +147,24 @@ proc model::weight_error {weights design} {
     return $worst
 }
 
+# worst |V_k - V_k,design| in mV
+proc model::knee_error {knees design} {
+    if {[llength $knees] != [llength $design] || ![llength $design]} {
+        fail "[llength $knees] knees against [llength $design] design knees"
+    }
+    set worst 0.0
+    foreach knee $knees reference $design {
+        if {![string is double -strict $knee] || ![string is double -strict $reference]} {
+            fail "knee '$knee' or design knee '$reference' is not a number"
+        }
+        set error [expr {1e3 * abs($knee - $reference)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
 # worst dB difference of the model from the circuit at the circuit's points in the range
 proc model::deviation {circuit model {low 0.1} {high 0.9}} {
     set circuit [measure::sorted {*}$circuit]
@@ -250,7 +268,7 @@ proc model::icarus {folder parameters low high step {all 0}} {
     puts -nonewline $stream [defparams $parameters]
     close $stream
     set program [file join $folder model_sweep.vvp]
-    if {[catch {exec iverilog -g2012 -o $program [file join $root rtl cuneslope_model.sv] \
+    if {[catch {exec iverilog -g2012 -o $program [file join $root rtl cfg.sv] [file join $root rtl cuneslope_model.sv] \
             [file join $root rtl model_sweep.sv] $source 2>@1} message]} {
         fail "iverilog failed: $message"
     }
@@ -510,6 +528,7 @@ proc model::bench {} {
     foreach weight $weights k {1 2 3 4 5 6} {
         print w_$k $weight
     }
+    print knee_err_mv [knee_error $knees $design_knees]
     print w_err_pct [weight_error $weights $design_weights]
     print law_err_at_v $where
     print law_err_db $worst
