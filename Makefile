@@ -72,7 +72,7 @@ layout-plot: layout
 RUN ?= build/signoff/cuneslope
 NOTE ?=
 plots:
-	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc --note "$(NOTE)"
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc --samples 100 --note "$(NOTE)"
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ff_hot_wcs ss_cold_bcs
