@@ -12,18 +12,6 @@ RNG[1:0] -> cfg (gate netlist) -> leg enables -> outmirror -> IOUT -> VGA bias d
 BP[1:0] -> breakpoint legs into vtoi
 ```
 
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| VCTRL | input | control voltage, 0.1 to 0.9 V; takes up to 7.5 uA from its driver at 0.9 V and returns up to 4.5 uA at 0.1 V |
-| VREF | input | 0.4 V reference |
-| IBIAS | input | 10 uA into an NMOS diode |
-| IOUT | output | law current sourced into the VGA bias diode |
-| RNG[1:0] | static input | output range: 00 x1, 01 x2, 10 x1/2, 11 x1/4 |
-| BP[1:0] | static input | moves every breakpoint down by BP x 4.2 mV |
-
 ## Results
 
 Every figure below comes from one whole `.ci/run` of revision 65e3923 on a fresh clone, whose circuits are those of this revision. The rows of signoff/cuneslope.toml simulate the drawn core's extracted netlist (capacitance only) in the whole generator, with the other blocks as schematics with estimated wire loads (build/signoff/cuneslope/spec/values.csv). The core linearity row comes from signoff/core.toml, and the rows marked schematic from signoff/copies.toml, which keeps the core as a schematic because its benches read device currents inside it. Model agreement compares the real-number model, with parameters from block simulations of the extracted core, with the transistor law, and the weights are those block simulations' segment slopes. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The limits down to the flow slack are the specification's, and the rows from linearity at BP = 11 on are the project's own.
@@ -67,6 +55,18 @@ Every figure below comes from one whole `.ci/run` of revision 65e3923 on a fresh
 The planted faults of that run were all caught: the missing tie strip of the sink row by the LU.b measurement, the fold sink cascode on VNU by core linearity (1.29 to 2.53 dB), the missing output leg of segment 4 by the weight comparison (11.9%) and the swapped range code by the logic bench (8 failures).
 
 The linearity stretch goal (0.5 dB) is met at every corner. The supply ripple stretch goal (2%) is missed with the core extracted, and the schematic gives 1.91% at ss_cold in a single-bench run. Every figure still missed stands in signoff/pending with its reason. doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic), and doc/model_sweep.md the model's law at every range and breakpoint code.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VCTRL | input | control voltage, 0.1 to 0.9 V; takes up to 7.5 uA from its driver at 0.9 V and returns up to 4.5 uA at 0.1 V |
+| VREF | input | 0.4 V reference |
+| IBIAS | input | 10 uA into an NMOS diode |
+| IOUT | output | law current sourced into the VGA bias diode |
+| RNG[1:0] | static input | output range: 00 x1, 01 x2, 10 x1/2, 11 x1/4 |
+| BP[1:0] | static input | moves every breakpoint down by BP x 4.2 mV |
 
 ## Using it
 
