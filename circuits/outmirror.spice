@@ -44,7 +44,7 @@ XTP3 G3 ENB3 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XPU3 G3 EN3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
 
 * decoupling
-XCG D VDD cap_cmim w=82u l=82u ; 10 pF, with the diode's 3 kOhm at midscale a 5 MHz pole under the 10 MHz ripple
+XCG D VDD cap_cmim w=45u l=45u ; 3 pF: with the diode's 17 kOhm at 2 uA a 50 ns pole, the tail of a falling step; 10 pF gave 170 ns and a 1 us settling
 XCI IOUT VSS cap_cmim w=52u l=52u ; 4 pF against C(IOUT, VDD)
 
 .ends outmirror

@@ -2,7 +2,13 @@
 .subckt vtoi VDD VSS VCTRL VREF VX FB IN1 IN2 IN3 IN4 IN5 IN6 BP0 BP1 VBP VCP VCN VPU
 
 * input resistor and loop amplifier
-XR1 VCTRL VX VSS rppd w=0.5u l=131.1u b=0                                                  ; R_U, 66.7 kOhm at tt
+* The input resistor is R_U in two halves with 1 pF at the middle. The 17 ns pole slows a fast
+* VCTRL step to what the loop can follow: with R_U in one piece a 10 ns step slewed the OTA, VX
+* rang by +-0.12 V for 200 ns, and the rectifier inputs crossed their dead zones with it. Each
+* half is 0.14 um short of half of R_U, which takes back the resistance of the added pair of heads.
+XR1a VCTRL VM VSS rppd w=0.5u l=65.41u b=0                                                  ; half of R_U
+XR1b VM VX VSS rppd w=0.5u l=65.41u b=0                                                     ; half of R_U
+XCm VM VSS cap_cmim w=26u l=26u                                                            ; 1 pF
 XOTA VDD VSS VREF FB VX GP GN VBP VCP VCN VCX LOWG ota
 
 * Compensate through the lower node of the GN sink, never from VX to GP. GP follows VDD at
