@@ -2,16 +2,28 @@
 .subckt bias VDD VSS IBIAS VBN VBP VCN VCP
 
 * input diode and VBN filter
-XM1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ten VBN units for 10 uA
+XM1a IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; ten VBN units for 10 uA
+XM1b IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1c IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1d IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1e IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1f IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1g IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1h IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1i IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1j IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR1 IBIAS VBN VSS rppd w=0.5u l=40u b=0                                                  ; 20 kOhm, filters VBN with XC1
 XC1 VBN VSS cap_cmim w=30u l=30u                                                          ; 1.35 pF
 
 * VBP reference at 2 uA
 * The shift device takes its gate from VBP, not VCN, because VCN is made from VBP and
 * the two would hold each other off at power-up.
-XM2 VBPC VBN VSS VSS sg13_lv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; two VBN units
-XM3 VBP VBP VBPC VSS sg13_lv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; level shift, holds XM2 near the diode Vds
-XM4 VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; two VBP units
+XM2a VBPC VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; two VBN units
+XM2b VBPC VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3a VBP VBP VBPC VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; level shift, holds XM2 near the diode Vds
+XM3b VBP VBP VBPC VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4a VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; two VBP units
+XM4b VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC2 VBP VDD cap_cmim w=40u l=40u                                                          ; 2.4 pF
 
 * VCN stack at 1 uA
