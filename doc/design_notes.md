@@ -67,6 +67,16 @@ Each entry is a failure met while the generator was brought up, first at the typ
 - Output legs four times longer at the same width (see "Idle leak at ff_hot"): the diodes then sat up to 0.26 V above S at ss_cold and IOUT at 0.9 V fell 17% at ff_hot.
 - A cascode on each diode, biased from a stack of a replica of the summer's booster and a diode of cascode density (fed by two VBP units), with the diodes at their design width ratios: worst weight 1.97% at tt and 7.8% at ff_hot on the schematic (W_2 high at ff_hot in both this and the committed design), at the cost of nine devices, a new bias line and a VBP port on the bank. It holds the diode's drain near S, but leaves no margin at tt, so it was not kept.
 
+## Falling steps
+
+**Falling steps three times the rising one.** After VCTRL fell from 0.9 to 0.1 V, IOUT took 1580 ns to settle to 1% at tt on the schematic (`signoff sim signoff/cuneslope.toml settle_fall --schematic`), and 847 ns after a step from 0.5 V. Four causes were found at tt by holding one node at a time with an ideal source on a copy of the schematic:
+- When segments 2 to 6 turn off, their removal cascodes fall into triode and kick VNC down by about 40 mV. The VNC stack ran at 0.5 uA and recovered with a time constant of about 500 ns. With VNC held ideally the step took 916 ns. The stack now runs at I_U, 32 units.
+- The removal units of those segments kicked VNU down by 2.5 mV, which moved every copy of I_U (floor, breakpoint legs, I_Q) by about 7% for a few hundred ns. Their gates now take a line of their own, VNUR, from its own I_U diode, so the floor and the legs stay on a quiet VNU.
+- A 10 ns step at VCTRL made the converter's amplifier slew, and VX rang by about 0.12 V for 200 ns even with the rectifier inputs held. Rectifier 1's follower turned off and on with it, so the removal excess pulled D1 down to 0.11 V, and its 80 nA took hundreds of ns to recharge it. R_U is now split in two halves with 1 pF at the middle, a 17 ns pole that the loop can follow.
+- The output mirror's gate-line capacitor, 10 pF against the diode's gm at 2 uA, made a 170 ns pole, which alone held the falling step near 1050 ns once the three causes above were mended. It is now 3 pF, still above the 2 pF that the supply ripple needs (DR-9). The ripple bench on the schematic gives 2.36%, 1.59% and 2.14% at tt, ss_cold and ff_hot with 3 pF.
+
+The falling step then settled in 430, 532 and 394 ns at tt, ss_cold and ff_hot, and the step from 0.5 V in 509, 496 and 432 ns (schematic). The gate-line capacitor was tried at 10, 4, 3 and 2.4 pF (1047, 517, 429 and 381 ns at tt), a separate cascode line for the removal cascodes gave 477 ns against 375 ns without it, and moving breakpoint 1 down to 0.0333 V, so that segment 1 carries four times more current at 0.1 V, gave 1520 ns before the other repairs and was not kept. A resistor before the gate-line capacitor, a follower driving the gate line and a gate capacitor that follows the current were ruled out on paper: the first still charges through the diode's 1/gm, the second puts its pole inside the mirror loop, and the third changes by a factor of 2 against gm's 6. The conflict that remains is that the ripple is judged at midscale while the falling steps end at 2 uA, where the gate-line pole is slowest.
+
 ## Summer and output
 
 **Summer over-compensated.** A 2.4 pF capacitor on the booster output gave 83 to 91 degrees but a 1.8 MHz crossover, and B slewed slowly. It is now 1.1 pF, giving about 4 MHz and 89 degrees or more.
@@ -120,6 +130,10 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 ## Model
 
 **Weights off their design ratios.** The model bench takes each W_k from the rise in slope of the law where segment k turns on, divided by the replicas' transconductance. At revision 2af3fac, before the diodes were rescaled to the repaired copy, `signoff sim signoff/cuneslope.toml model` with the core extracted put the worst weight 2.44% from its design ratio at tt (W_4 low, W_2 and W_3 1.8% and 1.6% low), 3.45% at ss_cold and 12.9% at ff_hot, against the 2% of the weight_ratios row. Fit windows moved by 10 to 20 mV keep the worst weight between 2.31% and 2.49% at tt, so the measurement is not the cause. Leg currents read in a probe deck with the schematic core at tt show that each segment's own weight, within its own segment, is within 1% of design for segments 1 to 4 and 3.5% high for segments 5 and 6. An earlier segment's increment then shrinks as its current rises: segment 1 gives 3.12 in its own segment and 2.46 in segment 6. Two stages compress. The turn-down copy of segment 1 passes 0.984 of Mn's increment at low current and 0.798 in segment 6, as its Vsd falls, and the weight mirror's ratio falls from 3.21 to 3.08 as D1 rises from 0.26 to 0.42 V while its output legs stay at S (0.28 V). The slope of the law at a knee therefore rises by less than the new segment's own weight. This is open. A repair must hold each output leg at its diode's drain voltage and the turn-down copy at Mt's Vsd.
+
+**Model bench without the well ports.** The core gained the ports C1 to C6 for its copy wells, and the model bench, whose own deck instantiates the core by hand, stopped with "Too few parameters for subcircuit type core". The deck now passes C1 to C6 and adds the well junctions, as the top level does.
+
+**Model gain halved at x1.** When the model was made to take the decoder's enables, `en[0] + en[1]` was added at one bit before it became a real, so the x1 code gave half its gain. The model's tests caught it before it was used. Each enable is now multiplied by a real first.
 
 ## Supply ripple in the drawn core
 
