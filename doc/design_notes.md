@@ -69,7 +69,7 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 ## Falling steps
 
-**Falling steps three times the rising one.** After VCTRL fell from 0.9 to 0.1 V, IOUT took 1580 ns to settle to 1% at tt on the schematic (`signoff sim signoff/cuneslope.toml settle_fall --schematic`), and 847 ns after a step from 0.5 V. Four causes were found at tt by holding one node at a time with an ideal source on a copy of the schematic:
+**Falling steps three times the rising one.** After VCTRL fell from 0.9 to 0.1 V, IOUT took 1580 ns to settle to 1% at tt on the schematic (`signoff sim signoff/cuneslope.toml settle_fall --schematic`), and 847 ns after a step from 0.5 V. Four causes were found by simulation at tt on copies of the schematic, with a node held by an ideal source where that told a cause apart:
 - When segments 2 to 6 turn off, their removal cascodes fall into triode and kick VNC down by about 40 mV. The VNC stack ran at 0.5 uA and recovered with a time constant of about 500 ns. With VNC held ideally the step took 916 ns. The stack now runs at I_U, 32 units.
 - The removal units of those segments kicked VNU down by 2.5 mV, which moved every copy of I_U (floor, breakpoint legs, I_Q) by about 7% for a few hundred ns. Their gates now take a line of their own, VNUR, from its own I_U diode, so the floor and the legs stay on a quiet VNU.
 - A 10 ns step at VCTRL made the converter's amplifier slew, and VX rang by about 0.12 V for 200 ns even with the rectifier inputs held. Rectifier 1's follower turned off and on with it, so the removal excess pulled D1 down to 0.11 V, and its 80 nA took hundreds of ns to recharge it. R_U is now split in two halves with 1 pF at the middle, a 17 ns pole that the loop can follow.
