@@ -77,6 +77,13 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 The falling step then settled in 430, 532 and 394 ns at tt, ss_cold and ff_hot, and the step from 0.5 V in 509, 496 and 432 ns (schematic). The gate-line capacitor was tried at 10, 4, 3 and 2.4 pF (1047, 517, 429 and 381 ns at tt), a separate cascode line for the removal cascodes gave 477 ns against 375 ns without it, and moving breakpoint 1 down to 0.0333 V, so that segment 1 carries four times more current at 0.1 V, gave 1520 ns before the other repairs and was not kept. A resistor before the gate-line capacitor, a follower driving the gate line and a gate capacitor that follows the current were ruled out on paper: the first still charges through the diode's 1/gm, the second puts its pole inside the mirror loop, and the third changes by a factor of 2 against gm's 6. The conflict that remains is that the ripple is judged at midscale while the falling steps end at 2 uA, where the gate-line pole is slowest.
 
+**Weight mirror as unit ratios.** The bank was rebuilt on copies of the schematic three ways, each with integer unit ratios within 0.9% of the design weights (outputs to diode units 25:8, 12:5, 13:3, 23:3, 17:5 and 6:1), and run through `signoff sim signoff/cuneslope.toml model --schematic` at each corner:
+- Plain units of 0.15 to 0.65 um by 2 to 2.5 um, with each segment's total diode W/L near today's: 7.85%, 7.00% and 16.1% at tt, ss_cold and ff_hot. Once the width trim is gone the mirror's drain-voltage loss shows in full, and the narrow units raised the floor at ff_hot from 2.35 to 2.93 uA through their leakage.
+- Self-cascode units (an upper device on D over every unit) with uppers of L = 0.5 um at 20 times the lower's W/L: 4.13%, 4.04% and 12.0%.
+- The same with uppers of L = 1 um at 30 times the lower's W/L: 2.20%, 1.76% and 13.0%. D1 then carried about 109 um2 of gate against about 8 um2, so the step from 0.5 V took 740 ns at tt, and the idle segments leaked 355 nA at ff_hot against the 300 nA row.
+
+The self-cascode equalises the lower devices' drain voltages, but the lower device sits near triode, so the upper's DIBL still leaves 1 to 2% of mirror error. None was kept. The error at ff_hot does not come from the mirror at all: with ideal weight mirrors (controlled sources of the design gain) in place of the output legs, the model bench gave 0.70%, 0.45% and 9.45%. At ff_hot the removal leg of segment 2 is 2.9% short at D2 = 0.15 V and reaches its full current only above about 0.28 V, while the weight diode already conducts 40 to 140 nA between 96 and 150 mV, so each knee is rounded over the window in which the model bench fits its segment lines. Raising the diode's onset cannot mend it: at ff_hot the onset rises only about 28 mV for each halving of W/L, a cut of about ten times would be needed, and the headroom at ss_cold (D below about 0.63 V at 3 uA) allows about 2.5 times. The weight row at ff_hot therefore needs a removal whose compliance lies below the diode's onset, which is open.
+
 ## Summer and output
 
 **Summer over-compensated.** A 2.4 pF capacitor on the booster output gave 83 to 91 degrees but a 1.8 MHz crossover, and B slewed slowly. It is now 1.1 pF, giving about 4 MHz and 89 degrees or more.
