@@ -1,110 +1,58 @@
 # core layout
 
-# Sizes and placement
+# Placement rules
 
-# Every device: block, name, finger width and length (um), instances (c is the rectifier's
-# copies), row, drain, gate, source. A rectifier device names the nets by the rectifier's
-# ports, and one in a bank row joins the bank's matched array. XRbc is a chain of rppd
-# segments in series, and a MIM plate gives its top plate first.
-set devices {
-    rectifier Msp   pmos 8      2    1   supply   A    VBP  VDD
-    rectifier Mip   pmos 8      0.5  2   supply   G    IN   A
-    rectifier Mt    pmos 4      2    1   fold     F    TG   VDD
-    rectifier Mc    pmos 4      1    2   supply   T    VBC  F
-    rectifier Mk    pmos 4      2    c   fold     C    TG   VDD
-    rectifier Mkc   pmos 8      0.5  2c  copy     O    VBC  C
-    rectifier Mp    pmos 8      0.25 4   follower VSS  GF   IN
-    rectifier Min   nmos 1      1    1   sink     G    IN   B
-    rectifier Msn   nmos 5      2    1   sink     B    VBN  VSS
-    rectifier Mn    nmos 6      1    2   sink     F    GF   IN
-    rectifier Mq    nmos 0.3    2    8   cascode  T    VNC  Q
-    rectifier Ms    nmos 2      4    8   unit     Q    VNU  VSS
-    bank      Mgp   pmos 2      1    8   punit    GP   VPU  VDD
-    bank      Mhp   pmos 2      1    32  punit    HP   VPU  VDD
-    bank      Mb5   pmos 2      1    6   punit    P5   VPU  VDD
-    bank      Mb6   pmos 2      1    14  punit    P6   VPU  VDD
-    bank      Mgc   pmos 0.5    2    8   pcascode VNC  VCP  GP
-    bank      Mhc   pmos 0.5    2    32  pcascode VNU  VCP  HP
-    bank      Mb5c  pmos 0.5    2    6   pcascode IN5  VCP  P5
-    bank      Mb6c  pmos 0.5    2    14  pcascode IN6  VCP  P6
-    bank      Mbc   pmos 4      1    8   pcascode VBC  VBC  FR
-    bank      Mgu   nmos 2      4    8   unit     GN   GN   VSS
-    bank      Mhu   nmos 2      4    32  unit     VNU  VNU  VSS
-    bank      Mbs   nmos 2      4    32  unit     BQ   VNU  VSS
-    bank      Mb1   nmos 2      4    27  unit     N1   VNU  VSS
-    bank      Mb2   nmos 2      4    18  unit     N2   VNU  VSS
-    bank      Mb3   nmos 2      4    10  unit     N3   VNU  VSS
-    bank      Mb4   nmos 2      4    2   unit     N4   VNU  VSS
-    bank      Mr1   nmos 2      4    16  unit     R1   VNU  VSS
-    bank      Mr2   nmos 2      4    16  unit     R2   VNU  VSS
-    bank      Mr3   nmos 2      4    16  unit     R3   VNU  VSS
-    bank      Mr4   nmos 2      4    16  unit     R4   VNU  VSS
-    bank      Mr5   nmos 2      4    64  unit     R5   VNU  VSS
-    bank      Mr6   nmos 2      4    64  unit     R6   VNU  VSS
-    bank      Mf    nmos 2      4    29  unit     FL   VNU  VSS
-    bank      Mgn   nmos 0.3    2    8   cascode  VNC  VNC  GN
-    bank      Mbq   nmos 0.3    2    32  cascode  VBC  VNC  BQ
-    bank      Mb1c  nmos 0.3    2    27  cascode  IN1  VNC  N1
-    bank      Mb2c  nmos 0.3    2    18  cascode  IN2  VNC  N2
-    bank      Mb3c  nmos 0.3    2    10  cascode  IN3  VNC  N3
-    bank      Mb4c  nmos 0.3    2    2   cascode  IN4  VNC  N4
-    bank      Mr1c  nmos 0.3    2    16  cascode  D1   VNC  R1
-    bank      Mr2c  nmos 0.3    2    16  cascode  D2   VNC  R2
-    bank      Mr3c  nmos 0.3    2    16  cascode  D3   VNC  R3
-    bank      Mr4c  nmos 0.3    2    16  cascode  D4   VNC  R4
-    bank      Mr5c  nmos 0.3    2    64  cascode  D5   VNC  R5
-    bank      Mr6c  nmos 0.3    2    64  cascode  D6   VNC  R6
-    bank      Mfc   nmos 0.3    2    29  cascode  S    VNC  FL
-    bank      Md1   nmos 0.9378 2    1   mirror   D1   D1   VSS
-    bank      Mo1   nmos 1      2    3   mirror   S    D1   VSS
-    bank      Md2   nmos 0.7906 2    1   mirror   D2   D2   VSS
-    bank      Mo2   nmos 1      2    2   mirror   S    D2   VSS
-    bank      Md3   nmos 0.6661 2    1   mirror   D3   D3   VSS
-    bank      Mo3   nmos 0.75   2    4   mirror   S    D3   VSS
-    bank      Md4   nmos 0.4974 2    1   mirror   D4   D4   VSS
-    bank      Mo4   nmos 0.5    2    8   mirror   S    D4   VSS
-    bank      Md5   nmos 1.3256 2    1   mirror   D5   D5   VSS
-    bank      Mo5   nmos 1.2    2    4   mirror   S    D5   VSS
-    bank      Md6   nmos 0.6482 2    1   mirror   D6   D6   VSS
-    bank      Mo6   nmos 0.7    2    6   mirror   S    D6   VSS
-    bank      Rbc   rppd 0.5    20.5 12  passive  VDD  FR   -
-    bank      Cbc   cmim 10     10   1   passive  VBC  VDD  -
-    bank      Cgn   cmim 25.5   25.5 2   passive  VNC  VSS  -
+# Every device of the rectifier and the bank, found by name, goes to one row or array. Sizes,
+# counts and nets come from the netlist.
+set placement {
+    rectifier {Ms}                               nunit
+    rectifier {Mq}                               ncascode
+    rectifier {Msp Mip Mc}                       supply
+    rectifier {Mt Mk}                            fold
+    rectifier {Mkc}                              copy
+    rectifier {Mp}                               follower
+    rectifier {Min Msn Mn}                       sink
+    bank      {Mgu Mhu Mbs Mb[1-4] Mr[0-9] Mf}   nunit
+    bank      {Mgn Mbq Mb[1-4]c Mr[0-9]c Mfc}    ncascode
+    bank      {Mgp Mhp Mb[5-9]}                  punit
+    bank      {Mgc Mhc Mb[5-9]c}                 pcascode
+    bank      {Md[0-9] Mo[0-9]}                  mirror
+    bank      {Mbc}                              pmisc
+    bank      {Rbc Cbc Cgn}                      passive
 }
 
-# Inner nodes of a rectifier
-set rectifier_nodes {A B C F Q}
-
-# Rectifier columns from left to right: instance, copies, nets on IN G GF T TG O, and
-# orientation. The left half is the mirror image of the right.
-set rectifiers {
-    xr5 4 IN5 G5 G5  T5 T5  D5 mirrored
-    xr3 1 IN3 G3 G3  T3 T3  D3 mirrored
-    xr1 1 IN1 G1 G1  T1 TG1 D1 mirrored
-    xr2 1 IN2 G2 G2  T2 T2  D2 plain
-    xr4 1 IN4 G4 GF4 T4 T4  D4 plain
-    xr6 4 IN6 G6 GF6 T6 TG6 D6 plain
+# Arrays in common centroid: unit row, cascode row beside it, columns of units, and the
+# order in which their devices are dealt, so that matched pairs sit next to each other.
+set arrays {
+    nunit  ncascode 26 {Mgu Mhu Mbs Mb* Mf xr1_Ms Mr1 xr2_Ms Mr2 xr3_Ms Mr3 xr4_Ms Mr4 xr5_Ms Mr5 xr6_Ms Mr6}
+    punit  pcascode 20 {Mgp Mhp Mb*}
+    mirror -        11 {Md1 Mo1 Md2 Mo2 Md3 Mo3 Md4 Mo4 Md5 Mo5 Md6 Mo6}
 }
 
-# Rows from bottom to top: name, well net, tap net, block, order, ends. A bank row longer
-# than line_width is split into lines, dealt to the same mix of devices where the row is in
-# common centroid and cut in table order where it is plain.
+# XRbc is drawn in this many rppd segments in series.
+set resistor_segments 12
+
+# Rows from bottom to top: name, well net, tap net, kind. A rectifier row holds one segment
+# for each rectifier column, an array row is split into lines of the array, and a row of kind
+# ties holds only a substrate tie strip across the rectifier columns.
 set rows {
-    passive  -   -   bank      plain    -
-    mirror   -   VSS bank      centroid dummy
-    unit     -   VSS bank      centroid dummy
-    cascode  -   VSS bank      plain    -
-    pcascode VDD VDD bank      plain    -
-    punit    VDD VDD bank      centroid dummy
-    sink     -   VSS rectifier plain    -
-    follower IN  IN  rectifier plain    -
-    copy     C   C   rectifier plain    -
-    supply   VDD VDD rectifier centroid -
-    fold     VDD VDD rectifier centroid -
+    passive  -   -   plain
+    mirror   -   VSS array
+    nunit    -   VSS array
+    punit    VDD VDD array
+    pmisc    VDD VDD plain
+    sink     -   VSS rectifier
+    follower IN  IN  rectifier
+    ties1    -   VSS ties
+    copy     C   C   rectifier
+    ties2    -   VSS ties
+    supply   VDD VDD centroid
+    fold     VDD VDD centroid
+    ties3    -   VSS ties
 }
-set line_width 160.0
 
-set ports {VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 S VBP VBN VCP VCN VPU VNU T1 TG1 G4 GF4 T6 TG6 G6 GF6}
+# Rectifier columns from left to right; the left half is the mirror image of the right.
+set columns {xr5 mirrored xr3 mirrored xr1 mirrored xr2 plain xr4 plain xr6 plain}
 
 # Rules of the drawing (um)
 set tap_height 1.0
@@ -112,11 +60,168 @@ set tap_margin 1.0
 set tap_to_device 0.5
 set device_gap 0.6
 set column_gap 3.0
-set channel_margin 1.0
+set row_margin 0.6
 set track_pitch 0.5
 set trunk_pitch 0.6
+set pin_spacing 0.5
 set wire 0.2
 set via 0.2
+set strap_width 2.0
+set strap_space 1.7
+set stack_pitch 6.0
+set mesh_width 3.0
+
+# Netlist reader
+
+# A value such as 2u, 0.5u or {copies*4u}, in um, with the instance's parameters substituted
+proc value {text scope} {
+    set text [string map {\{ "" \} ""} $text]
+    dict for {name number} $scope {
+        regsub -all "\\m$name\\M" $text $number text
+    }
+    regsub -all {([0-9.]+)u\M} $text {\1} text
+    return [expr "double($text)"]
+}
+
+# Subcircuits of one hand-written file: ports, parameters and instance lines
+proc read_subckts {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set result [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        regsub {\s[$;].*$} $line {} line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set current [lindex $words 1]
+            set ports {}
+            set parameters [dict create]
+            foreach word [lrange $words 2 end] {
+                if {[regexp {^(\w+)=(.*)$} $word -> key number]} {
+                    dict set parameters $key $number
+                } else {
+                    lappend ports $word
+                }
+            }
+            dict set result $current [dict create ports $ports parameters $parameters lines {}]
+        } elseif {$first eq ".ends"} {
+            set current ""
+        } elseif {[string index $first 0] eq "x" && $current ne ""} {
+            set split [llength $words]
+            for {set index 1} {$index < [llength $words]} {incr index} {
+                if {[string first = [lindex $words $index]] >= 0} {
+                    set split $index
+                    break
+                }
+            }
+            set parameters [dict create]
+            foreach word [lrange $words $split end] {
+                regexp {^(\w+)=(.*)$} $word -> key number
+                dict set parameters [string tolower $key] $number
+            }
+            set line [list [lindex $words 0] [lrange $words 1 [expr {$split - 2}]] \
+                          [lindex $words [expr {$split - 1}]] $parameters]
+            dict with result $current {lappend lines $line}
+        }
+    }
+    return $result
+}
+
+proc common_prefix {names} {
+    set prefix [lindex $names 0]
+    foreach name $names {
+        while {[string first $prefix $name] != 0} {
+            set prefix [string range $prefix 0 end-1]
+        }
+    }
+    return $prefix
+}
+
+# Devices of a subcircuit: consecutive instances of one model, size and nets make one
+# device, named by their common prefix (XMb1_1 to XMb1_27 make Mb1).
+proc subckt_devices {subckt scope} {
+    set kinds {sg13_lv_nmos nmos sg13_lv_pmos pmos rppd rppd cap_cmim cmim}
+    set devices {}
+    set run {}
+    set key ""
+    foreach line [concat [dict get $subckt lines] [list {}]] {
+        if {[llength $line]} {
+            lassign $line name nets model parameters
+            if {![dict exists $kinds $model]} {
+                error "core: $name: no drawing for model $model"
+            }
+            set w [value [dict get $parameters w] $scope]
+            set l [value [dict get $parameters l] $scope]
+            set ng [expr {[dict exists $parameters ng] ? int([value [dict get $parameters ng] $scope]) : 1}]
+            set next [list $model $nets $w $l $ng]
+        } else {
+            set next ""
+        }
+        if {$next ne $key && [llength $run]} {
+            lassign $key model nets w l ng
+            set names {}
+            foreach item $run {lappend names [lindex $item 0]}
+            set device [string trimright [string range [common_prefix $names] 1 end] _]
+            if {[llength $run] == 1} {set device [string range [lindex $names 0] 1 end]}
+            lappend devices [dict create name $device kind [dict get $kinds $model] \
+                w [expr {$w / $ng}] l $l count [expr {[llength $run] * $ng}] nets $nets]
+            set run {}
+        }
+        set key $next
+        if {[llength $line]} {lappend run $line}
+    }
+    return $devices
+}
+
+proc place_of {block device} {
+    foreach {rule_block names place} $::placement {
+        if {$rule_block ne $block} continue
+        foreach pattern $names {
+            if {[string match $pattern $device]} {return $place}
+        }
+    }
+    error "core: $block device $device has no place in the layout; add it to the placement rules"
+}
+
+set circuits [file normalize [file join [file dirname [info script]] .. circuits]]
+set netlist [dict merge [read_subckts $circuits/rectifier.spice] [read_subckts $circuits/bank.spice] \
+                        [read_subckts $circuits/core.spice]]
+set core_ports [dict get $netlist core ports]
+
+# Every device of the core with its nets resolved: block, instance, name, kind, w, l, count,
+# nets (drain gate source body, or the ends of a passive device)
+set devices {}
+foreach line [dict get $netlist core lines] {
+    lassign $line inst nets model parameters
+    if {$model ni {rectifier bank}} {error "core: $inst: no drawing for subcircuit $model"}
+    set subckt [dict get $netlist $model]
+    set scope [dict merge [dict get $subckt parameters] $parameters]
+    dict for {key number} $scope {dict set scope $key [value $number {}]}
+    set ports [dict get $subckt ports]
+    foreach device [subckt_devices $subckt $scope] {
+        set resolved {}
+        foreach net [dict get $device nets] {
+            set index [lsearch -exact $ports $net]
+            if {$index >= 0} {
+                lappend resolved [lindex $nets $index]
+            } elseif {$model eq "rectifier"} {
+                lappend resolved ${inst}_$net
+            } else {
+                lappend resolved $net
+            }
+        }
+        set name [dict get $device name]
+        set place [place_of $model $name]
+        if {$model eq "rectifier" && $place in {nunit ncascode}} {set name ${inst}_$name}
+        lappend devices [dict merge $device [dict create block $model inst $inst name $name \
+            place $place nets $resolved]]
+    }
+}
+puts "core: [llength $devices] devices read from circuits/rectifier.spice, bank.spice and core.spice"
 
 # Helpers
 
@@ -149,6 +254,8 @@ proc record_cell {name pins} {
     global cells
     select top cell
     dict set cells $name bbox [box values]
+    lassign [box values] x1 y1 x2 y2
+    dict set cells $name area [expr {($x2 - $x1) * ($y2 - $y1)}]
     dict set cells $name pins $pins
     select clear
     save $name
@@ -163,7 +270,8 @@ proc label_point {label} {
 
 proc mos_cell {kind w l} {
     global cells
-    set name [cell_name $kind w$w l$l]
+    set w [expr {round($w * 10000.0) / 10000.0}]
+    set name [cell_name $kind w[format %g $w] l[format %g $l]]
     if {[dict exists $cells $name]} {return $name}
     load $name
     box values 0 0 0 0
@@ -215,7 +323,7 @@ proc mos_cell {kind w l} {
 # Resistor segments joined in series by Metal1 straps, so that both ends are at the top.
 proc rppd_cell {w l count} {
     global cells
-    set name [cell_name rppd w$w l$l n$count]
+    set name [cell_name rppd w[format %g $w] l[format %g $l] n$count]
     if {[dict exists $cells $name]} {return $name}
     load $name
     box values 0 0 0 0
@@ -246,7 +354,7 @@ proc rppd_cell {w l count} {
 # leaves through TopMetal2, because TopMetal1 may not cross the MIM edge (MIM.e).
 proc cmim_cell {w l} {
     global cells
-    set name [cell_name cmim w$w l$l]
+    set name [cell_name cmim w[format %g $w] l[format %g $l]]
     if {[dict exists $cells $name]} {return $name}
     load $name
     box values 0 0 0 0
@@ -280,9 +388,58 @@ proc cmim_cell {w l} {
 proc device_cell {kind w l count} {
     switch $kind {
         nmos - pmos {return [mos_cell $kind $w $l]}
-        rppd {return [rppd_cell $w $l $count]}
+        rppd {return [rppd_cell $w [expr {$l / $count}] $count]}
         cmim {return [cmim_cell $w $l]}
     }
+}
+
+# A tile of an array: a unit with its cascode finger above it, or beside it where the pins of
+# the two cannot keep apart. The tile is its own cell under the device's name, so that the
+# centroid of every device can be read from the GDS. Pins S G D belong to the unit, CS CG CD
+# to the cascode.
+proc tile_cell {name unit cascode} {
+    global cells pin_spacing device_gap
+    if {[dict exists $cells $name]} {return $name}
+    load $name
+    box values 0 0 0 0
+    getcell $unit child 0 0 parent 0 0
+    set pins [dict get $cells $unit pins]
+    if {$cascode ne ""} {
+        lassign [dict get $cells $unit bbox] ux1 uy1 ux2 uy2
+        lassign [dict get $cells $cascode bbox] cx1 cy1 cx2 cy2
+        set unit_xs {}
+        foreach {pin point} $pins {lappend unit_xs [lindex $point 0]}
+        set offset ""
+        for {set step 0} {$step <= 30} {incr step} {
+            set dx [expr {(($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+            if {$ux1 > $cx1 + $dx || $cx2 + $dx > $ux2} continue
+            set clear 1
+            foreach {pin point} [dict get $cells $cascode pins] {
+                foreach x $unit_xs {
+                    if {abs([lindex $point 0] + $dx - $x) < $pin_spacing - 1e-6} {set clear 0}
+                }
+            }
+            if {$clear} {
+                set offset [list $dx [expr {$uy2 - $cy1 + 0.4}]]
+                break
+            }
+        }
+        if {$offset eq ""} {
+            set shift [expr {[string match pmos* $unit] ? 0.62 : 0.0}]
+            set offset [list [expr {$ux2 - $cx1 + $device_gap - $shift}] [expr {$uy1 - $cy1}]]
+        }
+        lassign $offset dx dy
+        getcell $cascode child 0 0 parent [snap $dx] [snap $dy]
+        foreach {pin point} [dict get $cells $cascode pins] {
+            lassign $point x y
+            lappend pins C$pin [list [expr {$x + [snap $dx]}] [expr {$y + [snap $dy]}]]
+        }
+    }
+    record_cell $name $pins
+    set area [dict get $cells $unit area]
+    if {$cascode ne ""} {set area [expr {$area + [dict get $cells $cascode area]}]}
+    dict set cells $name area $area
+    return $name
 }
 
 proc cell_width {name} {
@@ -290,7 +447,7 @@ proc cell_width {name} {
     lassign [dict get $cells $name bbox] x1 y1 x2 y2
     set width [expr {$x2 - $x1}]
     # The generator's own N-well margin may overlap the neighbour's.
-    if {[string match pmos* $name]} {set width [expr {$width - 0.62}]}
+    if {[string match pmos* $name] || [string match punit* $name]} {set width [expr {$width - 0.62}]}
     return $width
 }
 
@@ -300,56 +457,31 @@ proc cell_height {name} {
     return [expr {$y2 - $y1}]
 }
 
-# Placement plan
-
 set cells [dict create]
 
-# Instances are lists of cell name and nets of drain, gate and source (or of the two passive ends).
-# An rppd's count is its segments in series, drawn in one cell.
-proc instance {kind w l count drain gate source} {
+# Instances are lists of cell name and nets by pin. A MIM of several plates puts them side by
+# side, in parallel.
+proc instances {device} {
+    global resistor_segments
+    dict with device {}
     set instances {}
-    set name [device_cell $kind $w $l $count]
     if {$kind eq "rppd"} {
-        return [list [list $name [list A $drain B $gate]]]
+        set name [device_cell rppd $w $l $resistor_segments]
+        return [list [list $name [list A [lindex $nets 0] B [lindex $nets 1]]]]
     }
-
-    # A MIM of several plates puts them side by side, in parallel.
+    set name [device_cell $kind $w $l $count]
     for {set index 0} {$index < $count} {incr index} {
         if {$kind eq "cmim"} {
-            lappend instances [list $name [list A $drain B $gate]]
+            lappend instances [list $name [list A [lindex $nets 0] B [lindex $nets 1]]]
         } else {
-            lappend instances [list $name [list D $drain G $gate S $source]]
+            lappend instances [list $name [list D [lindex $nets 0] G [lindex $nets 1] S [lindex $nets 2]]]
         }
     }
     return $instances
 }
 
-# A rectifier's ports take the nets of its column, its inner nodes get the instance name,
-# and any other net is the core's own.
-proc rectifier_net {net inst ports} {
-    set index [lsearch {IN G GF T TG O} $net]
-    if {$index >= 0} {return [lindex $ports $index]}
-    if {$net in $::rectifier_nodes} {return ${inst}_$net}
-    return $net
-}
-
-# Devices of one rectifier in one row: name, kind, size, instance count and the nets of
-# drain, gate and source
-proc rectifier_devices {row inst copies ports} {
-    set result {}
-    foreach {device_block device kind w l fingers device_row drain gate source} $::devices {
-        if {$device_block ne "rectifier" || $device_row ne $row} continue
-        set count [expr [string map [list 2c "2*$copies" c $copies] $fingers]]
-        set nets {}
-        foreach net [list $drain $gate $source] {
-            lappend nets [rectifier_net $net $inst $ports]
-        }
-        lappend result $device $kind $w $l $count $nets
-    }
-    return $result
-}
-
-# Common-centroid order: pairs of each device dealt round the two halves, singles in the middle.
+# Common-centroid order along one row: pairs of each device dealt round the two halves,
+# singles in the middle.
 proc centroid {groups} {
     set half {}
     set middle {}
@@ -375,40 +507,170 @@ proc centroid {groups} {
     return [concat $half $middle $right]
 }
 
-# Order a row's devices, and close a matched array with a shorted dummy at each end.
-proc arrange {groups order ends supply} {
-    if {$order eq "centroid"} {
-        set members [centroid $groups]
-    } else {
-        set members {}
-        foreach {device group} $groups {set members [concat $members $group]}
+# Two-dimensional common centroid. Slots pair up through the array's centre, each device
+# takes pairs in raster order from the bottom line, and the odd units left over share the
+# pairs nearest the centre, so every device's centroid lies on the centre or within a pitch
+# over its unit count of it. Free slots hold dummies.
+proc centroid_array {groups columns} {
+    set total 0
+    foreach {device members} $groups {incr total [llength $members]}
+    set lines [expr {max(1, int(ceil(double($total) / $columns)))}]
+    set slots [expr {$lines * $columns}]
+    set lower {}
+    set middle {}
+    for {set index 0} {$index < $slots} {incr index} {
+        set partner [expr {$slots - 1 - $index}]
+        if {$index < $partner} {lappend lower $index} elseif {$index == $partner} {set middle $index}
     }
-    if {$ends eq "dummy"} {
-        set dummy [list D $supply G $supply S $supply]
-        set members [concat [list [list [lindex $members 0 0] $dummy]] $members \
-                            [list [list [lindex $members end 0] $dummy]]]
+    set filled [lrepeat $slots {}]
+    set next 0
+    set odd {}
+    foreach {device members} $groups {
+        set count [llength $members]
+        for {set index 0} {$index + 1 < $count} {incr index 2} {
+            set slot [lindex $lower $next]
+            incr next
+            lset filled $slot [lindex $members $index]
+            lset filled [expr {$slots - 1 - $slot}] [lindex $members [expr {$index + 1}]]
+        }
+        if {$count % 2} {lappend odd [lindex $members end]}
     }
-    return $members
+    set free [lreverse [lrange $lower $next end]]
+    if {[llength $odd] % 2 && $middle ne ""} {
+        lset filled $middle [lindex $odd end]
+        set odd [lrange $odd 0 end-1]
+    }
+    foreach {first second} $odd {
+        set slot [lindex $free 0]
+        set free [lrange $free 1 end]
+        lset filled $slot $first
+        if {$second ne ""} {lset filled [expr {$slots - 1 - $slot}] $second}
+    }
+    set result {}
+    for {set line 0} {$line < $lines} {incr line} {
+        lappend result [lrange $filled [expr {$line * $columns}] [expr {($line + 1) * $columns - 1}]]
+    }
+    return $result
 }
 
-# Segments of each row: column, orientation, instances, and the net of its taps
-set segments_by_row [dict create]
-set column 0
-foreach {inst copies in g gf t tg o orientation} $rectifiers {
-    foreach {row well tap block order ends} $rows {
-        if {$block ne "rectifier"} continue
-        set groups {}
-        foreach {device kind w l count nets} [rectifier_devices $row $inst $copies [list $in $g $gf $t $tg $o]] {
-            lassign $nets d gate_net s
-            if {$orientation eq "mirrored"} {lassign [list $s $d] d s}
-            lappend groups $device [instance $kind $w $l $count $d $gate_net $s]
-        }
-        set members [arrange $groups $order $ends [expr {$well eq "VDD" ? "VDD" : "VSS"}]]
-        if {$orientation eq "mirrored"} {set members [lreverse $members]}
-        set tap_net [rectifier_net $tap $inst [list $in $g $gf $t $tg $o]]
-        dict lappend segments_by_row $row [list $column $orientation $members $tap_net]
+# Placement plan
+
+# Rectifier devices of each row by column, bank devices of plain rows, and array devices
+set row_devices [dict create]
+set array_devices [dict create]
+foreach device $devices {
+    dict with device {}
+    if {[string match *unit $place] || [string match *cascode $place] || $place eq "mirror"} {
+        dict lappend array_devices $place $device
+    } elseif {$block eq "rectifier"} {
+        dict lappend row_devices $place,$inst $device
+    } else {
+        dict lappend row_devices $place $device
     }
-    incr column
+}
+
+# Array lines: tiles of each unit with its cascode, found by the unit's drain net, and a row
+# of dummies along every edge.
+set array_lines [dict create]
+set array_groups [dict create]
+foreach {array cascode_place array_columns order} $arrays {
+    if {![dict exists $array_devices $array]} continue
+    set cascodes [dict create]
+    if {$cascode_place ne "-" && [dict exists $array_devices $cascode_place]} {
+        foreach device [dict get $array_devices $cascode_place] {
+            dict set cascodes [lindex [dict get $device nets] 2] $device
+        }
+    }
+    set kind [dict get [lindex [dict get $array_devices $array] 0] kind]
+    set supply [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
+    set groups {}
+    set names {}
+    set dummy_unit ""
+    set dummy_cascode ""
+    foreach device [dict get $array_devices $array] {
+        dict with device {}
+        lappend names $name
+        set unit [mos_cell $kind $w $l]
+        set cascode_cell ""
+        lassign $nets drain gate source
+        set tile_nets [list S $source G $gate D $drain]
+        if {[dict exists $cascodes $drain]} {
+            set cascode [dict get $cascodes $drain]
+            dict unset cascodes $drain
+            if {[dict get $cascode count] != $count} {
+                error "core: [dict get $cascode name] has [dict get $cascode count] fingers for the $count units of $name"
+            }
+            lassign [dict get $cascode nets] cascode_drain cascode_gate cascode_source
+            set cascode_cell [mos_cell $kind [dict get $cascode w] [dict get $cascode l]]
+            lappend tile_nets CS $cascode_source CG $cascode_gate CD $cascode_drain
+        }
+        if {$dummy_unit eq ""} {set dummy_unit $unit}
+        if {$cascode_cell ne "" && $dummy_cascode eq ""} {set dummy_cascode $cascode_cell}
+        dict set array_groups $array $name [list $unit $cascode_cell $tile_nets $count]
+    }
+    if {[dict size $cascodes]} {
+        error "core: cascodes [dict keys $cascodes] have no unit in array $array"
+    }
+
+    # Tiles under each device's name. A unit without a cascode gets a shorted dummy finger,
+    # so that every tile of the array is alike.
+    set groups {}
+    dict for {name group} [dict get $array_groups $array] {
+        lassign $group unit cascode_cell tile_nets count
+        if {$cascode_cell eq "" && $dummy_cascode ne ""} {
+            set cascode_cell $dummy_cascode
+            lappend tile_nets CS $supply CG $supply CD $supply
+        }
+        set tile [tile_cell ${array}_$name $unit $cascode_cell]
+        dict set array_groups $array $name [list $tile $tile_nets $count]
+    }
+    foreach pattern $order {
+        dict for {name group} [dict get $array_groups $array] {
+            if {![string match $pattern $name] || [dict exists $groups $name]} continue
+            lassign $group tile tile_nets count
+            dict set groups $name [lrepeat $count [list $tile $tile_nets]]
+        }
+    }
+    dict for {name group} [dict get $array_groups $array] {
+        if {![dict exists $groups $name]} {
+            lassign $group tile tile_nets count
+            dict set groups $name [lrepeat $count [list $tile $tile_nets]]
+        }
+    }
+    set dummy_nets [list S $supply G $supply D $supply]
+    if {$dummy_cascode ne ""} {lappend dummy_nets CS $supply CG $supply CD $supply}
+    set dummy [list [tile_cell ${array}_dummy $dummy_unit $dummy_cascode] $dummy_nets]
+    set lines {}
+    lappend lines [lrepeat [expr {$array_columns + 2}] $dummy]
+    foreach line [centroid_array $groups $array_columns] {
+        set members [list $dummy]
+        foreach member $line {lappend members [expr {[llength $member] ? $member : $dummy}]}
+        lappend members $dummy
+        lappend lines $members
+    }
+    lappend lines [lrepeat [expr {$array_columns + 2}] $dummy]
+    dict set array_lines $array $lines
+}
+
+# A rectifier's devices in one row, in its column's orientation
+proc rectifier_segment {row inst orientation order} {
+    set groups {}
+    if {![dict exists $::row_devices $row,$inst]} {return {}}
+    foreach device [dict get $::row_devices $row,$inst] {
+        set members {}
+        foreach member [instances $device] {
+            lassign $member name nets
+            if {$orientation eq "mirrored"} {
+                set nets [dict merge $nets [list D [dict get $nets S] S [dict get $nets D]]]
+            }
+            lappend members [list $name $nets]
+        }
+        lappend groups [dict get $device name] $members
+    }
+    if {$order eq "centroid"} {return [centroid $groups]}
+    set members {}
+    foreach {name group} $groups {set members [concat $members $group]}
+    return $members
 }
 
 proc segment_width {members} {
@@ -420,90 +682,50 @@ proc segment_width {members} {
     return $width
 }
 
-# Deal the instances of each group round the lines in pairs, so that every line holds the
-# same mix of devices.
-proc deal {groups count} {
-    set lines [lrepeat $count {}]
-    set next 0
-    foreach {device members} $groups {
-        set shares [lrepeat $count {}]
-        for {set index 0} {$index < [llength $members]} {incr index 2} {
-            set share [lindex $shares $next]
-            lappend share {*}[lrange $members $index [expr {$index + 1}]]
-            lset shares $next $share
-            set next [expr {($next + 1) % $count}]
-        }
-        for {set index 0} {$index < $count} {incr index} {
-            if {[llength [lindex $shares $index]] == 0} continue
-            set line [lindex $lines $index]
-            lappend line $device [lindex $shares $index]
-            lset lines $index $line
-        }
+# Well and tap nets of a rectifier row: the well's net is the rectifier's own port.
+proc rectifier_net {net inst} {
+    foreach line [dict get $::netlist core lines] {
+        lassign $line name nets
+        if {$name ne $inst} continue
+        set index [lsearch -exact [dict get $::netlist rectifier ports] $net]
+        if {$index >= 0} {return [lindex $nets $index]}
     }
-    return $lines
+    return $net
 }
 
-# Bank rows, with the rectifier devices that join their arrays
+# Segments of each row: column, orientation, members, tap net
+set segments_by_row [dict create]
 set layout_rows {}
-foreach {row well tap block order ends} $rows {
-    if {$block eq "rectifier"} {
-        lappend layout_rows $row $well $tap $block $order $ends
-        continue
-    }
-    set groups {}
-    foreach {device_block device kind w l count device_row drain gate source} $devices {
-        if {$device_block ne "bank" || $device_row ne $row} continue
-        lappend groups $device [instance $kind $w $l $count $drain $gate $source]
-    }
-    foreach {inst copies in g gf t tg o orientation} $rectifiers {
-        foreach {device kind w l count nets} [rectifier_devices $row $inst $copies [list $in $g $gf $t $tg $o]] {
-            lappend groups ${inst}_$device [instance $kind $w $l $count {*}$nets]
+foreach {row well tap kind} $rows {
+    if {$kind eq "array"} {
+        if {![dict exists $array_lines $row]} continue
+        set index 0
+        foreach line [dict get $array_lines $row] {
+            incr index
+            dict set segments_by_row ${row}_$index [list [list bank plain $line $tap]]
+            lappend layout_rows ${row}_$index $well $tap $kind $row
         }
-    }
-    set members {}
-    foreach {device group} $groups {lappend members {*}$group}
-    set count [expr {max(1, int(ceil([segment_width $members] / $line_width)))}]
-    if {$count == 1} {
-        set lines [list $groups]
-    } elseif {$order eq "centroid"} {
-        set lines [deal $groups $count]
-    } else {
-        # Cut a plain row into lines in table order, so that each line carries few nets.
-        set lines {}
-        set line {}
-        set filled {}
-        set part {}
-        foreach {device group} $groups {
-            foreach member $group {
-                if {[llength $filled] && [segment_width [concat $filled [list $member]]] > $line_width} {
-                    lappend line $device $part
-                    lappend lines $line
-                    set line {}
-                    set filled {}
-                    set part {}
-                }
-                lappend filled $member
-                lappend part $member
+    } elseif {$kind in {rectifier centroid ties}} {
+        set column 0
+        foreach {inst orientation} $columns {
+            set members [rectifier_segment $row $inst $orientation $kind]
+            if {[llength $members] || $kind eq "ties"} {
+                set tap_net [expr {$tap eq "-" ? "-" : [rectifier_net $tap $inst]}]
+                dict lappend segments_by_row $row [list $column $orientation $members $tap_net]
             }
-            if {[llength $part]} {lappend line $device $part}
-            set part {}
+            incr column
         }
-        if {[llength $line]} {lappend lines $line}
-        set count [llength $lines]
-    }
-    set supply [expr {$well eq "VDD" ? "VDD" : "VSS"}]
-    set index 0
-    foreach line $lines {
-        incr index
-        set name [expr {$count > 1 ? "${row}_$index" : $row}]
-        set members [arrange $line $order $ends $supply]
-        dict set segments_by_row $name [list [list bank plain $members $tap]]
-        lappend layout_rows $name $well $tap $block $order $ends
+        if {[dict exists $segments_by_row $row]} {lappend layout_rows $row $well $tap $kind $row}
+    } else {
+        if {![dict exists $row_devices $row]} continue
+        set members {}
+        foreach device [dict get $row_devices $row] {set members [concat $members [instances $device]]}
+        dict set segments_by_row $row [list [list bank plain $members $tap]]
+        lappend layout_rows $row $well $tap $kind $row
     }
 }
 
 # Horizontal placement
-
 
 set column_width [dict create]
 dict for {row segments} $segments_by_row {
@@ -528,14 +750,19 @@ set centre [expr {$array_width / 2.0}]
 # Placed items: row, cell, x of origin, nets by pin; taps: row, x1, x2, pin x, well, net
 set placed {}
 set taps {}
-foreach {row well tap block order ends} $layout_rows {
+foreach {row well tap kind group} $layout_rows {
     foreach segment [dict get $segments_by_row $row] {
         lassign $segment column orientation members tap_net
-        set width [segment_width $members]
         if {$column eq "bank"} {
+            set width [segment_width $members]
             set x1 [expr {$centre - $width / 2.0}]
         } else {
-            set x1 [expr {[dict get $column_x $column] + ([dict get $column_width $column] - $width) / 2.0}]
+            set width [dict get $column_width $column]
+            set x1 [dict get $column_x $column]
+            if {$kind ne "ties"} {
+                set x1 [expr {$x1 + ($width - [segment_width $members]) / 2.0}]
+                set width [segment_width $members]
+            }
         }
         set x2 [expr {$x1 + $width}]
         if {$orientation eq "mirrored"} {
@@ -545,36 +772,55 @@ foreach {row well tap block order ends} $layout_rows {
             set pin_x [snap [expr {$x1 + $tap_margin / 2.0}]]
             set x [expr {$x1 + $tap_margin}]
         }
-        if {$tap ne "-"} {
+        if {$tap_net ne "-"} {
             set well_net [expr {$well eq "-" ? "" : $tap_net}]
             lappend taps [list $row $x1 $x2 $pin_x $well_net $tap_net]
         }
         foreach member $members {
             lassign $member name nets
             lassign [dict get $cells $name bbox] bx1
-            set shift [expr {[string match pmos* $name] ? 0.31 : 0.0}]
+            set shift [expr {[string match pmos* $name] || [string match punit* $name] ? 0.31 : 0.0}]
             lappend placed [list $row $name [snap [expr {$x - $bx1 - $shift}]] $nets]
             set x [expr {$x + [cell_width $name] + $device_gap}]
         }
     }
 }
 
-# Pins of each row by net, in x
+# Pins of each row by net, in x. A source or drain on the row's own supply tap drops to the
+# tap strip on Metal1 and needs no track; the tap joins a track only where other pins of its
+# net need one, or where its net is no supply.
 set row_names {}
-foreach {row well tap block order ends} $layout_rows {lappend row_names $row}
+set row_taps [dict create]
+foreach {row well tap kind group} $layout_rows {
+    lappend row_names $row
+    dict set row_taps $row $tap
+}
 set pins [dict create]
+set drops [dict create]
 foreach item $placed {
     lassign $item row name x nets
     dict for {pin point} [dict get $cells $name pins] {
-        dict lappend pins $row [list [dict get $nets $pin] [expr {$x + [lindex $point 0]}] $item $pin]
+        set net [dict get $nets $pin]
+        set pin_x [expr {$x + [lindex $point 0]}]
+        if {$pin in {S D} && $net eq [dict get $row_taps $row] && $net in {VDD VSS}} {
+            dict set drops "$row [snap $pin_x]" 1
+            continue
+        }
+        dict lappend pins $row [list $net $pin_x $item $pin]
     }
 }
 foreach tap $taps {
     lassign $tap row x1 x2 pin_x well_net net
-    dict lappend pins $row [list $net $pin_x tap tap]
+    set needed [expr {$net ni {VDD VSS}}]
+    if {[dict exists $pins $row]} {
+        foreach pin [dict get $pins $row] {
+            if {[lindex $pin 0] eq $net} {set needed 1}
+        }
+    }
+    if {$needed} {dict lappend pins $row [list $net $pin_x tap tap]}
 }
 
-# Trunks on Metal5 join the tracks of a net in every channel that it reaches.
+# Trunks on Metal5 join the tracks of a net in every row that it reaches.
 set net_rows [dict create]
 set net_xs [dict create]
 dict for {row row_pins} $pins {
@@ -587,11 +833,21 @@ dict for {row row_pins} $pins {
         dict lappend net_xs $net $x
     }
 }
+# Lanes kept free of trunks for the via stacks of the supply straps: one down each rectifier
+# column and one every two stack pitches across the bank
+set lanes {}
+dict for {column x} $column_x {
+    lappend lanes [snap [expr {$x + [dict get $column_width $column] / 2.0}]]
+}
+for {set index -8} {$index <= 8} {incr index} {
+    lappend lanes [snap [expr {$centre + $index * 2.0 * $stack_pitch}]]
+}
+
 set trunks [dict create]
 set taken {}
 set trunk_nets {}
 dict for {net indices} $net_rows {
-    if {[llength $indices] > 1 || $net in $ports} {lappend trunk_nets [list $net [llength $indices]]}
+    if {[llength $indices] > 1 || $net in $core_ports} {lappend trunk_nets [list $net [llength $indices]]}
 }
 foreach item [lsort -integer -decreasing -index 1 $trunk_nets] {
     set net [lindex $item 0]
@@ -610,17 +866,24 @@ foreach item [lsort -integer -decreasing -index 1 $trunk_nets] {
                 break
             }
         }
+        foreach lane $lanes {
+            if {abs($lane - $x) < 1.0} {set free 0}
+        }
         if {$free} break
     }
     lappend taken [list $x $low $high]
     dict set trunks $net [list $x $low $high]
 }
 
-# Tracks on Metal4, left-edge packed in each channel
+# Tracks on Metal4 over each row's devices, left-edge packed
 set tracks [dict create]
-set channel_tracks [dict create]
+set row_tracks [dict create]
 foreach row $row_names {
     set spans [dict create]
+    if {![dict exists $pins $row]} {
+        dict set row_tracks $row 0
+        continue
+    }
     foreach pin [dict get $pins $row] {
         lassign $pin net x
         if {[dict exists $spans $net]} {
@@ -662,27 +925,54 @@ foreach row $row_names {
         }
         dict set tracks $row $net [list $track $low $high]
     }
-    dict set channel_tracks $row [llength $track_ends]
+    dict set row_tracks $row [llength $track_ends]
 }
 
-# Vertical placement
-set y 0.0
-set row_y [dict create]
-set track_y0 [dict create]
-foreach {row well tap block order ends} $layout_rows {
-    if {$well ne "-"} {set y [expr {$y + 0.5}]}
+# Vertical placement. Tracks run over the devices, from the row's device edge up, and a row
+# grows where it needs more tracks than its devices are tall. The lines of one array get one
+# height, so that the array stays symmetric about its centre.
+set row_height [dict create]
+set group_height [dict create]
+foreach {row well tap kind group} $layout_rows {
     set height 0.0
     foreach item $placed {
         lassign $item item_row name
         if {$item_row eq $row} {set height [expr {max($height, [cell_height $name])}]}
     }
-    set device_y [expr {$tap eq "-" ? $y : $y + $tap_height + $tap_to_device}]
-    dict set row_y $row [list $y $device_y [expr {$device_y + $height}]]
-    puts [format "core: row %-8s at y = %6.2f um, %2d tracks above" $row $y [dict get $channel_tracks $row]]
-    set y [expr {$device_y + $height + $channel_margin}]
-    dict set track_y0 $row $y
-    set y [expr {$y + ([dict get $channel_tracks $row] - 1) * $track_pitch + $channel_margin}]
+    set tracks_height [expr {[dict get $row_tracks $row] * $track_pitch + 0.3}]
+    set height [expr {max($height, $tracks_height)}]
+    dict set row_height $row $height
+    if {![dict exists $group_height $group] || [dict get $group_height $group] < $height} {
+        dict set group_height $group $height
+    }
 }
+set y 0.0
+set row_y [dict create]
+set track_y0 [dict create]
+foreach {row well tap kind group} $layout_rows {
+    if {$well ne "-"} {set y [expr {$y + 0.5}]}
+    set device_y [expr {$tap eq "-" ? $y : $y + $tap_height + $tap_to_device}]
+    set height [expr {$kind eq "ties" ? 0.0 : [dict get $group_height $group]}]
+    dict set track_y0 $row [expr {$device_y + 0.25}]
+    if {$row eq "passive"} {
+        # Tracks keep off the MIM plates (MIM.i), in a channel above the row.
+        set height 0.0
+        foreach item $placed {
+            if {[lindex $item 0] eq $row} {set height [expr {max($height, [cell_height [lindex $item 1]])}]}
+        }
+        dict set track_y0 $row [expr {$device_y + $height + 1.0}]
+        set height [expr {$height + 1.0 + [dict get $row_tracks $row] * $track_pitch}]
+    }
+    dict set row_y $row [list $y $device_y [expr {$device_y + $height}]]
+    puts [format "core: row %-10s at y = %6.2f um, %2d tracks" $row $y [dict get $row_tracks $row]]
+    set y [expr {$device_y + $height + $row_margin}]
+    # Wells of neighbouring rows keep their spacing, and the MIM plates' TopMetal2 keeps
+    # clear of the supply mesh.
+    if {$well ne "-"} {set y [expr {$y + 0.5}]}
+    if {$row eq "passive"} {set y [expr {$y + 2.5}]}
+    if {$kind eq "ties"} {set y [expr {$y + 1.5}]}
+}
+set core_top $y
 
 proc track_y {row net} {
     return [snap [expr {[dict get $::track_y0 $row] + [lindex [dict get $::tracks $row $net] 0] * $::track_pitch}]]
@@ -692,6 +982,7 @@ proc track_y {row net} {
 
 load core
 # Instances, bottoms aligned in each row
+set origins {}
 foreach item $placed {
     lassign $item row name x nets
     lassign [dict get $cells $name bbox] bx1 by1
@@ -701,14 +992,24 @@ foreach item $placed {
     lappend origins [list $item $y]
 }
 
-# Tap strips and wells
+# Tap strips and wells. Every well on a signal net is written out for its junction.
+set wells {}
+set stubs {}
 foreach tap $taps {
     lassign $tap row x1 x2 pin_x well_net net
     set y1 [snap [lindex [dict get $row_y $row] 0]]
     set y2 [expr {$y1 + $tap_height}]
     if {$well_net ne ""} {
         set top [expr {max([lindex [dict get $row_y $row] 2] + 0.3, $y1 + 4.5)}]
-        rect [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] $top nwell
+        set well_x1 [grid [expr {$x1 - 0.3}]]
+        set well_x2 [grid [expr {$x2 + 0.3}]]
+        set well_y1 [grid [expr {$y1 - 0.3}]]
+        set top [grid $top]
+        rect $well_x1 $well_y1 $well_x2 $top nwell
+        if {$well_net ni {VDD}} {
+            lappend wells [list $well_net [expr {($well_x2 - $well_x1) * ($top - $well_y1)}] \
+                               [expr {2.0 * ($well_x2 - $well_x1 + $top - $well_y1)}]]
+        }
         rect $x1 $y1 $x2 $y2 nsd
         rect [expr {$x1 + 0.1}] [expr {$y1 + 0.2}] [expr {$x2 - 0.1}] [expr {$y2 - 0.2}] nsc
     } else {
@@ -717,33 +1018,46 @@ foreach tap $taps {
     }
     rect [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}] metal1
     set pin_y [expr {($y1 + $y2) / 2.0}]
-    rect [expr {$pin_x - 0.15}] [expr {$pin_y - 0.3}] [expr {$pin_x + 0.15}] [expr {$pin_y + 0.3}] metal2
-    square $pin_x $pin_y $via via1
-    lappend stubs [list $row $net $pin_x $pin_y]
+    if {[dict exists $tracks $row $net]} {
+        rect [expr {$pin_x - 0.15}] [expr {$pin_y - 0.3}] [expr {$pin_x + 0.15}] [expr {$pin_y + 0.3}] metal2
+        square $pin_x $pin_y $via via1
+        lappend stubs [list $row $net $pin_x $pin_y]
+    }
 }
 
-# Pin positions of the instances
+# Pins of the instances
 foreach entry $origins {
     lassign $entry item y
     lassign $item row name x nets
     dict for {pin point} [dict get $cells $name pins] {
-        lappend stubs [list $row [dict get $nets $pin] [expr {$x + [lindex $point 0]}] [expr {$y + [lindex $point 1]}]]
+        set pin_x [expr {$x + [lindex $point 0]}]
+        set net [dict get $nets $pin]
+        if {[dict exists $drops "$row [snap $pin_x]"]} {
+            # Metal1 from the contacts down to the tap strip
+            set strip_y [expr {[lindex [dict get $row_y $row] 0] + 0.5}]
+            rect [expr {$pin_x - 0.1}] $strip_y [expr {$pin_x + 0.1}] [expr {$y + [lindex $point 1]}] metal1
+            continue
+        }
+        lappend stubs [list $row $net $pin_x [expr {$y + [lindex $point 1]}]]
     }
 }
 
-# Stubs on Metal3 from each pin up to its track
+# Stubs on Metal3 from each pin to its track
 set half_wire [expr {$wire / 2.0}]
 foreach stub $stubs {
     lassign $stub row net x y
     set ty [track_y $row $net]
     square $x $y $via via2
-    rect [expr {$x - $half_wire}] [expr {$y - 0.15}] [expr {$x + $half_wire}] [expr {$ty + 0.15}] metal3
+    # A short stub is lengthened upwards to the minimum Metal3 area.
+    set low [expr {min($y, $ty) - 0.15}]
+    set high [expr {max(max($y, $ty) + 0.15, $low + 0.75)}]
+    rect [expr {$x - $half_wire}] $low [expr {$x + $half_wire}] $high metal3
     square $x $ty $via via3
 }
 
 # Tracks
-dict for {row row_tracks} $tracks {
-    dict for {net track} $row_tracks {
+dict for {row row_tracks_of} $tracks {
+    dict for {net track} $row_tracks_of {
         lassign $track index low high
         set ty [track_y $row $net]
         rect [expr {$low - 0.25}] [expr {$ty - $half_wire}] [expr {$high + 0.25}] [expr {$ty + $half_wire}] metal4
@@ -763,15 +1077,124 @@ dict for {net trunk} $trunks {
     dict set trunks $net [list $x [lindex $ys 0] [lindex $ys end]]
 }
 
-# Port labels on the trunks, in the port order of the schematic
+# Supply straps on TopMetal1 over every row tapped to VDD or VSS, each tied down to its tap
+# strip by via stacks clear of the trunks, and meshed by TopMetal2 straps across the rows
+set straps {}
+foreach tap $taps {
+    lassign $tap row x1 x2 pin_x well_net net
+    if {$net ni {VDD VSS}} continue
+    set y1 [snap [lindex [dict get $row_y $row] 0]]
+    set strap_y [expr {$y1 + $tap_height / 2.0}]
+    lappend straps [list $net $x1 $x2 $strap_y]
+    set count [expr {max(1, int(($x2 - $x1 - 2.0) / $stack_pitch))}]
+    set pitch [expr {($x2 - $x1 - 2.0) / $count}]
+    set candidates $lanes
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [snap [expr {$x1 + 1.0 + $index * $pitch}]]
+        for {set step 0} {$step < 20} {incr step} {
+            lappend candidates $x
+            set x [snap [expr {$x + (($step % 2) ? -1 : 1) * ($step + 1) * 0.3}]]
+        }
+    }
+    set stacks {}
+    foreach x $candidates {
+        set clear [expr {abs($pin_x - $x) >= 1.0 && $x >= $x1 + 0.6 && $x <= $x2 - 0.6}]
+        foreach {other trunk} $trunks {
+            if {abs([lindex $trunk 0] - $x) < 0.85} {set clear 0}
+        }
+        foreach other $stacks {
+            if {abs($other - $x) < $stack_pitch / 2.0} {set clear 0}
+        }
+        if {$clear} {lappend stacks $x}
+    }
+    if {![llength $stacks]} {error "core: no room for a via stack on the $net tap strip of row $row at x = $x1"}
+    foreach x $stacks {
+        foreach layer {metal2 metal3 metal4 metal5} {square $x $strap_y 1.0 $layer}
+        foreach layer {via1 via2 via3 via4} {square $x $strap_y 0.6 $layer}
+        square $x $strap_y 0.62 via5
+    }
+}
+
+# Straps of neighbouring rows too close for TopMetal1 spacing are joined, if of one net.
+set placed_straps {}
+foreach strap [lsort -real -index 3 $straps] {
+    lassign $strap net x1 x2 strap_y
+    set low [expr {$strap_y - $strap_width / 2.0}]
+    set high [expr {$strap_y + $strap_width / 2.0}]
+    if {[llength $placed_straps]} {
+        lassign [lindex $placed_straps end] other_net other_x1 other_x2 other_low other_high
+        if {$low - $other_high < $strap_space && $other_net eq $net} {
+            lset placed_straps end [list $net [expr {min($x1, $other_x1)}] [expr {max($x2, $other_x2)}] $other_low $high]
+            continue
+        }
+        if {$low - $other_high < $strap_space} {
+            error "core: supply straps of $other_net and $net only [expr {$low - $other_high}] um apart"
+        }
+    }
+    lappend placed_straps [list $net $x1 $x2 $low $high]
+}
+set left 1e9
+set right -1e9
+foreach strap $placed_straps {
+    lassign $strap net x1 x2 low high
+    rect $x1 $low $x2 $high metal6
+    set left [expr {min($left, $x1)}]
+    set right [expr {max($right, $x2)}]
+}
+
+# Mesh: TopMetal2 straps of each supply near the centre, where every row is, and at the
+# edges, with a TopVia2 onto every strap of its net that they cross
+set mesh {}
+set mesh_xs [list VSS [expr {$left + $mesh_width / 2.0}] VSS [expr {$right - $mesh_width / 2.0}]]
+foreach {net offset} {VSS 0 VDD -6 VDD 6 VSS -25 VSS 25 VDD -31 VDD 31} {
+    lappend mesh_xs $net [expr {$centre + $offset}]
+}
+foreach {net x} $mesh_xs {
+    set low 1e9
+    set high -1e9
+    foreach strap $placed_straps {
+        lassign $strap strap_net x1 x2 strap_low strap_high
+        if {$strap_net ne $net || $x < $x1 + $mesh_width / 2.0 || $x > $x2 - $mesh_width / 2.0} continue
+        set low [expr {min($low, $strap_low)}]
+        set high [expr {max($high, $strap_high)}]
+        rect [expr {$x - 0.95}] [expr {$strap_low + 0.05}] [expr {$x + 0.95}] [expr {$strap_high - 0.05}] via6
+    }
+    if {$low > $high} continue
+    rect [expr {$x - $mesh_width / 2.0}] $low [expr {$x + $mesh_width / 2.0}] $high metal7
+    lappend mesh [list $net $x $low $high]
+}
+foreach strap $placed_straps {
+    lassign $strap net x1 x2 low high
+    set crossed 0
+    foreach line $mesh {
+        lassign $line mesh_net x
+        if {$mesh_net eq $net && $x >= $x1 + $mesh_width / 2.0 && $x <= $x2 - $mesh_width / 2.0} {set crossed 1}
+    }
+    if {!$crossed} {error "core: no $net mesh strap crosses the strap at y = $low"}
+}
+
+# Port labels in the port order of the schematic: supplies on the mesh, the others on their
+# trunks
 set index 0
 set spare_y 0.0
-foreach net $ports {
+set spare_x 1e9
+foreach item $placed {set spare_x [expr {min($spare_x, [lindex $item 2] - 3.0)}]}
+set spare_x [expr {min($spare_x, $centre - 70.0)}]
+foreach net $core_ports {
     incr index
+    set strap [lsearch -inline -index 0 $mesh $net]
+    if {$strap ne ""} {
+        lassign $strap net x low high
+        box values [grid $x] [grid $high] [grid $x] [grid $high]
+        box values [grid [expr {$x - 0.5}]] [grid [expr {$high - 1.0}]] [grid [expr {$x + 0.5}]] [grid $high]
+        label $net c metal7
+        port make $index
+        continue
+    }
     if {![dict exists $trunks $net]} {
         # A port that no device of the core uses still gets its own labelled piece of metal.
-        rect -3.0 $spare_y -2.5 [expr {$spare_y + 1.0}] metal5
-        dict set trunks $net [list -2.75 $spare_y [expr {$spare_y + 0.3}]]
+        rect [expr {$spare_x - 3.0}] $spare_y [expr {$spare_x - 2.5}] [expr {$spare_y + 1.0}] metal5
+        dict set trunks $net [list [expr {$spare_x - 2.75}] $spare_y [expr {$spare_y + 0.3}]]
         set spare_y [expr {$spare_y + 2.0}]
     }
     lassign [dict get $trunks $net] x low high
@@ -781,9 +1204,82 @@ foreach net $ports {
     port make $index
 }
 
+# Centroid of every array device from the array's centre
+set offsets {}
+dict for {array lines} $array_lines {
+    set xs {}
+    set ys {}
+    set sums [dict create]
+    foreach entry $origins {
+        lassign $entry item y
+        lassign $item row name x
+        if {![string match ${array}_* $name]} continue
+        lassign [dict get $cells $name bbox] bx1 by1 bx2 by2
+        set cx [expr {$x + ($bx1 + $bx2) / 2.0}]
+        set cy [expr {$y + ($by1 + $by2) / 2.0}]
+        lappend xs $cx
+        lappend ys $cy
+        set device [string range $name [string length $array] end]
+        set device [string range $device 1 end]
+        if {$device eq "dummy"} continue
+        if {[dict exists $sums $device]} {
+            lassign [dict get $sums $device] sx sy n
+            dict set sums $device [list [expr {$sx + $cx}] [expr {$sy + $cy}] [expr {$n + 1}]]
+        } else {
+            dict set sums $device [list $cx $cy 1]
+        }
+    }
+    set xs [lsort -real $xs]
+    set ys [lsort -real $ys]
+    set centre_x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    set centre_y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
+    dict for {device sum} $sums {
+        lassign $sum sx sy n
+        set offset [expr {hypot($sx / $n - $centre_x, $sy / $n - $centre_y)}]
+        lappend offsets $offset
+        puts [format "core: centroid of %-8s in %-6s %3d units, %.3f um from the centre" $device $array $n $offset]
+    }
+}
+puts [format "core: worst centroid offset %.3f um" [tcl::mathfunc::max {*}$offsets]]
+
+# Junctions of the wells on signal nets, for the decks
+set stream [open wells.spice w]
+puts $stream "* n-well junctions on signal nets"
+puts $stream "* Generated by layout/core.tcl from the drawn wells (make layout writes build/layout/wells.spice)."
+set well_nets {}
+foreach net $core_ports {
+    foreach well $wells {
+        if {[lindex $well 0] eq $net && $net ni $well_nets} {lappend well_nets $net}
+    }
+}
+puts $stream ".subckt wells VSS $well_nets"
+foreach net $well_nets {
+    set area 0.0
+    set perimeter 0.0
+    foreach well $wells {
+        lassign $well well_net well_area well_perimeter
+        if {$well_net ne $net} continue
+        set area [expr {$area + $well_area}]
+        set perimeter [expr {$perimeter + $well_perimeter}]
+    }
+    set prefix [expr {[string match IN* $net] ? "xin" : "x"}]
+    puts $stream [format "%s%s %s VSS ddnwpsub ab=%.4gp pb=%.4gu" $prefix [string tolower [string range $net [expr {[string match IN* $net] ? 2 : 0}] end]] $net $area $perimeter]
+}
+puts $stream ".ends wells"
+close $stream
+puts "core: wrote wells.spice ([llength $well_nets] wells)"
+
 # Check and write
 select top cell
-puts "core: [box values] um"
+lassign [box values] x1 y1 x2 y2
+set core_area [expr {($x2 - $x1) * ($y2 - $y1)}]
+set device_area 0.0
+foreach entry $origins {
+    lassign [lindex $entry 0] row name
+    set device_area [expr {$device_area + [dict get $cells $name area]}]
+}
+puts [format "core: %.2f um by %.2f um, area %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] $core_area]
+puts [format "core: device cells %.0f um2, utilisation %.1f%%" $device_area [expr {100.0 * $device_area / $core_area}]]
 drc style drc(full)
 drc check
 drc catchup
