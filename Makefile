@@ -5,14 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: law test scripts rules-test plots-test rules cfg cfg-update signoff crossings model-sweep layout layout-plot plots clean
+.PHONY: law test scripts rules-test drawn-test plots-test rules coupling cfg cfg-update signoff crossings model-sweep layout layout-plot plots clean
 
 # main job: the law at the typical corner, through the drawn core
 law: layout
 	signoff sim signoff/cuneslope.toml law --corner tt
 
 # everything CI runs
-test: scripts rules-test plots-test cfg layout rules signoff
+test: scripts rules-test drawn-test plots-test cfg layout rules signoff
 
 scripts:
 	tclsh tests/all.tcl
@@ -20,6 +20,10 @@ scripts:
 # the project's own layout rule measurements
 rules-test:
 	$(PYTHON) tests/rules_test.py
+
+# the drawn core's matching and supply measurement
+drawn-test:
+	$(PYTHON) tests/drawn_test.py
 
 # the datasheet plot script
 plots-test:
@@ -59,10 +63,20 @@ signoff: layout cfg
 # core layout: Magic draws it from the kit's generators, then the rppd implants are added
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# Magic goes on after a script error and exits 0, so its log decides.
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null > magic.log 2>&1; \
+		status=$$?; cat magic.log; exit $$status
+	@if grep -E '^Error|Error parsing' build/layout/magic.log; then echo "layout: Magic reported an error"; exit 1; fi
+	@grep -q '^core: Magic DRC 0 rules broken' build/layout/magic.log || { echo "layout: Magic DRC is not clean"; exit 1; }
+	@grep -q '^core: wrote core.gds' build/layout/magic.log || { echo "layout: Magic wrote no GDS"; exit 1; }
 	$(PYTHON) layout/rppd_implant.py build/layout/core.gds
+
+# capacitance from VDD to the rectifier inputs, the mirror's diodes and S in the extracted core
+coupling: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/coupling.py build/extracted/core.spice core
 
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png

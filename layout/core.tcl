@@ -69,7 +69,8 @@ set via 0.2
 set strap_width 2.0
 set strap_space 1.7
 set stack_pitch 6.0
-set mesh_width 3.0
+set stack_length 2.6
+set mesh_width 4.0
 
 # Netlist reader
 
@@ -507,44 +508,63 @@ proc centroid {groups} {
     return [concat $half $middle $right]
 }
 
-# Two-dimensional common centroid. Slots pair up through the array's centre, each device
-# takes pairs in raster order from the bottom line, and the odd units left over share the
-# pairs nearest the centre, so every device's centroid lies on the centre or within a pitch
-# over its unit count of it. Free slots hold dummies.
-proc centroid_array {groups columns} {
+# Two-dimensional common centroid. Slots pair up through the array's centre. The odd units
+# go first: one to the centre slot where the array has one, the others in pairs to the free
+# slots nearest the centre, the smallest device nearest. Each device then takes pairs in
+# raster order from the bottom line. Free slots hold dummies. The aspect is the line pitch
+# over the column pitch, for the distances from the centre.
+proc centroid_array {groups columns aspect} {
     set total 0
     foreach {device members} $groups {incr total [llength $members]}
     set lines [expr {max(1, int(ceil(double($total) / $columns)))}]
     set slots [expr {$lines * $columns}]
     set lower {}
-    set middle {}
+    set middle ""
     for {set index 0} {$index < $slots} {incr index} {
         set partner [expr {$slots - 1 - $index}]
         if {$index < $partner} {lappend lower $index} elseif {$index == $partner} {set middle $index}
     }
     set filled [lrepeat $slots {}]
-    set next 0
+
+    # Odd units, smallest device first
     set odd {}
+    foreach {device members} $groups {
+        if {[llength $members] % 2} {lappend odd [list [llength $members] [lindex $members end]]}
+    }
+    set odd [lsort -integer -index 0 $odd]
+    if {[llength $odd] % 2 && $middle ne ""} {
+        lset filled $middle [lindex $odd 0 1]
+        set odd [lrange $odd 1 end]
+    }
+    set nearest {}
+    foreach slot $lower {
+        set dx [expr {$slot % $columns - ($columns - 1) / 2.0}]
+        set dy [expr {($slot / $columns - ($lines - 1) / 2.0) * $aspect}]
+        lappend nearest [list $slot [expr {hypot($dx, $dy)}]]
+    }
+    set nearest [lsort -real -index 1 $nearest]
+    set used {}
+    foreach {first second} $odd {
+        set slot [lindex $nearest 0 0]
+        set nearest [lrange $nearest 1 end]
+        lappend used $slot
+        lset filled $slot [lindex $first 1]
+        if {$second ne ""} {lset filled [expr {$slots - 1 - $slot}] [lindex $second 1]}
+    }
+
+    # Pairs in raster order
+    set free {}
+    foreach slot $lower {
+        if {$slot ni $used} {lappend free $slot}
+    }
     foreach {device members} $groups {
         set count [llength $members]
         for {set index 0} {$index + 1 < $count} {incr index 2} {
-            set slot [lindex $lower $next]
-            incr next
+            set slot [lindex $free 0]
+            set free [lrange $free 1 end]
             lset filled $slot [lindex $members $index]
             lset filled [expr {$slots - 1 - $slot}] [lindex $members [expr {$index + 1}]]
         }
-        if {$count % 2} {lappend odd [lindex $members end]}
-    }
-    set free [lreverse [lrange $lower $next end]]
-    if {[llength $odd] % 2 && $middle ne ""} {
-        lset filled $middle [lindex $odd end]
-        set odd [lrange $odd 0 end-1]
-    }
-    foreach {first second} $odd {
-        set slot [lindex $free 0]
-        set free [lrange $free 1 end]
-        lset filled $slot $first
-        if {$second ne ""} {lset filled [expr {$slots - 1 - $slot}] $second}
     }
     set result {}
     for {set line 0} {$line < $lines} {incr line} {
@@ -573,6 +593,7 @@ foreach device $devices {
 # of dummies along every edge.
 set array_lines [dict create]
 set array_groups [dict create]
+set array_slots [dict create]
 foreach {array cascode_place array_columns order} $arrays {
     if {![dict exists $array_devices $array]} continue
     set cascodes [dict create]
@@ -640,9 +661,21 @@ foreach {array cascode_place array_columns order} $arrays {
     set dummy_nets [list S $supply G $supply D $supply]
     if {$dummy_cascode ne ""} {lappend dummy_nets CS $supply CG $supply CD $supply}
     set dummy [list [tile_cell ${array}_dummy $dummy_unit $dummy_cascode] $dummy_nets]
+    # Every tile of an array gets a slot of the widest tile's width and the tallest tile's
+    # height, centred in it, so that the slots' symmetry is the drawing's.
+    set slot_width 0.0
+    set slot_height 0.0
+    set tile_names {}
+    dict for {name group} [dict get $array_groups $array] {lappend tile_names [lindex $group 0]}
+    foreach tile [concat [lindex $dummy 0] $tile_names] {
+        set slot_width [expr {max($slot_width, [cell_width $tile])}]
+        set slot_height [expr {max($slot_height, [cell_height $tile])}]
+    }
+    dict set array_slots $array [list $slot_width $slot_height]
+    set aspect [expr {($slot_height + $tap_height + $tap_to_device + $row_margin) / ($slot_width + $device_gap)}]
     set lines {}
     lappend lines [lrepeat [expr {$array_columns + 2}] $dummy]
-    foreach line [centroid_array $groups $array_columns] {
+    foreach line [centroid_array $groups $array_columns $aspect] {
         set members [list $dummy]
         foreach member $line {lappend members [expr {[llength $member] ? $member : $dummy}]}
         lappend members $dummy
@@ -673,11 +706,11 @@ proc rectifier_segment {row inst orientation order} {
     return $members
 }
 
-proc segment_width {members} {
+proc segment_width {members {slot 0.0}} {
     global device_gap tap_margin
     set width [expr {$tap_margin + 0.3}]
     foreach member $members {
-        set width [expr {$width + [cell_width [lindex $member 0]] + $device_gap}]
+        set width [expr {$width + max([cell_width [lindex $member 0]], $slot) + $device_gap}]
     }
     return $width
 }
@@ -751,10 +784,12 @@ set centre [expr {$array_width / 2.0}]
 set placed {}
 set taps {}
 foreach {row well tap kind group} $layout_rows {
+    set slot 0.0
+    if {$kind eq "array"} {set slot [lindex [dict get $array_slots $group] 0]}
     foreach segment [dict get $segments_by_row $row] {
         lassign $segment column orientation members tap_net
         if {$column eq "bank"} {
-            set width [segment_width $members]
+            set width [segment_width $members $slot]
             set x1 [expr {$centre - $width / 2.0}]
         } else {
             set width [dict get $column_width $column]
@@ -780,8 +815,9 @@ foreach {row well tap kind group} $layout_rows {
             lassign $member name nets
             lassign [dict get $cells $name bbox] bx1
             set shift [expr {[string match pmos* $name] || [string match punit* $name] ? 0.31 : 0.0}]
-            lappend placed [list $row $name [snap [expr {$x - $bx1 - $shift}]] $nets]
-            set x [expr {$x + [cell_width $name] + $device_gap}]
+            set centring [expr {max($slot - [cell_width $name], 0.0) / 2.0}]
+            lappend placed [list $row $name [snap [expr {$x + $centring - $bx1 - $shift}]] $nets]
+            set x [expr {$x + max([cell_width $name], $slot) + $device_gap}]
         }
     }
 }
@@ -906,10 +942,20 @@ foreach row $row_names {
         lappend intervals [list $net [expr {min($low, $middle - 0.25)}] [expr {max($high, $middle + 0.25)}]]
     }
 
-    # Wires reach 0.25 um past their spans, so spans on one track keep 1.1 um apart.
+    # Wires reach 0.25 um past their spans, so spans on one track keep 1.1 um apart. A VDD
+    # track takes the lowest track alone, with the next one left empty, to keep the supply's
+    # ripple off the signal tracks beside it.
     set track_ends {}
+    foreach interval $intervals {
+        lassign $interval net low high
+        if {$net eq "VDD"} {
+            set track_ends [list $high 1e9]
+            dict set tracks $row VDD [list 0 $low $high]
+        }
+    }
     foreach interval [lsort -real -index 1 $intervals] {
         lassign $interval net low high
+        if {$net eq "VDD"} continue
         set track -1
         for {set index 0} {$index < [llength $track_ends]} {incr index} {
             if {[lindex $track_ends $index] + 1.1 < $low} {
@@ -983,10 +1029,18 @@ proc track_y {row net} {
 load core
 # Instances, bottoms aligned in each row
 set origins {}
+set row_slot_height [dict create]
+foreach {row well tap kind group} $layout_rows {
+    if {$kind eq "array"} {dict set row_slot_height $row [lindex [dict get $array_slots $group] 1]}
+}
 foreach item $placed {
     lassign $item row name x nets
     lassign [dict get $cells $name bbox] bx1 by1
-    set y [snap [expr {[lindex [dict get $row_y $row] 1] - $by1}]]
+    set centring 0.0
+    if {[dict exists $row_slot_height $row]} {
+        set centring [expr {([dict get $row_slot_height $row] - [cell_height $name]) / 2.0}]
+    }
+    set y [snap [expr {[lindex [dict get $row_y $row] 1] + $centring - $by1}]]
     box values 0 0 0 0
     getcell $name child 0 0 parent $x $y
     lappend origins [list $item $y]
@@ -1086,32 +1140,47 @@ foreach tap $taps {
     set y1 [snap [lindex [dict get $row_y $row] 0]]
     set strap_y [expr {$y1 + $tap_height / 2.0}]
     lappend straps [list $net $x1 $x2 $strap_y]
-    set count [expr {max(1, int(($x2 - $x1 - 2.0) / $stack_pitch))}]
-    set pitch [expr {($x2 - $x1 - 2.0) / $count}]
-    set candidates $lanes
-    for {set index 0} {$index <= $count} {incr index} {
-        set x [snap [expr {$x1 + 1.0 + $index * $pitch}]]
-        for {set step 0} {$step < 20} {incr step} {
-            lappend candidates $x
-            set x [snap [expr {$x + (($step % 2) ? -1 : 1) * ($step + 1) * 0.3}]]
-        }
-    }
+    # Stacks fill the strip wherever the trunks and the tap pin leave room. A stack of single
+    # cuts has about 38 Ohm, so each stack is a bar two cuts high and several long. VDD bars
+    # keep further from the trunks, which carry the rectifiers' inputs and the mirror's nodes.
     set stacks {}
-    foreach x $candidates {
-        set clear [expr {abs($pin_x - $x) >= 1.0 && $x >= $x1 + 0.6 && $x <= $x2 - 0.6}]
+    foreach keep [expr {$net eq "VDD" ? {1.0 0.35} : {0.35}}] {
+        if {[llength $stacks]} break
+        set blocked [list [list [expr {$pin_x - 0.5}] [expr {$pin_x + 0.5}]]]
         foreach {other trunk} $trunks {
-            if {abs([lindex $trunk 0] - $x) < 0.85} {set clear 0}
+            set trunk_x [lindex $trunk 0]
+            lappend blocked [list [expr {$trunk_x - $keep}] [expr {$trunk_x + $keep}]]
         }
-        foreach other $stacks {
-            if {abs($other - $x) < $stack_pitch / 2.0} {set clear 0}
+        set free {}
+        set start [expr {$x1 + 0.2}]
+        foreach span [lsort -real -index 0 $blocked] {
+            lassign $span low high
+            if {$low > $start} {lappend free [list $start [expr {min($low, $x2 - 0.2)}]]}
+            set start [expr {max($start, $high)}]
         }
-        if {$clear} {lappend stacks $x}
+        if {$start < $x2 - 0.2} {lappend free [list $start [expr {$x2 - 0.2}]]}
+        foreach span $free {
+            lassign $span low high
+            while {$high - $low >= 1.0} {
+                set length [expr {min($stack_length, $high - $low)}]
+                set half [expr {floor($length * 50.0) / 100.0}]
+                lappend stacks [list [snap [expr {$low + $half + 0.005}]] $half]
+                set low [expr {$low + 2.0 * $half + 0.6}]
+            }
+        }
     }
     if {![llength $stacks]} {error "core: no room for a via stack on the $net tap strip of row $row at x = $x1"}
-    foreach x $stacks {
-        foreach layer {metal2 metal3 metal4 metal5} {square $x $strap_y 1.0 $layer}
-        foreach layer {via1 via2 via3 via4} {square $x $strap_y 0.6 $layer}
-        square $x $strap_y 0.62 via5
+    foreach stack $stacks {
+        lassign $stack x half
+        foreach layer {metal2 metal3 metal4 metal5} {
+            rect [expr {$x - $half}] [expr {$strap_y - 0.5}] [expr {$x + $half}] [expr {$strap_y + 0.5}] $layer
+        }
+        set cut [expr {max($half - 0.2, 0.3)}]
+        foreach layer {via1 via2 via3 via4} {
+            rect [expr {$x - $cut}] [expr {$strap_y - 0.31}] [expr {$x + $cut}] [expr {$strap_y + 0.31}] $layer
+        }
+        set cut [expr {max($half - 0.2, 0.31)}]
+        rect [expr {$x - $cut}] [expr {$strap_y - 0.31}] [expr {$x + $cut}] [expr {$strap_y + 0.31}] via5
     }
 }
 
@@ -1146,7 +1215,7 @@ foreach strap $placed_straps {
 # edges, with a TopVia2 onto every strap of its net that they cross
 set mesh {}
 set mesh_xs [list VSS [expr {$left + $mesh_width / 2.0}] VSS [expr {$right - $mesh_width / 2.0}]]
-foreach {net offset} {VSS 0 VDD -6 VDD 6 VSS -25 VSS 25 VDD -31 VDD 31} {
+foreach {net offset} {VSS 0 VDD -6 VDD 6 VSS -12 VSS 12 VSS -18 VSS 18 VSS -25 VSS 25 VDD -31 VDD 31} {
     lappend mesh_xs $net [expr {$centre + $offset}]
 }
 foreach {net x} $mesh_xs {
@@ -1157,7 +1226,7 @@ foreach {net x} $mesh_xs {
         if {$strap_net ne $net || $x < $x1 + $mesh_width / 2.0 || $x > $x2 - $mesh_width / 2.0} continue
         set low [expr {min($low, $strap_low)}]
         set high [expr {max($high, $strap_high)}]
-        rect [expr {$x - 0.95}] [expr {$strap_low + 0.05}] [expr {$x + 0.95}] [expr {$strap_high - 0.05}] via6
+        rect [expr {$x - $mesh_width / 2.0 + 0.05}] [expr {$strap_low + 0.05}] [expr {$x + $mesh_width / 2.0 - 0.05}] [expr {$strap_high - 0.05}] via6
     }
     if {$low > $high} continue
     rect [expr {$x - $mesh_width / 2.0}] $low [expr {$x + $mesh_width / 2.0}] $high metal7
@@ -1182,11 +1251,20 @@ foreach item $placed {set spare_x [expr {min($spare_x, [lindex $item 2] - 3.0)}]
 set spare_x [expr {min($spare_x, $centre - 70.0)}]
 foreach net $core_ports {
     incr index
-    set strap [lsearch -inline -index 0 $mesh $net]
+    # A supply's pin sits at the bottom end of its lowest mesh strap nearest the centre,
+    # beside the weight mirror, which draws most of the supply current.
+    set strap ""
+    foreach line $mesh {
+        lassign $line mesh_net x low
+        if {$mesh_net ne $net} continue
+        if {$strap eq "" || $low < [lindex $strap 2] - 0.01 ||
+            (abs($low - [lindex $strap 2]) <= 0.01 && abs($x - $centre) < abs([lindex $strap 1] - $centre))} {
+            set strap $line
+        }
+    }
     if {$strap ne ""} {
         lassign $strap net x low high
-        box values [grid $x] [grid $high] [grid $x] [grid $high]
-        box values [grid [expr {$x - 0.5}]] [grid [expr {$high - 1.0}]] [grid [expr {$x + 0.5}]] [grid $high]
+        box values [grid [expr {$x - 0.5}]] [grid $low] [grid [expr {$x + 0.5}]] [grid [expr {$low + 1.0}]]
         label $net c metal7
         port make $index
         continue

@@ -1,8 +1,4 @@
-# Matching and supply figures of the drawn core
-#
-# usage: drawn.py GDS [CELL] [--temp C] [--res typ|wcs|bcs]
-# Prints name = number lines and a verdict against the project's limits; exit 2 when the
-# layout cannot be measured.
+# Drawn core matching and supplies
 
 import argparse
 import math
@@ -18,14 +14,13 @@ import numpy
 import klayout.db as db
 import klayout.pex as pex
 
-CENTROID_LIMIT = 1.0
-DROP_LIMIT_MV = 0.2
 ARRAYS = ("nunit", "punit", "mirror")
 
 # Sheet resistances (Ohm per square) and via resistances (Ohm per cut) of the kit's Magic
 # extraction rules, ihp-sg13g2-extract.tech in libs.tech/magic: the typical set and the
-# high-end and low-end corner sets. The typical set equals the RPSQ and RPV values of the
-# kit's parasitics/itf/sg13g2_typ.itf.
+# corner sets that a corner's res setting names. The typical set equals the RPSQ and RPV
+# values of the kit's parasitics/itf/sg13g2_typ.itf. Temperature is not modelled, because
+# the kit gives no temperature coefficient for its metals.
 SHEETS = {
     "typ": {"metal1": 0.110, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088,
             "topmetal1": 0.018, "topmetal2": 0.011,
@@ -38,35 +33,37 @@ SHEETS = {
             "cont": 8.0, "via1": 5.0, "via2": 5.0, "via3": 5.0, "via4": 5.0, "topvia1": 1.0, "topvia2": 0.5},
 }
 
-# The kit gives no temperature coefficient for its metals, so the sheets are scaled by that of
-# bulk aluminium, 0.0039/K from 27 C, and the corner's temperature enters through it.
-ALUMINIUM_TC = 0.0039
-
 # Conductors bottom to top with their GDS layers, and the cut between each and the next
 METALS = [("metal1", (8, 0)), ("metal2", (10, 0)), ("metal3", (30, 0)), ("metal4", (50, 0)),
           ("metal5", (67, 0)), ("topmetal1", (126, 0)), ("topmetal2", (134, 0))]
 CUTS = [("via1", (19, 0)), ("via2", (29, 0)), ("via3", (49, 0)), ("via4", (66, 0)),
         ("topvia1", (125, 0)), ("topvia2", (133, 0))]
+CUT_SIDES = {"topvia1": 0.42, "topvia2": 0.9}
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-LABELS = [(134, 25), (126, 25), (67, 25)]
+LABELS = [(134, 25), (126, 25), (67, 25), (8, 25)]
 
-# Currents at VCTRL 0.9 V (A), design values. Every VNU and VPU unit carries I_U/32, the
-# bank's outputs sum to IOUT into S and share it equally, each diode unit runs at the density
-# of its outputs, and the rectifier devices on a supply carry their design currents: the
-# inverter's source and sink 4 uA, the fold device and each turn-down copy 3.1 uA at the
-# peak, the PMOS follower 3.1 uA.
+# Design currents at VCTRL 0.9 V (A). Every VNU and VPU unit carries I_U/32 with I_U = 2 uA.
+# Segment k of the weight mirror carries W_k (0.9 V - V_k) / (4 R_U) in its outputs, shared
+# over its output units, with R_U = 66.7 kOhm and V_k = 0.08333 V + (k - 1) 0.13333 V, and
+# each of its diode units carries the current of one output unit. Rectifier devices on a
+# supply carry their own design currents: the inverter's source and sink 4 uA, the fold
+# device 3.1 uA and each turn-down copy a quarter of it, the PMOS follower 3.1 uA.
 I_U = 2e-6
-IOUT = 64e-6
-CELL_CURRENTS = [
-    (r"^nunit_(?!dummy)", I_U / 32),
-    (r"^punit_(?!dummy)", I_U / 32),
+R_U = 66.7e3
+WEIGHTS = (3.113, 2.421, 4.306, 7.657, 13.62, 24.22)
+RECTIFIER_CURRENTS = [
     (r"^pmos_w8_l2$", 4e-6),
     (r"^nmos_w5_l2$", 4e-6),
     (r"^pmos_w4_l2$", 3.1e-6),
     (r"^pmos_w8_l0p25$", 3.1e-6 / 4),
 ]
+
+
+def segment_current(k):
+    knee = 0.08333 + (k - 1) * 0.13333
+    return WEIGHTS[k - 1] * (0.9 - knee) / (4 * R_U)
 
 
 class LayoutError(Exception):
@@ -75,11 +72,14 @@ class LayoutError(Exception):
 
 def load(path, name):
     layout = db.Layout()
+    if not os.path.isfile(path):
+        raise LayoutError(f"no file {path}")
     try:
         layout.read(path)
     except RuntimeError as error:
         raise LayoutError(f"cannot read {path}: {error}")
-    cell = layout.cell(name) if name else (layout.top_cells()[0] if len(layout.top_cells()) == 1 else None)
+    tops = layout.top_cells()
+    cell = layout.cell(name) if name else (tops[0] if len(tops) == 1 else None)
     if cell is None:
         raise LayoutError(f"{path} has no cell {name}" if name else f"{path} has no single top cell")
     return layout, cell
@@ -94,17 +94,49 @@ def region(layout, cell, pair):
     return shapes
 
 
+def netlist_devices(path, name):
+    """Number of MOS devices in subcircuit name of an extracted netlist."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise LayoutError(f"cannot read {path}: {error}")
+    count = 0
+    inside = False
+    found = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and any(re.fullmatch(r"sg13_(lv|hv)_[np]mos", word) for word in words):
+            count += 1
+    if not found:
+        raise LayoutError(f"{path} has no subcircuit {name}")
+    return count
+
+
+def tiles(cell):
+    """Array tiles of the top cell: array, device, instance."""
+    for instance in cell.each_inst():
+        match = re.match(r"^(" + "|".join(ARRAYS) + r")_(.+)$", instance.cell.name)
+        if match:
+            yield match.group(1), match.group(2), instance
+
+
 def centroids(layout, cell):
     """Offset (um) of every array device's centroid from its array's centre."""
     dbu = layout.dbu
     members = {}
-    for instance in cell.each_inst():
-        match = re.match(r"^(" + "|".join(ARRAYS) + r")_(.+)$", instance.cell.name)
-        if not match:
-            continue
+    for array, device, instance in tiles(cell):
         box = instance.bbox()
         centre = ((box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu)
-        members.setdefault(match.group(1), {}).setdefault(match.group(2), []).append((centre, box))
+        members.setdefault(array, {}).setdefault(device, []).append((centre, box))
     if not members:
         raise LayoutError(f"no array tiles ({', '.join(ARRAYS)}) in {cell.name}")
     offsets = {}
@@ -125,8 +157,7 @@ def centroids(layout, cell):
 
 
 def supply_net(layout, cell, name):
-    """Metal of one net, found from its label on the top metal and grown through the cuts."""
-    dbu = layout.dbu
+    """Metal of one net, found from its label and grown through the cuts."""
     metals = [region(layout, cell, pair) for label, pair in METALS]
     cuts = [region(layout, cell, pair) for label, pair in CUTS]
     points = []
@@ -162,63 +193,117 @@ def supply_net(layout, cell, name):
         if not grown:
             break
     net_cuts = [cuts[level].interacting(net[level]).interacting(net[level + 1]) for level in range(len(cuts))]
-    return net, net_cuts, point
+    return net, net_cuts, point, level_of(net, point)
+
+
+def level_of(net, point):
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    return max(level for level, shapes in enumerate(net) if not shapes.interacting(probe).is_empty())
+
+
+def unit_box(instance):
+    """Outline of the unit in a tile: its child placed at the tile's origin."""
+    for child in instance.cell.each_inst():
+        if child.trans.disp == db.Vector(0, 0):
+            return child.bbox().transformed(instance.trans)
+    return instance.bbox()
 
 
 def loads(layout, cell, net_m1):
-    """Source and drain contacts of devices on the net, with the current each takes (A)."""
-    dbu = layout.dbu
+    """Contacts of the devices on a net that draw current, with the current and whether they
+    belong to a unit of an array."""
     activ = region(layout, cell, ACTIV)
     gates = activ & region(layout, cell, GATPOLY)
-    terminals = (activ.interacting(gates) - gates)
+    terminals = activ.interacting(gates) - gates
     contacts = region(layout, cell, CONT) & terminals & net_m1
+
+    # Output units of each mirror segment share its current.
+    outputs = {}
+    for array, device, instance in tiles(cell):
+        match = re.fullmatch(r"Mo(\d)", device)
+        if array == "mirror" and match:
+            outputs[int(match.group(1))] = outputs.get(int(match.group(1)), 0) + 1
+
     result = []
-    mirror = {}
     for instance in cell.each_inst():
         name = instance.cell.name
+        match = re.match(r"^(" + "|".join(ARRAYS) + r")_(.+)$", name)
         current = 0.0
-        for pattern, value in CELL_CURRENTS:
-            if re.search(pattern, name):
-                current = value
-        if name.startswith("mirror_") and "dummy" not in name:
-            mirror[instance] = instance.bbox()
+        box = instance.bbox()
+        if match and match.group(2) != "dummy":
+            array, device = match.groups()
+            box = unit_box(instance)
+            segment = re.fullmatch(r"M[od](\d)", device)
+            if array in ("nunit", "punit"):
+                current = I_U / 32
+            elif segment and int(segment.group(1)) in outputs:
+                k = int(segment.group(1))
+                current = segment_current(k) / outputs[k]
+        elif not match:
+            for pattern, value in RECTIFIER_CURRENTS:
+                if re.search(pattern, name):
+                    current = value
         if current == 0.0:
             continue
-        inside = contacts & db.Region(instance.bbox())
-        if not inside.is_empty():
-            result.append((inside, current, name.startswith(ARRAYS)))
-    outputs = [instance for instance in mirror if instance.cell.name.startswith("mirror_Mo")]
-    for instance, box in mirror.items():
         inside = contacts & db.Region(box)
-        if not inside.is_empty() and outputs:
-            result.append((inside, IOUT / len(outputs), True))
+        if not inside.is_empty():
+            result.append((inside, current, bool(match)))
     return result
 
 
-def solve(resistors, nodes, currents, ground):
-    """Node voltages of a resistor network, one node grounded; currents drawn out of nodes."""
-    index = {node: number for number, node in enumerate(n for n in nodes if n != ground)}
-    size = len(index)
-    matrix = numpy.zeros((size, size))
-    for a, b, resistance in resistors:
-        g = 1.0 / max(resistance, 1e-6)
-        for x, y in ((a, b), (b, a)):
-            if x in index:
-                matrix[index[x], index[x]] += g
-                if y in index:
-                    matrix[index[x], index[y]] -= g
-    vector = numpy.zeros(size)
-    for node, current in currents.items():
-        if node in index:
-            vector[index[node]] -= current
-    return matrix, index, vector
+class Laplacian:
+    """Conductance matrix of a resistor network with its ground removed, solved by conjugate
+    gradients, because the supply networks hold tens of thousands of nodes."""
+
+    def __init__(self, size, ends):
+        self.size = size
+        first = numpy.array([a for a, b, g in ends], dtype=int)
+        second = numpy.array([b for a, b, g in ends], dtype=int)
+        conductance = numpy.array([g for a, b, g in ends])
+        self.diagonal = numpy.zeros(size)
+        for this in (first, second):
+            inner = this >= 0
+            self.diagonal += numpy.bincount(this[inner], conductance[inner], size)
+        both = (first >= 0) & (second >= 0)
+        self.first, self.second, self.conductance = first[both], second[both], conductance[both]
+
+    def product(self, vector):
+        result = self.diagonal * vector
+        result -= numpy.bincount(self.first, self.conductance * vector[self.second], self.size)
+        result -= numpy.bincount(self.second, self.conductance * vector[self.first], self.size)
+        return result
+
+    def solve(self, vector, tolerance=1e-12, limit=200000):
+        if self.size == 0:
+            return numpy.zeros(0)
+        if numpy.any(self.diagonal <= 0):
+            raise LayoutError("a piece of the supply network is joined to nothing")
+        solution = numpy.zeros(self.size)
+        residual = vector.copy()
+        scaled = residual / self.diagonal
+        direction = scaled.copy()
+        product = residual @ scaled
+        target = tolerance * numpy.linalg.norm(vector)
+        for step in range(limit):
+            if numpy.linalg.norm(residual) <= target:
+                return solution
+            applied = self.product(direction)
+            length = product / (direction @ applied)
+            solution += length * direction
+            residual -= length * applied
+            scaled = residual / self.diagonal
+            next_product = residual @ scaled
+            direction = scaled + (next_product / product) * direction
+            product = next_product
+        raise LayoutError(f"the supply network did not converge in {limit} steps")
 
 
-def supply(layout, cell, name, corner, temperature):
+def supply(layout, cell, name, corner):
+    """Worst drop at a unit's source with every load drawing its current (V), the resistance
+    from the pin to that source (Ohm), the total current (A) and the number of loads."""
     dbu = layout.dbu
     sheets = SHEETS[corner]
-    scale = 1.0 + ALUMINIUM_TC * (temperature - 27.0)
-    net, net_cuts, pin = supply_net(layout, cell, name)
+    net, net_cuts, pin, pin_level = supply_net(layout, cell, name)
     groups = loads(layout, cell, net[0])
     if not groups:
         raise LayoutError(f"no device contacts on {name}")
@@ -228,7 +313,7 @@ def supply(layout, cell, name, corner, temperature):
     for level, (label, pair) in enumerate(METALS):
         conductor = pex.RExtractorTechConductor()
         conductor.layer = level
-        conductor.resistance = sheets[label] * scale
+        conductor.resistance = sheets[label]
         conductor.algorithm = pex.Algorithm.SquareCounting
         tech.add_conductor(conductor)
         geometry[level] = net[level]
@@ -237,104 +322,106 @@ def supply(layout, cell, name, corner, temperature):
         via.cut_layer = 100 + level
         via.bottom_conductor = level
         via.top_conductor = level + 1
-        # Ohm um2 over the drawn cut of 0.19 um (TopVia1 0.42 um, TopVia2 0.9 um)
-        side = {"topvia1": 0.42, "topvia2": 0.9}.get(label, 0.19)
-        via.resistance = sheets[label] * scale * side * side
+        # Ohm um2 over the drawn cut
+        side = CUT_SIDES.get(label, 0.19)
+        via.resistance = sheets[label] * side * side
         tech.add_via(via)
         geometry[100 + level] = net_cuts[level]
 
-    # Ports: the pin on the top metal, then each contact of each load
-    ports = [pin]
-    port_currents = [0.0]
-    port_units = [False]
-    contact_resistance = sheets["cont"] * scale
+    # Ports on Metal1: each contact of each load, then the pin if it lies on Metal1 too
+    ports = []
     for contacts, current, unit in groups:
         count = contacts.count()
         for polygon in contacts.each():
-            box = polygon.bbox()
-            ports.append(box.center())
-            port_currents.append(current / count)
-            port_units.append(unit)
-    pin_level = max(level for level, region_ in enumerate(net) if region_.interacting(
-        db.Region(db.Box(pin.x - 1, pin.y - 1, pin.x + 1, pin.y + 1))).count())
-    vertex_ports = {0: ports[1:], pin_level: [pin]}
+            ports.append((polygon.bbox().center(), current / count, unit))
+    vertex_ports = {0: [point for point, current, unit in ports]}
+    pin_key = (pin_level, len(vertex_ports.get(pin_level, [])))
+    vertex_ports.setdefault(pin_level, []).append(pin)
     network = pex.RNetExtractor(dbu).extract(tech, geometry, vertex_ports, {})
 
-    # Node of each port, and the network's resistors
     port_node = {}
     nodes = set()
     for node in network.each_node():
         nodes.add(node.object_id())
         if node.type() == pex.RNode.VertexPort:
-            key = (node.layer(), node.port_index())
-            port_node[key] = node.object_id()
-    resistors = []
-    for element in network.each_element():
-        resistors.append((element.a().object_id(), element.b().object_id(), element.resistance()))
-    ground = port_node.get((pin_level, 0))
+            port_node[(node.layer(), node.port_index())] = node.object_id()
+    ground = port_node.get(pin_key)
     if ground is None:
         raise LayoutError(f"the {name} pin is not in the extracted network")
-
-    # Each contact's current flows through its contact resistance into the network.
-    currents = {}
-    missing = 0
-    for number in range(1, len(ports)):
-        node = port_node.get((0, number - 1))
-        if node is None:
-            missing += 1
-            continue
-        currents[node] = currents.get(node, 0.0) + port_currents[number]
+    missing = sum(1 for number in range(len(ports)) if (0, number) not in port_node)
     if missing:
         raise LayoutError(f"{missing} contacts on {name} are not joined to its pin")
-    matrix, index, vector = solve(resistors, nodes, currents, ground)
-    voltages = numpy.linalg.solve(matrix, vector) if len(index) else numpy.zeros(0)
 
-    # Worst resistance from the pin to a unit's source, and the worst drop there with every
-    # load drawing its current
-    worst_resistance = 0.0
-    worst_drop = 0.0
-    inverse_columns = {}
-    for number in range(1, len(ports)):
-        node = port_node[(0, number - 1)]
-        if node not in index or not port_units[number]:
-            continue
-        worst_drop = max(worst_drop, abs(voltages[index[node]]) + port_currents[number] * contact_resistance)
-    load_nodes = sorted({port_node[(0, number - 1)] for number in range(1, len(ports)) if port_units[number]} & set(index))
-    if load_nodes:
-        unit = numpy.zeros((len(index), len(load_nodes)))
-        for column, node in enumerate(load_nodes):
-            unit[index[node], column] = 1.0
-        response = numpy.linalg.solve(matrix, unit)
-        for column, node in enumerate(load_nodes):
-            if response[index[node], column] > worst_resistance:
-                worst_resistance = response[index[node], column]
-                worst_at = [ports[number] for number in range(1, len(ports)) if port_node[(0, number - 1)] == node][0]
-        print(f"supply {name}: worst load at ({worst_at.x * dbu:.2f}, {worst_at.y * dbu:.2f}) um")
+    # Nodal equations with the pin grounded; loads draw current out of their nodes.
+    index = {node: number for number, node in enumerate(sorted(nodes - {ground}))}
+    ends = []
+    for element in network.each_element():
+        a, b = element.a().object_id(), element.b().object_id()
+        ends.append((index.get(a, -1), index.get(b, -1), 1.0 / max(element.resistance(), 1e-6)))
+    laplacian = Laplacian(len(index), ends)
+    vector = numpy.zeros(len(index))
+    for number, (point, current, unit) in enumerate(ports):
+        node = port_node[(0, number)]
+        if node in index:
+            vector[index[node]] -= current
+    voltages = laplacian.solve(vector)
+
+    # Worst unit contact: the largest drop, and its resistance to the pin
+    contact = sheets["cont"]
+    worst_drop = -1.0
+    worst = None
+    for number, (point, current, unit) in enumerate(ports):
+        node = port_node[(0, number)]
+        if unit:
+            voltage = abs(voltages[index[node]]) if node in index else 0.0
+            if voltage + current * contact > worst_drop:
+                worst_drop = voltage + current * contact
+                worst = (node, point)
+    node, point = worst
+    resistance = 0.0
+    if node in index:
+        column = numpy.zeros(len(index))
+        column[index[node]] = 1.0
+        resistance = laplacian.solve(column)[index[node]]
+    print(f"supply {name}: worst unit source at ({point.x * dbu:.2f}, {point.y * dbu:.2f}) um")
     total = sum(current for contacts, current, unit in groups)
-    return worst_resistance + contact_resistance, worst_drop, total, len(groups)
+    return resistance + contact, worst_drop, total, len(groups)
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="drawn.py")
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?")
-    parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--res", choices=sorted(SHEETS), default="typ")
+    parser.add_argument("--netlist", help="extracted netlist that must hold the layout's MOS devices")
     try:
         options = parser.parse_args(arguments)
     except SystemExit:
         return 2
     try:
         layout, cell = load(options.gds, options.cell)
-        print(f"drawn: {options.gds}, cell {cell.name}, {options.res} sheets at {options.temp:g} C")
+        print(f"drawn: {options.gds}, cell {cell.name}, {options.res} sheets")
+
+        # Check that the netlist is this layout's
+        if options.netlist:
+            gates = (region(layout, cell, ACTIV) & region(layout, cell, GATPOLY)).count()
+            devices = netlist_devices(options.netlist, cell.name)
+            print(f"drawn: {gates} gates drawn, {devices} MOS devices in {options.netlist}")
+            if gates != devices:
+                raise LayoutError(f"{options.netlist} is not the netlist of {options.gds}")
+
+        # Centroids
         offsets = centroids(layout, cell)
         for device in sorted(offsets):
             print(f"centroid_um_{device} = {offsets[device]:.3f}")
-        worst = max(offsets.values())
-        print(f"centroid_um = {worst:.3f}")
+        worst = max(offsets, key=offsets.get)
+        print(f"drawn: worst centroid {worst}")
+        print(f"centroid_um = {offsets[worst]:.3f}")
+
+        # Supplies
         drops = []
         for name in ("VDD", "VSS"):
-            resistance, drop, total, count = supply(layout, cell, name, options.res, options.temp)
+            resistance, drop, total, count = supply(layout, cell, name, options.res)
             print(f"supply {name}: {count} devices drawing {total * 1e6:.1f} uA")
             print(f"r_{name.lower()}_ohm = {resistance:.2f}")
             print(f"drop_{name.lower()}_mv = {drop * 1e3:.4f}")
@@ -343,9 +430,6 @@ def main(arguments):
     except LayoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    good = worst <= CENTROID_LIMIT and max(drops) <= DROP_LIMIT_MV
-    print(f"drawn {'pass' if good else 'fail'}: worst centroid {worst:.3f} um (at most {CENTROID_LIMIT:g}), "
-          f"worst supply drop {max(drops):.4f} mV (at most {DROP_LIMIT_MV:g})")
     return 0
 
 
