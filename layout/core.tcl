@@ -63,6 +63,8 @@ set column_gap 3.0
 set row_margin 0.6
 set track_pitch 0.5
 set trunk_pitch 0.6
+# The VDD trunk keeps this far from the signal trunks, to keep the supply's ripple off them.
+set supply_trunk_space 2.4
 set pin_spacing 0.5
 set wire 0.2
 set via 0.2
@@ -896,8 +898,9 @@ foreach item [lsort -integer -decreasing -index 1 $trunk_nets] {
         set x [grid [expr {$wanted + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $trunk_pitch}]]
         set free 1
         foreach other $taken {
-            lassign $other other_x other_low other_high
-            if {abs($other_x - $x) < $trunk_pitch - 0.001 && $other_low <= $high && $low <= $other_high} {
+            lassign $other other_x other_low other_high other_net
+            set keep [expr {"VDD" in [list $net $other_net] ? $supply_trunk_space : $trunk_pitch}]
+            if {abs($other_x - $x) < $keep - 0.001 && $other_low <= $high && $low <= $other_high} {
                 set free 0
                 break
             }
@@ -907,7 +910,7 @@ foreach item [lsort -integer -decreasing -index 1 $trunk_nets] {
         }
         if {$free} break
     }
-    lappend taken [list $x $low $high]
+    lappend taken [list $x $low $high $net]
     dict set trunks $net [list $x $low $high]
 }
 
