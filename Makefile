@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: law test scripts rules-test drawn-test plots-test rules coupling cfg cfg-update signoff crossings model-sweep layout layout-plot plots clean
+.PHONY: law test scripts rules-test drawn-test plots-test rules coupling cfg cfg-update signoff crossings model-sweep layout layout-draw layout-plot plots clean
 
 # main job: the law at the typical corner, through the drawn core
 law: layout
@@ -63,13 +63,17 @@ signoff: layout cfg
 # core layout: Magic draws it from the kit's generators, then the rppd implants are added
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# Magic goes on after a script error and exits 0, so its log decides.
-layout:
+# Magic goes on after a script error and exits 0, so its log decides. The layout fault of
+# signoff/core.toml builds with layout-draw, because Magic's own DRC refuses a missing tie
+# strip, and the fault is there to test the project's LU.b measurement.
+layout: layout-draw
+	@grep -q '^core: Magic DRC 0 rules broken' build/layout/magic.log || { echo "layout: Magic DRC is not clean"; exit 1; }
+
+layout-draw:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null > magic.log 2>&1; \
 		status=$$?; cat magic.log; exit $$status
 	@if grep -E '^Error|Error parsing' build/layout/magic.log; then echo "layout: Magic reported an error"; exit 1; fi
-	@grep -q '^core: Magic DRC 0 rules broken' build/layout/magic.log || { echo "layout: Magic DRC is not clean"; exit 1; }
 	@grep -q '^core: wrote core.gds' build/layout/magic.log || { echo "layout: Magic wrote no GDS"; exit 1; }
 	$(PYTHON) layout/rppd_implant.py build/layout/core.gds
 
