@@ -12,10 +12,10 @@ set placement {
     rectifier {Mkc}                              copy
     rectifier {Mp}                               follower
     rectifier {Min Msn Mn}                       sink
-    bank      {Mgu Mhu Mbs Mb[1-4] Mr[0-9] Mf}   nunit
+    bank      {Mgu Mhu Mju Mbs Mb[1-4] Mr[0-9] Mf} nunit
     bank      {Mgn Mbq Mb[1-4]c Mr[0-9]c Mfc}    ncascode
-    bank      {Mgp Mhp Mb[5-9]}                  punit
-    bank      {Mgc Mhc Mb[5-9]c}                 pcascode
+    bank      {Mgp Mhp Mjp Mb[5-9]}              punit
+    bank      {Mgc Mhc Mjc Mb[5-9]c}             pcascode
     bank      {Md[0-9] Mo[0-9]}                  mirror
     bank      {Mbc}                              pmisc
     bank      {Rbc Cbc Cgn}                      passive
@@ -24,8 +24,8 @@ set placement {
 # Arrays in common centroid: unit row, cascode row beside it, columns of units, and the
 # order in which their devices are dealt, so that matched pairs sit next to each other.
 set arrays {
-    nunit  ncascode 26 {Mgu Mhu Mbs Mb* Mf xr1_Ms Mr1 xr2_Ms Mr2 xr3_Ms Mr3 xr4_Ms Mr4 xr5_Ms Mr5 xr6_Ms Mr6}
-    punit  pcascode 20 {Mgp Mhp Mb*}
+    nunit  ncascode 26 {Mgu Mhu Mju Mbs Mb* Mf xr1_Ms Mr1 xr2_Ms Mr2 xr3_Ms Mr3 xr4_Ms Mr4 xr5_Ms Mr5 xr6_Ms Mr6}
+    punit  pcascode 20 {Mgp Mhp Mjp Mb*}
     mirror -        11 {Md1 Mo1 Md2 Mo2 Md3 Mo3 Md4 Mo4 Md5 Mo5 Md6 Mo6}
 }
 
