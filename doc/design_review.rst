@@ -193,3 +193,68 @@ Drawn core
 ----------
 
 The core (six rectifiers and the bank) is drawn by layout/core.tcl. ``signoff run signoff/core.toml`` gives zero DRC markers in the kit's KLayout deck and an LVS match, Magic's own DRC reports no rule broken, and core_linearity is met at every corner with the core extracted. layout/rules.py measures LU.b (worst 6.68 um against 20 um) and the wide-metal spacing rules (no violation) on the same GDS, and the planted layout fault (the rectifiers' sink row without its tie strip, 41.2 um) fails LU.b.
+
+Review of the drawn core
+------------------------
+
+The landed design was read again as a designer would: the drawn core's GDS and layout script, the extracted netlist, the model and logic benches, the documents, and the circuits with operating points and waveforms from single-thread ngspice runs on copies of the schematic decks. Each case below was shown on those runs or by measuring the GDS. "Extracted" marks a figure from the whole CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R3-1
+     - A falling step was never run. VCTRL 0.9 to 0.1 V settled to 1% in 1.58 us at tt on the schematic and 1.98 us with the core extracted, because the removal legs pulled D1 far below its working point and segment 1 recovered on tens of nA.
+     - critical
+     - Four causes were found and mended: the VNC stack runs at I_U, the removal units of segments 2 to 6 take their own gate line VNUR, R_U is split around 1 pF so that a fast VCTRL edge no longer makes the converter's amplifier slew and ring, and the output mirror's gate-line capacitor is 3 pF instead of 10 pF (Design notes, Falling steps three times the rising one).
+     - Benches settle, settle_fall (0.9 to 0.1 V) and settle_mid (0.5 to 0.1 V) at every corner with the core extracted; rows settling (locked, rising step), settling_fall and settling_mid (500 ns). {R3-1 status}
+   * - R3-2
+     - The bank's matched groups were not balanced: the fold sinks and removal legs of a rectifier lay 37 to 57 um apart, and each segment diode sat beside its outputs.
+     - major
+     - The bank is drawn as three two-dimensional common-centroid arrays (NMOS units with their cascode fingers, PMOS units, the weight mirror) with dummies at every edge. The layout script reads every device from the netlist and prints each group's centroid offset.
+     - Bench drawn (signoff/core.toml), row centroid_offset (1 um) at every corner. {R3-2 status}
+   * - R3-3
+     - The weights hold only at tt, where the diode widths were set from simulated slopes: 3.01% at ss_cold and 10.2% at ff_hot.
+     - major
+     - Not mended. Three unit-ratio weight mirrors were built and run (plain units, and self-cascode units with two kinds of upper device), and none met the row at every corner without breaking the idle leak or the settling. With ideal weight mirrors the error at ff_hot stays at 9.45%, because the idle removal rounds every knee there (Design notes, Weight mirror as unit ratios).
+     - Row weight_ratios (2%) now at every corner, against the design ratios of the architecture. {R3-3 status}
+   * - R3-4
+     - The knees were not checked, and a breakpoint leg one unit short moved knee 3 by 15.9 mV with every row met.
+     - major
+     - The model bench prints knee_err_mv, the worst distance of a knee from its design voltage, and a row holds it.
+     - Row knee_error (5 mV) at every corner, and the planted fault short_breakpoint_leg (one unit of breakpoint leg 3 removed in the netlist, which the layout reads). {R3-4 status}
+   * - R3-5
+     - The supplies were 0.2 um wires with 130 to 153 Ohm along the VSS trunk, and no row saw the drop.
+     - major
+     - TopMetal1 straps of 2 um over every tap strip, bars of vias down to the strips, and a TopMetal2 mesh that joins VDD and VSS across the core.
+     - Bench drawn, row supply_drop (0.2 mV at VCTRL 0.9 V, with the corner's sheet set of the kit). {R3-5 status}
+   * - R3-6
+     - Magic's extraction gives no n-well junction, so the follower wells on IN and the copy wells on C were missing from every extracted run.
+     - major
+     - The copy well nets are core ports C1 to C6, the layout script writes each well's area and perimeter into circuits/wells.spice, and the level above adds the kit's ddnwpsub junction for every well on a signal net, in the schematic and in the extracted runs alike.
+     - signoff/core.toml compares the committed circuits/wells.spice with the one written from the drawing; settle, ramp, loop_fold and loop_rectifier at every corner include the junctions. {R3-6 status}
+   * - R3-7
+     - No substrate tie lay within the top 73 um of the core.
+     - minor
+     - Three tie rows through the rectifier array.
+     - layout/rules.py LU.b and the kit's DRC on the redrawn core. {R3-7 status}
+   * - R3-8
+     - The output mirror's diode-side cascodes were in triode at ff_hot, and the starved inverter's source at ss_cold.
+     - minor
+     - {R3-8 fix}
+     - Bench op (signoff/copies.toml) prints margin_mirror_mv and margin_starve_mv at every corner. {R3-8 status}
+   * - R3-9
+     - The logic bench's model decoded RNG itself, so a decoder that drove the wrong legs with the right code passed.
+     - minor
+     - The model takes the decoder's four leg enables.
+     - Logic bench on the RTL and the gate netlist ({R3-9 status}); the swapped range code fault now fails 28 checks in each view.
+   * - R3-10
+     - Figures without their run in the design notes, the review table and the pending list, and stale diode comments.
+     - minor
+     - Each figure names its run and view; the diode comments quote the design ratios.
+     - This table, the README, the datasheet, the design notes and signoff/pending, read at this revision.
