@@ -6,10 +6,19 @@ XMD1 DS D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 
 XMD2 DS D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
 XMD3 DS D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
 XMD4 DS D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
-XCD1 D VCP DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; narrow so the unit keeps 0.18 V of Vsd at 16 uA
-XCD2 D VCP DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
-XCD3 D VCP DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
-XCD4 D VCP DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
+XCD1 D VCT DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; narrow so the unit keeps 0.18 V of Vsd at 16 uA
+XCD2 D VCT DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
+XCD3 D VCT DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
+XCD4 D VCT DS DS sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matches output cascode
+
+* cascode gate line
+* VCT follows D one follower Vgs down, and the follower runs at IOUT/16, so the shift grows with
+* the diode's Vsg. A fixed VCP left the diode-side cascodes in triode at ff_hot.
+XMTP TN D VDD VDD sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; quarter unit, IOUT/16
+XMTN TN TN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTS VCT TN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTF VDD D VCT VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; shift 0.15 to 0.24 V at ff_hot, 0.27 to 0.33 V at ss_cold
+XCT D VCT cap_cmim w=20u l=20u ; 0.6 pF carries fast steps of D past the follower
 
 * output legs, one unit each
 XMO1 P1 D VDD VDD sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; unit
@@ -30,17 +39,17 @@ XCO7 IOUT G3 P7 P7 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u 
 XCO8 IOUT G3 P8 P8 sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well on source
 
 * cascode gate switches
-XTN0 G0 EN0 VCP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-XTP0 G0 ENB0 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTN0 G0 EN0 VCT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTP0 G0 ENB0 VCT VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
 XPU0 G0 EN0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-XTN1 G1 EN1 VCP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-XTP1 G1 ENB1 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTN1 G1 EN1 VCT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTP1 G1 ENB1 VCT VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
 XPU1 G1 EN1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-XTN2 G2 EN2 VCP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-XTP2 G2 ENB2 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTN2 G2 EN2 VCT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTP2 G2 ENB2 VCT VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
 XPU2 G2 EN2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-XTN3 G3 EN3 VCP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-XTP3 G3 ENB3 VCP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTN3 G3 EN3 VCT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XTP3 G3 ENB3 VCT VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
 XPU3 G3 EN3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
 
 * decoupling
