@@ -4,9 +4,9 @@
 * starved inverter
 * XMsp must stay saturated at 1.08 V. In triode it lets the trip point of IN follow VDD by
 * half the supply step, and the ripple reaches every rectifier input.
-XMsp A VBP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four VBP units, 4 uA sets the slew of G and the idle current
-XMip G IN A VDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide and short, its Vsg at 4 uA leaves XMsp 0.14 V of Vsd at ss_cold
-XMin G IN B VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ its Vgs at 4 uA puts IN near 0.47 V at ss_cold and 0.40 V at ff_hot
+XMsp A VBP VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ three VBP units, 3 uA sets the slew of G and the idle current; with four, XMsp fell into triode at ss_cold
+XMip G IN A VDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide and short, leaves XMsp 0.157 V of Vsd at ss_cold
+XMin G IN B VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ its Vgs at 3 uA puts IN near 0.40 V at ss_cold and 0.31 V at ff_hot; at 4 um G had no room left to drive Mp and the rectifier loop lost its gain at ss_cold
 XMsn B VBN VSS VSS sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ five VBN units, stronger than the pull-up so Min sets the trip
 
 * followers
