@@ -84,6 +84,10 @@ The falling step then settled in 430, 532 and 394 ns at tt, ss_cold and ff_hot, 
 
 The self-cascode equalises the lower devices' drain voltages, but the lower device sits near triode, so the upper's DIBL still leaves 1 to 2% of mirror error. None was kept. The error at ff_hot does not come from the mirror at all: with ideal weight mirrors (controlled sources of the design gain) in place of the output legs, the model bench gave 0.70%, 0.45% and 9.45%. At ff_hot the removal leg of segment 2 is 2.9% short at D2 = 0.15 V and reaches its full current only above about 0.28 V, while the weight diode already conducts 40 to 140 nA between 96 and 150 mV, so each knee is rounded over the window in which the model bench fits its segment lines. Raising the diode's onset cannot mend it: at ff_hot the onset rises only about 28 mV for each halving of W/L, a cut of about ten times would be needed, and the headroom at ss_cold (D below about 0.63 V at 3 uA) allows about 2.5 times. The weight row at ff_hot therefore needs a removal whose compliance lies below the diode's onset, which is open.
 
+**Knees below their design voltage.** The model bench put every knee 4.4 to 6 mV below its design voltage at tt on the schematic. A DC deck of the model bench's core and summer, reading every device current, split the offset of each segment's diode current at its design knee into its parts. The turn-down copy runs about 0.7% high near the knee, because Mkc (four times Mc's W/L, no body effect) holds the copy 48 to 63 mV above Mt's Vsd there, which moves every knee down by 1.9 mV at every corner. The removal legs fall 0.3 to 1.8% short of 2 I_Q, because D at the knee (0.18 to 0.33 V at tt, 0.13 to 0.26 V at ff_hot) is below the removal stack's headroom, which moves the knees down by up to 5.6 mV at ff_hot. The weight mirror's ratio drifts with D while its outputs sit at S, a further 1.5 to 4 mV. The VX offset moves the knees up, and the dead zone plays no part. At ff_hot the same lack of headroom makes each segment put out 110 to 280 nA already 30 mV below its knee, which bends the fitted line below it, so the model bench places knees 2 to 4 there 2 to 4 mV above the diodes' own onsets. The inverter repair below lowered the worst knee to 4.94, 3.95 and 5.38 mV at tt, ss_cold and ff_hot as a side effect. A copy cascode of twice Mc's W/L matched the copy better near the knee (5.34, 3.80 and 5.79 mV) but ran the copy 1.15% low at the top and was not kept. The cause at ff_hot is the same removal compliance that rounds the knees there (see Weight mirror as unit ratios), and it is open.
+
+**Inverter source in triode at the ends of the range.** XMsp is saturated only while the pull-down draws its full current. When a rectifier is driven hard, G must reach 0.74 to 0.80 V or 0.06 V, and with 4 uA and a 1 um XMin, IN rose about 50 mV above the trip point, so XMsp sat 33 mV inside triode at ss_cold (op bench, schematic). A 4 um XMin gave +10 mV but lowered the trip point to 0.38 V, and the rectifier loop lost its DC gain at ss_cold. A 32 um XMip made the margin -91 mV. The inverter now runs at 3 uA (three VBP units) with a 2 um XMin: +199, +15 and +401 mV of margin at tt, ss_cold and ff_hot, with the rectifier loop at 55.9 degrees or more.
+
 ## Summer and output
 
 **Summer over-compensated.** A 2.4 pF capacitor on the booster output gave 83 to 91 degrees but a 1.8 MHz crossover, and B slewed slowly. It is now 1.1 pF, giving about 4 MHz and 89 degrees or more.
@@ -91,6 +95,8 @@ The self-cascode equalises the lower devices' drain voltages, but the lower devi
 **Supply ripple over 2%.** Mrc's drain and gate-drain capacitance (40 um wide) coupled VDD steps onto the outmirror gate line. Mrc was narrowed to 20 um and the gate-line capacitor raised from 2 to 3 pF. The whole circuit still showed 4.0% at tt and 5.2% at ss_cold against the 5% row, because most of the ripple entered upstream. With the converter, reference and inverter paths mended (see above), Mrc's current still moves 8 to 11% peak to peak at 10 MHz, and the gate-line capacitor, with the diode's 3 kOhm at midscale, is the filter that remains. It is now 10 pF (a 5 MHz pole), which gives 1.28% at tt, 1.60% at ss_cold and 1.93% at ff_hot, and adds about 15 ns to the settling.
 
 **IOUT capacitor against the route's coupling.** The output mirror is not drawn, so the coupling of IOUT and its route to VDD cannot be extracted. The ripple bench takes it as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every signoff run. With the 4 pF IOUT capacitor, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, twice the top of the architecture's estimate, so each 10 fF adds about 0.19% at the worst corner. A larger capacitor would slow the settling at the bottom of the range, where the load's 1/gm is largest. The 4 pF stays, and the datasheet gives the coupling that the route may add.
+
+**Output mirror cascodes in triode at ff_hot.** VCP is fixed against VDD, so at ff_hot and low IOUT the diode-side cascodes XCD1 to XCD4 sat in triode (-236 mV of margin, diode unit at 0.234 V of Vsd against the output unit's 0.494 V, op bench on the schematic). The cascode gates and the output switches now take VCT, which follows D one NMOS follower Vgs down, with the follower at IOUT/16, so diode and output units sit at matched Vsd (139.6 and 146.4 mV at ff_hot, 0.1 V). The margin is +16 and +56 mV at tt and ss_cold. At ff_hot it is -35 mV, because the diode's Vsg at 0.5 uA a unit (0.224 V) is below the two saturation voltages together (0.256 V), and no unit W/L that keeps D 0.47 V above VSS at 64 uA and ss_cold closes that gap (20 um by 2 um gains 17 mV). The line also shortened the falling steps at tt and ff_hot.
 
 **Decoder output on an input net.** ENB2 equals RNG1, and a SPICE subcircuit cannot join two ports without an element between them, so synthesis inserts a buffer (insbuf) on that output.
 
