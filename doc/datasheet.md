@@ -79,7 +79,7 @@ The dB error is the deviation of 20 log10(IOUT) from its least-squares line betw
 
 Every figure below comes from one whole CI run of revision 65e3923 on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
 
-- extracted core: the whole generator with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics with estimated wire loads (signoff/cuneslope.toml and signoff/core.toml). signoff's own value table marks the rows of signoff/cuneslope.toml as schematic, because the blocks around the core are not drawn, while each bench's netlist holds the core as extracted by Magic.
+- extracted core: the whole generator with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics with estimated wire loads (signoff/cuneslope.toml and signoff/core.toml). The wells of the core's signal nets enter these runs as the kit's n-well junctions, with the areas and perimeters that the layout script measures on the drawing (circuits/wells.spice), because Magic's extraction of the kit gives none.
 - schematic: the core as a schematic, because the bench reads device currents inside it (signoff/copies.toml).
 - layout: a check of the drawn core's GDS (signoff/core.toml).
 - model: the real-number model of the law, whose parameters the model bench takes from block simulations with the core extracted (see Model).
@@ -139,7 +139,7 @@ The margin is the distance of the worst corner from the limit, in the row's unit
 
 The weights and the model agreement are specified at tt only. The model bench also ran at ss_cold and ff_hot outside that run, and its figures there, which gate nothing, are given under Model.
 
-In that run, all three configurations ended SIGNOFF PASS, every planted fault was caught, and `.ci/run` passed in 1158 s. Every row was met except the supply ripple stretch goal, which gates nothing. An earlier CI run of revision 1d20679, with the same circuits, gave the same figures and failed only because its pending list still named the model, logic and flow rows, which it met.
+In that run, all three configurations ended SIGNOFF PASS, every planted fault was caught, and `.ci/run` passed in 1158 s. Every row was met except the supply ripple stretch goal, which gates nothing.
 
 Each block's shortest bench was also run once at revision 85b3cbf, whose circuits are those of this revision, outside CI, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row is met there except the midscale current, which is specified at tt only and reaches 13.42 uA at ff, 1.08 V, 85 C.
 
@@ -194,7 +194,7 @@ The tt column comes from the run named under Performance, with the core extracte
 
 The model sweep (`make model-sweep`) runs the model with the tt parameters at every range and breakpoint code in 1 mV steps. Its record, "Model sweep", was made at revision 7aadfb6 and gives 0.260 dB at BP = 00 and 0.359 dB at BP = 11, with every one of the 16 codes monotonic and within 0.8 dB. These are model figures, not transistor figures.
 
-The logic bench runs a self-checking testbench of the decoder and the model (84 checks of the range ratios and the breakpoint shift) and a power-up run that counts outputs still unknown once the static pins settle, each on the RTL and on the gate netlist. In the run named under Performance it found no failed check and no unknown output. The flow bench places and routes the decoder with the OpenROAD flow in a 95 um die and found no routing or DRC violation, with worst slacks of 4.36 ns at the slow corner and 4.14 ns at the fast corner against a 10 ns virtual clock.
+The logic bench runs a self-checking testbench of the decoder and the model, with the model driven by the decoder's four leg enables (84 checks of the range ratios and the breakpoint shift in each view) and a power-up run that counts outputs still unknown once the static pins settle, each on the RTL and on the gate netlist. In the run named under Performance it found no failed check and no unknown output. The flow bench places and routes the decoder with the OpenROAD flow in a 95 um die and found no routing or DRC violation, with worst slacks of 4.36 ns at the slow corner and 4.14 ns at the fast corner against a 10 ns virtual clock.
 
 ## Integration
 
@@ -246,8 +246,11 @@ The specification describes the rectifier's NMOS follower landing on a folded no
 | The removal legs sink 2 I_Q and are cascoded like the fold's sink, and every breakpoint leg carries the same excess. | Uncascoded legs at the idle diode voltage sank only 0.83 to 0.90 I_Q, so the idle segments leaked 2.7 uA into S at ff_hot. With the excess, every idle diode sits below 35 mV and the knees stay at their design voltages. | Design review, LR-1. Design notes, Idle removal lost its excess. |
 | Each rectifier receives a quarter of the input current, from six cascoded quarter-scale replicas in the converter, with I_Q = I_U/4 and the weights four times larger. | The followers stay below 3.1 uA, so the dead zone is crossed quickly, and the fold runs about 8:1 over I_Q at its peak instead of 49:1, where its loop had 18 degrees of margin. | Design review, DR-5 and DR-6. |
 | The first knee sits at 0.0833 V, below the range, and the floor is cut to 0.903 I_U. | The law rises from the first step at 0.1 V. With the knee on 0.1 V, a short leg or a shifted knee left the first steps flat and failed the monotonic row. | Design review, DR-2. |
-| The inverter is current-starved at 4 uA (XMsp on VBP and XMsn on VBN), with XMip 16 um by 0.5 um and XMin 1 um by 1 um. | The starving current sets the slew of G and the idle current. XMsp must stay saturated at 1.08 V, because in triode it lets the inverter's trip point, and so every rectifier input, follow VDD. | Design notes, Inverter not starved at ss_cold. |
-| IOUT carries 4 pF to VSS, the output mirror's gate line 10 pF to VDD, and the output cascodes' wells sit on their sources. | Supply ripple. 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple, and 1 mV on the gate line moves IOUT by 2.8%. The gate-line capacitor was raised from 3 to 10 pF once the upstream ripple paths were mended. | Design review, DR-8, DR-9 and LR-5. Design notes, Supply ripple over 2%. |
+| The inverter is current-starved at 3 uA (XMsp on VBP and XMsn on VBN), with XMip 16 um by 0.5 um and XMin 2 um by 1 um. | The starving current sets the slew of G and the idle current. XMsp must stay saturated at 1.08 V, also when G swings to either end, because in triode it lets the inverter's trip point, and so every rectifier input, follow VDD. | Design notes, Inverter not starved at ss_cold, Inverter source in triode at the ends of the range. |
+| IOUT carries 4 pF to VSS, the output mirror's gate line 3 pF to VDD, and the output cascodes' wells sit on their sources. | Supply ripple. 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple, and 1 mV on the gate line moves IOUT by 2.8%. The gate-line capacitor was 10 pF until the falling steps were run: against the diode's gm at 2 uA it made a 170 ns pole, which held a falling step near 1 us. | Design review, DR-8, DR-9, LR-5 and R3-1. Design notes, Supply ripple over 2%, Falling steps three times the rising one. |
+| The VNC stack runs at I_U, the removal units of segments 2 to 6 take their own gate line VNUR from its own I_U diode, and R_U is split in two halves with 1 pF at the middle. | A falling step turns segments off, whose removal cascodes kick VNC and whose removal units kick VNU; both lines moved every copy of I_U for hundreds of ns. A 10 ns VCTRL edge made the converter's amplifier slew, and VX rang by 0.12 V. | Design review, R3-1. Design notes, Falling steps three times the rising one. |
+| The output mirror's diode-side cascodes and its output switches take a line VCT that follows the diode node one NMOS follower Vgs down, instead of VCP. | With VCP fixed against VDD, the diode-side cascodes sat in triode at ff_hot, and diode and output units saw different Vsd. | Design review, R3-8. Design notes, Output mirror cascodes in triode at ff_hot. |
+| The copy well net C of each rectifier is a port of the core (C1 to C6), and the level above adds the kit's n-well junctions of the follower and copy wells. | Magic's extraction of the kit gives no well junction, so these wells were missing from every extracted run. | Design review, R3-6. |
 | The breakpoint legs are I_U/32 and I_U/16 (4.17 mV a step, 12.5 mV in all) instead of I_U/8 and I_U/4 (16.7 mV a step, 50 mV). | At BP = 11 the larger step stretched the last chord so far that the ideal law alone deviated 0.66 dB from its line. | Design review, R2-1. Design notes, Breakpoint code step. |
 | Every amplifier loop closes through a pair of ports one level up (VX/FB, R/RFB and B/BG in lawgen, T1/TG1, T6/TG6, G4/GF4 and G6/GF6 in the core), joined in the top cell. | A two-way loop injection needs a series source at a cut, which a testbench cannot insert inside a subcircuit. Rectifier 6 got its own cuts because it carries four turn-down copies. | Design notes, section Benches, Inner loops could not be opened. Design review, LR-6. |
 | Every copy of I_U is built from repeated unit devices (NMOS 2 um by 4 um, PMOS 2 um by 1 um, I_U/32 each) in weak inversion, with masters of the same units, and each copy is cascoded to its master's drain voltage (VNC line for NMOS copies, VCP for PMOS copies). The VNU master is a plain diode, a second VNU diode speeds its recovery, and 2 pF hold VNC. | The hand-set leg widths held their ratios at tt only. At ss_cold the breakpoint legs came 6 to 35% low, knees 5 and 6 came 40 mV late, and a cascoded VNU master went into triode at ff_hot. | Design review, LR-2. Design notes, Copies of I_U off at the corners, VNU master cascode in triode at ff_hot, Settling tail from the VNU line. |
