@@ -207,7 +207,7 @@ The logic bench runs a self-checking testbench of the decoder and the model, wit
 | node | capacitor | purpose |
 |---|---|---|
 | IOUT | 4 pF cmim to VSS | holds IOUT against the supply step coupled through the output cascodes and the IOUT route |
-| output mirror gate line | 10 pF cmim to VDD | with the diode's 3 kOhm at midscale, a 5 MHz pole under the 10 MHz ripple |
+| output mirror gate line | 3 pF cmim to VDD | holds the mirror's Vsg through supply edges against the coupling from the summer's cascode; at 2 uA it makes a 50 ns pole with the diode, which sets the end of a falling step |
 | VPU line | 1 pF cmim to VDD | holds the unit-current gate voltage through supply edges |
 | VNC line | 2 pF cmim to VSS | takes the charge that the removal cascodes dump when a segment turns on |
 | bias lines | 1.35 to 2.4 pF cmim, PMOS lines to VDD and NMOS lines to VSS | quiet cascode and tail bias |
