@@ -13,11 +13,14 @@ set placement {
     rectifier {Mp}                               follower
     rectifier {Min Msn Mn}                       sink
     bank      {Mgu Mhu Mju Mbs Mb[1-4] Mr[0-9] Mf} nunit
-    bank      {Mgn Mbq Mb[1-4]c Mr[0-9]c Mfc}    ncascode
+    bank      {Mgn Mbq}                          ncascode
+    bank      {Mr[0-9]c Mfc}                     outlegs
+    bank      {Mb[1-4]c}                         inlegs
     bank      {Mgp Mhp Mjp Mb[5-9]}              punit
-    bank      {Mgc Mhc Mjc Mb[5-9]c}             pcascode
+    bank      {Mgc Mhc Mjc}                      pcascode
     bank      {Md[0-9] Mo[0-9]}                  mirror
     bank      {Mbc}                              pmisc
+    bank      {Mb[5-9]c}                         pinlegs
     bank      {Rbc Cbc Cgn}                      passive
 }
 
@@ -33,14 +36,21 @@ set arrays {
 set resistor_segments 12
 
 # Rows from bottom to top: name, well net, tap net, kind. A rectifier row holds one segment
-# for each rectifier column, an array row is split into lines of the array, and a row of kind
-# ties holds only a substrate tie strip across the rectifier columns.
+# for each rectifier column, an array row is split into lines of the array, a plain row wider
+# than the arrays is split into lines of their width, and a row of kind ties holds only a
+# substrate tie strip across the rectifier columns.
+# The weight mirror lies just under the rectifiers, so that the diode nets run only a few rows.
+# The cascodes whose drains are signal nets sit in plain rows between the two, and only their
+# sources spread over the unit arrays below.
 set rows {
     passive  -   -   plain
-    mirror   -   VSS array
-    nunit    -   VSS array
     punit    VDD VDD array
     pmisc    VDD VDD plain
+    nunit    -   VSS array
+    mirror   -   VSS array
+    outlegs  -   VSS plain
+    inlegs   -   VSS plain
+    pinlegs  VDD VDD plain
     sink     -   VSS rectifier
     follower IN  IN  rectifier
     ties1    -   VSS ties
@@ -728,6 +738,30 @@ proc rectifier_net {net inst} {
     return $net
 }
 
+# Members of a plain row in lines no wider than the widest array line, in netlist order, so
+# that the fingers of each device sit together
+proc plain_lines {members width} {
+    set lines {}
+    set line {}
+    foreach member $members {
+        if {[llength $line] && [segment_width [concat $line [list $member]]] > $width} {
+            lappend lines $line
+            set line {}
+        }
+        lappend line $member
+    }
+    if {[llength $line]} {lappend lines $line}
+    return $lines
+}
+
+set bank_width 0.0
+dict for {array lines} $array_lines {
+    set slot [lindex [dict get $array_slots $array] 0]
+    foreach line $lines {
+        set bank_width [expr {max($bank_width, [segment_width $line $slot])}]
+    }
+}
+
 # Segments of each row: column, orientation, members, tap net
 set segments_by_row [dict create]
 set layout_rows {}
@@ -755,8 +789,18 @@ foreach {row well tap kind} $rows {
         if {![dict exists $row_devices $row]} continue
         set members {}
         foreach device [dict get $row_devices $row] {set members [concat $members [instances $device]]}
-        dict set segments_by_row $row [list [list bank plain $members $tap]]
-        lappend layout_rows $row $well $tap $kind $row
+        set lines [plain_lines $members $bank_width]
+        if {[llength $lines] == 1} {
+            dict set segments_by_row $row [list [list bank plain $members $tap]]
+            lappend layout_rows $row $well $tap $kind $row
+            continue
+        }
+        set index 0
+        foreach line $lines {
+            incr index
+            dict set segments_by_row ${row}_$index [list [list bank plain $line $tap]]
+            lappend layout_rows ${row}_$index $well $tap $kind $row
+        }
     }
 }
 
