@@ -122,6 +122,14 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 
 **An extracted sweep that jumped at ss_cold.** On an intermediate layout, the extracted ss_cold law lost its operating point, fell back to a transient one and jumped once at 0.370 V (IOUT 9% high, 0.645 dB). The committed layout converges directly (0.251 dB). The cause was not found, so the law bench's monotonic and smallest-step rows are the guard against it.
 
+**Supply stacks of one cut.** The first mesh tied each TopMetal1 strap down through stacks of 0.6 um squares, which hold one cut a level, about 38 Ohm a stack at typ, and `layout/drawn.py` found 84.6 Ohm from the VSS pin to the worst source. Part of that was the measurement, which had counted the contact of a shorted dummy finger that carries no current. The strips now carry bars of vias two cuts high, the TopMetal2 mesh is 4 um wide with two cuts at each crossing, and each supply pin sits at the foot of its strap nearest the weight mirror, which draws most of the current. The drop at VCTRL 0.9 V fell from 0.28 mV to 0.09, 0.15 and 0.05 mV with the kit's typ, wcs and bcs sheet sets. A dense nodal solve of the 25,700-node network needed 10 GB, so the script solves it by sparse conjugate gradients.
+
+**Odd units far from the centre.** The first arrays put each device's odd unit in the free slot nearest the middle by slot index, which in raster order is the far end of a line, 66 um out, and tiles of unequal size were aligned by their corners, so the arrays were not symmetric in space. Odd units are now placed first, one in the centre slot where there is one and the rest in mirrored pairs nearest the centre, and every tile is centred in a slot of one size. Every matched group is then within 0.18 um of its array's centre, except the weight diodes Md_k, each a single device, of which only one can sit at the centre.
+
+**VDD trunk beside signal trunks.** The VDD Metal5 trunk ran the full height of the core, and whichever signal trunk was routed 0.6 um beside it picked up 12 to 19 fF (18.97 fF on D1, 12.3 fF on S, `make coupling` on the extracted core). The VDD trunk now keeps 2.4 um from every signal trunk.
+
+**Cascodes spread with their units.** With every cascode finger drawn above its unit, and the units spread over the array for common centroid, the diode nets D_k reached every line of the array (89 to 258 fF of wiring), and the rising step took 542.6 ns at tt with the core extracted against 372 ns on the schematic. Removing only the wiring of D1 to D6 from a copy of the extracted netlist gave 404 ns. The cascodes whose drains are signal nets (removal legs on D_k, breakpoint legs on IN_k, the floor on S) are now compact rows beside the weight mirror and under the rectifiers, the mirror sits next to the rectifiers, and each emptied tile keeps a shorted dummy finger. The diode nets fell to 51 to 156 fF, the inputs to 40 to 65 fF and S to 89 fF, and the spread moved to the cascodes' source nets, whose capacitance matters little.
+
 ## Benches
 
 **Inner loops could not be opened.** A two-way injection needs a series source at a cut, which a bench cannot insert inside a subcircuit. Every amplifier loop therefore closes through a pair of ports one level up (VX/FB, R/RFB and B/BG in lawgen, T1/TG1 and G4/GF4 in core), and the cuneslope top joins them. The loop benches instantiate lawgen with one pair open.
