@@ -86,6 +86,12 @@ The self-cascode equalises the lower devices' drain voltages, but the lower devi
 
 **Knees below their design voltage.** The model bench put every knee 4.4 to 6 mV below its design voltage at tt on the schematic. A DC deck of the model bench's core and summer, reading every device current, split the offset of each segment's diode current at its design knee into its parts. The turn-down copy runs about 0.7% high near the knee, because Mkc (four times Mc's W/L, no body effect) holds the copy 48 to 63 mV above Mt's Vsd there, which moves every knee down by 1.9 mV at every corner. The removal legs fall 0.3 to 1.8% short of 2 I_Q, because D at the knee (0.18 to 0.33 V at tt, 0.13 to 0.26 V at ff_hot) is below the removal stack's headroom, which moves the knees down by up to 5.6 mV at ff_hot. The weight mirror's ratio drifts with D while its outputs sit at S, a further 1.5 to 4 mV. The VX offset moves the knees up, and the dead zone plays no part. At ff_hot the same lack of headroom makes each segment put out 110 to 280 nA already 30 mV below its knee, which bends the fitted line below it, so the model bench places knees 2 to 4 there 2 to 4 mV above the diodes' own onsets. The inverter repair below lowered the worst knee to 4.94, 3.95 and 5.38 mV at tt, ss_cold and ff_hot as a side effect. A copy cascode of twice Mc's W/L matched the copy better near the knee (5.34, 3.80 and 5.79 mV) but ran the copy 1.15% low at the top and was not kept. The cause at ff_hot is the same removal compliance that rounds the knees there (see Weight mirror as unit ratios), and it is open.
 
+**Removal legs short of 2 I_Q at ff_hot.** At ff_hot a VNU unit's Vgs at I_U/32, and so the drain voltage at which the VNC line holds every copy, is only 95 mV, and the removal stack needs about 0.2 V in all, while the weight diodes of the worst segments start to conduct at 0.13 V. Test decks of one 16-unit leg with its master and gate line (schematic, each corner's process and temperature) gave 0.954, 0.980 and 0.995 of the ideal current at D = 0.13, 0.16 and 0.20 V at ff_hot, and 0.893 to 0.945 at ss_cold. Three ways to lower the compliance were tried:
+- A gate line below VNC from a plain diode master leaves the removal units short of their master at every D (0.967 and 0.936 of the ideal current at 2 and 3 times the cascode density, D = 0.3 V, ff_hot), and a master cascoded on the same line drops into triode, because its drain cannot rise above its own 0.1 V gate.
+- A line VNCR of its own for the removal cascodes, with fingers twice as wide and half as long on a diode of the same fingers, 32 units at I_U and 2 pF: knee_err_mv 4.88, 4.34 and 4.56 at tt, ss_cold and ff_hot, w_err_pct 0.51, 2.72 and 10.73% (model bench, schematic), idle leak 211 nA at ff_hot. VNCR carries only the removal cascodes, so the charge that they dump at a falling step moves it much further than VNC, and the falling step took 531 ns at tt on the schematic against 367 ns.
+- The same with segment 1's removal cascode left on VNC: 483 ns at tt, knee_err_mv 4.67 at ff_hot, w_err_pct 10.74%.
+None was kept, because the falling step would miss its row with the core extracted and the weights at ff_hot hardly moved. What is left is a weight diode whose onset sits higher, which the headroom at ss_cold limits (see Weight mirror as unit ratios), or a level-shifted master that lets the removal units run matched at a lower Vds.
+
 **Inverter source in triode at the ends of the range.** XMsp is saturated only while the pull-down draws its full current. When a rectifier is driven hard, G must reach 0.74 to 0.80 V or 0.06 V, and with 4 uA and a 1 um XMin, IN rose about 50 mV above the trip point, so XMsp sat 33 mV inside triode at ss_cold (op bench, schematic). A 4 um XMin gave +10 mV but lowered the trip point to 0.38 V, and the rectifier loop lost its DC gain at ss_cold. A 32 um XMip made the margin -91 mV. The inverter now runs at 3 uA (three VBP units) with a 2 um XMin: +199, +15 and +401 mV of margin at tt, ss_cold and ff_hot, with the rectifier loop at 55.9 degrees or more.
 
 ## Summer and output
