@@ -14,6 +14,8 @@ import numpy
 import klayout.db as db
 import klayout.pex as pex
 
+from rules import LayoutError, load, region
+
 ARRAYS = ("nunit", "punit", "mirror")
 
 # Sheet resistances (Ohm per square) and via resistances (Ohm per cut) of the kit's Magic
@@ -64,34 +66,6 @@ RECTIFIER_CURRENTS = [
 def segment_current(k):
     knee = 0.08333 + (k - 1) * 0.13333
     return WEIGHTS[k - 1] * (0.9 - knee) / (4 * R_U)
-
-
-class LayoutError(Exception):
-    pass
-
-
-def load(path, name):
-    layout = db.Layout()
-    if not os.path.isfile(path):
-        raise LayoutError(f"no file {path}")
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}")
-    tops = layout.top_cells()
-    cell = layout.cell(name) if name else (tops[0] if len(tops) == 1 else None)
-    if cell is None:
-        raise LayoutError(f"{path} has no cell {name}" if name else f"{path} has no single top cell")
-    return layout, cell
-
-
-def region(layout, cell, pair):
-    index = layout.find_layer(*pair)
-    if index is None:
-        return db.Region()
-    shapes = db.Region(cell.begin_shapes_rec(index))
-    shapes.merge()
-    return shapes
 
 
 def netlist_devices(path, name):
