@@ -125,23 +125,22 @@ On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision 65
 
 ![core layout](doc/core_layout.png)
 
-The rectifier array and the bank are drawn by layout/core.tcl, a Magic script that places the kit's device generators in rows. The tables at the top of the script hold every size and the row of each device, so a change of sizes is a change of table rows. Each size is drawn once as its own cell, and a device of several fingers is placed as that many instances of it.
+The rectifier array and the bank are drawn by layout/core.tcl, a Magic script that places the kit's device generators. It reads every device's size, finger count, instance count and nets from circuits/rectifier.spice, circuits/bank.spice and circuits/core.spice, and keeps only the placement rules itself, so a change of the netlist draws with no edit of the script and a device that no rule places stops it. Each size is drawn once as its own cell, and a device of several fingers is placed as that many instances of it.
 
 | row, bottom to top | contents |
 |---|---|
-| passive | XRbc as 12 rppd segments of 0.5 um by 20.5 um in series, XCbc (cmim, 10 um by 10 um) and XCgn (cmim, two plates of 25.5 um by 25.5 um) |
-| mirror | segment diodes and output legs in common centroid, a shorted dummy at each end |
-| unit | every VNU unit of the core (master diodes, breakpoint legs, idle removal, floor, and the rectifiers' fold sinks) in lines of the same mix, each line in common centroid with a shorted dummy at each end |
-| cascode | the 0.3 um NMOS cascode fingers of those units, in lines |
-| pcascode | PMOS cascodes on VCP and the fold gate bias diode |
-| punit | VPU units in common centroid, a shorted dummy at each end |
-| sink | rectifier NMOS: inverter and followers Mn |
-| follower | rectifier followers Mp, each rectifier's in its own n-well tied to IN |
-| copy | the turn-down copies' cascodes Mkc, each rectifier's in its own n-well tied to C |
-| supply | rectifier PMOS: inverter and the fold cascode Mc in common centroid |
-| fold | rectifier fold device Mt amid its turn-down copies |
+| passive | XRbc as 12 rppd segments in series, XCbc and XCgn (cmim) |
+| punit | every VPU unit of the bank (VNC, VNU and VNUR stacks, PMOS breakpoint legs) with its cascode beside it, a common-centroid array |
+| pmisc | the fold gate bias diode XMbc |
+| nunit | every VNU or VNUR unit of the core (master diodes, breakpoint legs, removal legs, floor, the rectifiers' fold sinks) with its 0.3 um cascode finger above it, a common-centroid array |
+| mirror | the weight diodes and their output legs, a common-centroid array |
+| outlegs, inlegs, pinlegs | the cascodes whose drains are signal nets (removal legs on D_k and the floor on S, NMOS and PMOS breakpoint legs on IN_k), each device's fingers together |
+| sink, follower, copy, supply, fold | the six rectifiers in columns, the followers Mp in wells on IN and the copy cascodes Mkc in wells on C |
+| ties1 to ties3 | substrate tie strips through the rectifier array |
 
-The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three. A bank row longer than 160 um is split into lines. The matched rows deal each device's units round their lines in pairs, so that every line holds the same mix, and the cascode rows are cut in table order, so that each line carries few nets. The rectifiers' fold sinks and their cascodes stand in the bank's unit and cascode arrays, beside the removal legs that they must match. Every row has its own tie strip along its bottom edge (ptap, or an ntap 1 um wide inside the well). Each pin is taken up on Metal3 to a Metal4 track in the channel above its row, and a Metal5 trunk joins the tracks of a net that reaches several rows. The ports are labelled on their trunks, and VCN, which no device of the core uses since the cascodes moved to VNC, on a piece of Metal5 of its own. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
+Each array deals its devices' units into mirrored pairs of slots about its centre, puts an odd unit in the centre slot where there is one, centres every tile in a slot of one size and lines every edge with dummies. The script prints each device's centroid offset, and the drawn bench reads the same offsets from the GDS. The weight diodes Md_k are single devices, so only one of them sits on the centre (see signoff/pending). A tile whose cascode moved to the rows above keeps a shorted dummy finger, so every tile is alike. The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three.
+
+A TopMetal1 strap of 2 um runs over every tap strip, tied down by bars of vias, and a TopMetal2 mesh joins the straps of VDD and VSS across the core. Each pin is taken up on Metal3 to a Metal4 track above its row, a Metal5 trunk joins the tracks of a net that reaches several rows, and the VDD trunk keeps 2.4 um from every signal trunk. The ports, C1 to C6 included, are labelled on their trunks. The script writes build/layout/wells.spice, the kit's n-well junction of every well on a signal net with its drawn area and perimeter, and circuits/wells.spice is that file as committed. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
 
 Draw the core (build/layout/core.gds and the .mag files), redraw its picture, and sign it off:
 
