@@ -53,7 +53,7 @@ XTP3 G3 ENB3 VCT VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XPU3 G3 EN3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
 
 * decoupling
-XCG D VDD cap_cmim w=45u l=45u ; 3 pF: with the diode's 17 kOhm at 2 uA a 50 ns pole, the tail of a falling step; 10 pF gave 170 ns and a 1 us settling
-XCI IOUT VSS cap_cmim w=52u l=52u ; 4 pF against C(IOUT, VDD)
+XCG D VDD cap_cmim w=82u l=82u ; 10 pF: the drawn core injects charge into S at every supply edge, and 3 pF left 9 to 10% of ripple with the core extracted
+XCI IOUT VSS cap_cmim w=73u l=73u ; 8 pF filters what the gate line passes; with the load at 2 uA a 140 ns pole, the tail of a falling step
 
 .ends outmirror

@@ -136,6 +136,8 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 
 **Cascodes spread with their units.** With every cascode finger drawn above its unit, and the units spread over the array for common centroid, the diode nets D_k reached every line of the array (89 to 258 fF of wiring), and the rising step took 542.6 ns at tt with the core extracted against 372 ns on the schematic. Removing only the wiring of D1 to D6 from a copy of the extracted netlist gave 404 ns. The cascodes whose drains are signal nets (removal legs on D_k, breakpoint legs on IN_k, the floor on S) are now compact rows beside the weight mirror and under the rectifiers, the mirror sits next to the rectifiers, and each emptied tile keeps a shorted dummy finger. The diode nets fell to 51 to 156 fF, the inputs to 40 to 65 fF and S to 89 fF, and the spread moved to the cascodes' source nets, whose capacitance matters little.
 
+**Supply ripple through the redrawn core.** With the redrawn core, the gate-line capacitor at 3 pF and 4 pF on IOUT, the whole CI run of revision 9e4d5eb gave 8.65%, 9.99% and 8.09% of supply ripple at tt, ss_cold and ff_hot against the locked 5%, while `signoff sim ripple --schematic` gave 2.19% at tt. VX and IN4 moved by about 18 mV peak to peak in both views, but Mrc's current, the bank's summed output, moved by 26.9% with the core extracted against 11.1% on the schematic, and the gate line's Vsg by 6.5 mV against 2.0 mV. Runs on copies of that extracted netlist, 1.3 us long and measured from 0.8 us (8.64% at tt against the full bench's 8.65%), traced it further. Turning every coupling capacitor of the core into loads on VSS gave 11.6%, and only those to nets that follow VDD 12.3%, so the couplings help the nets follow VDD and no single coupling is the cause. Without the well junctions the ripple rose to 10.1%, the converter's split resistor changed nothing (8.68%), and VCP in place of VCT on the output cascodes gave 7.44%. The charge that the core puts into S at each edge is integrated on the gate line, so its capacitor sets the result: 10 pF gave 4.79% at tt. With 10 pF on the gate line and 8 pF on IOUT the copy gave 3.63% at ss_cold, against 6.96% with 3 and 8 pF and 6.01% with 6 and 6 pF, and the rising step at ss_cold took 495.5 ns (483.9 and 486.2 ns with the other two). The capacitors are now 10 pF and 8 pF. The cost is the end of every step down to 2 uA, where the two poles are slowest, so the falling steps stand open.
+
 ## Benches
 
 **Inner loops could not be opened.** A two-way injection needs a series source at a cut, which a bench cannot insert inside a subcircuit. Every amplifier loop therefore closes through a pair of ports one level up (VX/FB, R/RFB and B/BG in lawgen, T1/TG1 and G4/GF4 in core), and the cuneslope top joins them. The loop benches instantiate lawgen with one pair open.
