@@ -211,7 +211,7 @@ The landed design was read again as a designer would: the drawn core's GDS and l
    * - R3-1
      - A falling step was never run. VCTRL 0.9 to 0.1 V settled to 1% in 1.58 us at tt on the schematic and 1.98 us with the core extracted, because the removal legs pulled D1 far below its working point and segment 1 recovered on tens of nA.
      - critical
-     - Four causes were found and mended: the VNC stack runs at I_U, the removal units of segments 2 to 6 take their own gate line VNUR, R_U is split around 1 pF so that a fast VCTRL edge no longer makes the converter's amplifier slew and ring, and the output mirror's gate-line capacitor is 3 pF instead of 10 pF (Design notes, Falling steps three times the rising one).
+     - Four causes were found and mended: the VNC stack runs at I_U, the removal units of segments 2 to 6 take their own gate line VNUR, R_U is split around 1 pF so that a fast VCTRL edge no longer makes the converter's amplifier slew and ring, and the output mirror's gate-line capacitor was cut from 10 to 3 pF. The falling step then met 500 ns at tt with the core extracted, but the redrawn core let 8 to 10% of supply ripple through with 3 pF, so the gate line is back at 10 pF with 8 pF on IOUT, and the falling steps stand open (Design notes, Falling steps three times the rising one, Supply ripple through the redrawn core).
      - Benches settle, settle_fall (0.9 to 0.1 V) and settle_mid (0.5 to 0.1 V) at every corner with the core extracted; rows settling (locked, rising step), settling_fall and settling_mid (500 ns). {R3-1 status}
    * - R3-2
      - The bank's matched groups were not balanced: the fold sinks and removal legs of a rectifier lay 37 to 57 um apart, and each segment diode sat beside its outputs.

@@ -206,8 +206,8 @@ The logic bench runs a self-checking testbench of the decoder and the model, wit
 
 | node | capacitor | purpose |
 |---|---|---|
-| IOUT | 4 pF cmim to VSS | holds IOUT against the supply step coupled through the output cascodes and the IOUT route |
-| output mirror gate line | 3 pF cmim to VDD | holds the mirror's Vsg through supply edges against the coupling from the summer's cascode; at 2 uA it makes a 50 ns pole with the diode, which sets the end of a falling step |
+| IOUT | 8 pF cmim to VSS | holds IOUT against the supply step coupled through the output cascodes, the IOUT route and the gate line; at 2 uA it makes a 140 ns pole with the load |
+| output mirror gate line | 10 pF cmim to VDD | integrates the charge that the core and the summer's cascode put on the gate line at each supply edge; at 2 uA it makes a 170 ns pole with the diode, which sets the end of a falling step |
 | VPU line | 1 pF cmim to VDD | holds the unit-current gate voltage through supply edges |
 | VNC line | 2 pF cmim to VSS | takes the charge that the removal cascodes dump when a segment turns on |
 | bias lines | 1.35 to 2.4 pF cmim, PMOS lines to VDD and NMOS lines to VSS | quiet cascode and tail bias |
@@ -222,8 +222,9 @@ You should drive VREF and IBIAS from sources at least as quiet as the testbench'
 
 ![Core layout](core_layout.png)
 
-The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators. As drawn by `make layout` in the run named under Performance, it measures 170.3 um by 378.0 um, and signoff/core.toml reports 64,379 um2. The bank's unit devices stand in common centroid with dummies, and the rectifier array is mirrored about its centre. Each rectifier's turn-down copy cascode (XMkc, 16 um by 0.5 um a copy) sits in a row of its own between the follower and supply rows, in an n-well tied to the rectifier's node C. The extraction holds 7.35 pF of wiring capacitance and no resistance. The figures of the core linearity row come from the extracted netlist in the whole generator. The other blocks are not drawn yet.
+The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators, with every size and count read from the netlist. As drawn by `make layout` in the run named under Performance, it measures 152.7 um by 392.0 um, and signoff/core.toml reports 59,885 um2, of which the device cells take 30.5%. The bank stands in three common-centroid arrays with dummies at every edge: the NMOS units with their cascode fingers, the PMOS units, and the weight mirror. Every matched group lies within 0.18 um of its array's centre except the weight diodes, single devices of which only one can sit on the centre (6.75 um at worst, see Limitations). The cascodes whose drains are signal nets stand in compact rows between the weight mirror and the rectifiers, which keeps the diode nets at 51 to 156 fF and the rectifier inputs at 40 to 65 fF of wiring. A TopMetal1 strap over every tap strip and a TopMetal2 mesh carry VDD and VSS, and the drawn bench computes 0.087, 0.145 and 0.046 mV of drop at VCTRL 0.9 V with the kit's typ, wcs and bcs sheet sets. The rectifier array is mirrored about its centre and has three substrate tie rows through it. The extraction holds 6.30 pF of wiring capacitance and no resistance.
 
+Magic's extraction of the kit gives no n-well junction, so the layout script measures every well on a signal net (the follower wells on IN1 to IN6, 98.9 um2 each, and the copy wells on C1 to C5 and C6, 66.2 um2 to 199 um2) and writes the kit's ddnwpsub junction for each into circuits/wells.spice. The level above the core instantiates them, so every figure of this datasheet, on the schematic and with the core extracted, includes the junctions. signoff/core.toml checks that the committed file equals the one written from the drawing. The other blocks are not drawn yet.
 
 ## Limitations
 
@@ -247,7 +248,7 @@ The specification describes the rectifier's NMOS follower landing on a folded no
 | Each rectifier receives a quarter of the input current, from six cascoded quarter-scale replicas in the converter, with I_Q = I_U/4 and the weights four times larger. | The followers stay below 3.1 uA, so the dead zone is crossed quickly, and the fold runs about 8:1 over I_Q at its peak instead of 49:1, where its loop had 18 degrees of margin. | Design review, DR-5 and DR-6. |
 | The first knee sits at 0.0833 V, below the range, and the floor is cut to 0.903 I_U. | The law rises from the first step at 0.1 V. With the knee on 0.1 V, a short leg or a shifted knee left the first steps flat and failed the monotonic row. | Design review, DR-2. |
 | The inverter is current-starved at 3 uA (XMsp on VBP and XMsn on VBN), with XMip 16 um by 0.5 um and XMin 2 um by 1 um. | The starving current sets the slew of G and the idle current. XMsp must stay saturated at 1.08 V, also when G swings to either end, because in triode it lets the inverter's trip point, and so every rectifier input, follow VDD. | Design notes, Inverter not starved at ss_cold, Inverter source in triode at the ends of the range. |
-| IOUT carries 4 pF to VSS, the output mirror's gate line 3 pF to VDD, and the output cascodes' wells sit on their sources. | Supply ripple. 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple, and 1 mV on the gate line moves IOUT by 2.8%. The gate-line capacitor was 10 pF until the falling steps were run: against the diode's gm at 2 uA it made a 170 ns pole, which held a falling step near 1 us. | Design review, DR-8, DR-9, LR-5 and R3-1. Design notes, Supply ripple over 2%, Falling steps three times the rising one. |
+| IOUT carries 8 pF to VSS, the output mirror's gate line 10 pF to VDD, and the output cascodes' wells sit on their sources. | Supply ripple. 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple, and 1 mV on the gate line moves IOUT by 2.8%. With the redrawn core and 3 pF on the gate line the ripple reached 10% at ss_cold, so the gate line keeps 10 pF and IOUT has 8 pF, at the cost of the falling steps, which end at 2 uA where both poles are slowest. | Design review, DR-8, DR-9, LR-5 and R3-1. Design notes, Supply ripple over 2%, Falling steps three times the rising one, Supply ripple through the redrawn core. |
 | The VNC stack runs at I_U, the removal units of segments 2 to 6 take their own gate line VNUR from its own I_U diode, and R_U is split in two halves with 1 pF at the middle. | A falling step turns segments off, whose removal cascodes kick VNC and whose removal units kick VNU; both lines moved every copy of I_U for hundreds of ns. A 10 ns VCTRL edge made the converter's amplifier slew, and VX rang by 0.12 V. | Design review, R3-1. Design notes, Falling steps three times the rising one. |
 | The output mirror's diode-side cascodes and its output switches take a line VCT that follows the diode node one NMOS follower Vgs down, instead of VCP. | With VCP fixed against VDD, the diode-side cascodes sat in triode at ff_hot, and diode and output units saw different Vsd. | Design review, R3-8. Design notes, Output mirror cascodes in triode at ff_hot. |
 | The copy well net C of each rectifier is a port of the core (C1 to C6), and the level above adds the kit's n-well junctions of the follower and copy wells. | Magic's extraction of the kit gives no well junction, so these wells were missing from every extracted run. | Design review, R3-6. |

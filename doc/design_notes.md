@@ -73,9 +73,9 @@ Each entry is a failure met while the generator was brought up, first at the typ
 - When segments 2 to 6 turn off, their removal cascodes fall into triode and kick VNC down by about 40 mV. The VNC stack ran at 0.5 uA and recovered with a time constant of about 500 ns. With VNC held ideally the step took 916 ns. The stack now runs at I_U, 32 units.
 - The removal units of those segments kicked VNU down by 2.5 mV, which moved every copy of I_U (floor, breakpoint legs, I_Q) by about 7% for a few hundred ns. Their gates now take a line of their own, VNUR, from its own I_U diode, so the floor and the legs stay on a quiet VNU.
 - A 10 ns step at VCTRL made the converter's amplifier slew, and VX rang by about 0.12 V for 200 ns even with the rectifier inputs held. Rectifier 1's follower turned off and on with it, so the removal excess pulled D1 down to 0.11 V, and its 80 nA took hundreds of ns to recharge it. R_U is now split in two halves with 1 pF at the middle, a 17 ns pole that the loop can follow.
-- The output mirror's gate-line capacitor, 10 pF against the diode's gm at 2 uA, made a 170 ns pole, which alone held the falling step near 1050 ns once the three causes above were mended. It is now 3 pF, still above the 2 pF that the supply ripple needs (DR-9). The ripple bench on the schematic gives 2.36%, 1.59% and 2.14% at tt, ss_cold and ff_hot with 3 pF.
+- The output mirror's gate-line capacitor, 10 pF against the diode's gm at 2 uA, made a 170 ns pole, which alone held the falling step near 1050 ns once the three causes above were mended. It was cut to 3 pF, still above the 2 pF that the supply ripple needs on the schematic (DR-9), where the ripple bench gave 2.36%, 1.59% and 2.14% at tt, ss_cold and ff_hot. With the redrawn core it had to go back to 10 pF (see Supply ripple through the redrawn core).
 
-The falling step then settled in 430, 532 and 394 ns at tt, ss_cold and ff_hot, and the step from 0.5 V in 509, 496 and 432 ns (schematic). The gate-line capacitor was tried at 10, 4, 3 and 2.4 pF (1047, 517, 429 and 381 ns at tt), a separate cascode line for the removal cascodes gave 477 ns against 375 ns without it, and moving breakpoint 1 down to 0.0333 V, so that segment 1 carries four times more current at 0.1 V, gave 1520 ns before the other repairs and was not kept. A resistor before the gate-line capacitor, a follower driving the gate line and a gate capacitor that follows the current were ruled out on paper: the first still charges through the diode's 1/gm, the second puts its pole inside the mirror loop, and the third changes by a factor of 2 against gm's 6. The conflict that remains is that the ripple is judged at midscale while the falling steps end at 2 uA, where the gate-line pole is slowest.
+With 3 pF the falling step settled in 430, 532 and 394 ns at tt, ss_cold and ff_hot, and the step from 0.5 V in 509, 496 and 432 ns (schematic). The gate-line capacitor was tried at 10, 4, 3 and 2.4 pF (1047, 517, 429 and 381 ns at tt), a separate cascode line for the removal cascodes gave 477 ns against 375 ns without it, and moving breakpoint 1 down to 0.0333 V, so that segment 1 carries four times more current at 0.1 V, gave 1520 ns before the other repairs and was not kept. A resistor before the gate-line capacitor, a follower driving the gate line and a gate capacitor that follows the current were ruled out on paper: the first still charges through the diode's 1/gm, the second puts its pole inside the mirror loop, and the third changes by a factor of 2 against gm's 6. The conflict that remains is that the ripple is judged at midscale while the falling steps end at 2 uA, where the gate-line pole is slowest.
 
 **Weight mirror as unit ratios.** The bank was rebuilt on copies of the schematic three ways, each with integer unit ratios within 0.9% of the design weights (outputs to diode units 25:8, 12:5, 13:3, 23:3, 17:5 and 6:1), and run through `signoff sim signoff/cuneslope.toml model --schematic` at each corner:
 - Plain units of 0.15 to 0.65 um by 2 to 2.5 um, with each segment's total diode W/L near today's: 7.85%, 7.00% and 16.1% at tt, ss_cold and ff_hot. Once the width trim is gone the mirror's drain-voltage loss shows in full, and the narrow units raised the floor at ff_hot from 2.35 to 2.93 uA through their leakage.
