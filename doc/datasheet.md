@@ -224,7 +224,7 @@ You should drive VREF and IBIAS from sources at least as quiet as the testbench'
 
 The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators, with every size and count read from the netlist. As drawn by `make layout` in the run named under Performance, it measures 152.7 um by 392.0 um, and signoff/core.toml reports 59,885 um2, of which the device cells take 30.5%. The bank stands in three common-centroid arrays with dummies at every edge: the NMOS units with their cascode fingers, the PMOS units, and the weight mirror. Every matched group lies within 0.18 um of its array's centre except the weight diodes, single devices of which only one can sit on the centre (6.75 um at worst, see Limitations). The cascodes whose drains are signal nets stand in compact rows between the weight mirror and the rectifiers, which keeps the diode nets at 51 to 156 fF and the rectifier inputs at 40 to 65 fF of wiring. A TopMetal1 strap over every tap strip and a TopMetal2 mesh carry VDD and VSS, and the drawn bench computes 0.087, 0.145 and 0.046 mV of drop at VCTRL 0.9 V with the kit's typ, wcs and bcs sheet sets. The rectifier array is mirrored about its centre and has three substrate tie rows through it. The extraction holds 6.30 pF of wiring capacitance and no resistance.
 
-Magic's extraction of the kit gives no n-well junction, so the layout script measures every well on a signal net (the follower wells on IN1 to IN6, 98.9 um2 each, and the copy wells on C1 to C5 and C6, 66.2 um2 to 199 um2) and writes the kit's ddnwpsub junction for each into circuits/wells.spice. The level above the core instantiates them, so every figure of this datasheet, on the schematic and with the core extracted, includes the junctions. signoff/core.toml checks that the committed file equals the one written from the drawing. The other blocks are not drawn yet.
+Magic's extraction of the kit gives no n-well junction, so the layout script measures every well on a signal net (the follower wells on IN1 to IN6, 98.9 um2 each, and the copy wells on C1 to C4, 66.2 um2, and on C5 and C6, 199 um2, which hold four copies) and writes the kit's ddnwpsub junction for each into circuits/wells.spice. The level above the core instantiates them, so every figure of this datasheet, on the schematic and with the core extracted, includes the junctions. signoff/core.toml checks that the committed file equals the one written from the drawing. The other blocks are not drawn yet.
 
 ## Limitations
 
