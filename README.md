@@ -14,47 +14,64 @@ BP[1:0] -> breakpoint legs into vtoi
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` of revision 65e3923 on a fresh clone, whose circuits are those of this revision. The rows of signoff/cuneslope.toml simulate the drawn core's extracted netlist (capacitance only) in the whole generator, with the other blocks as schematics with estimated wire loads (build/signoff/cuneslope/spec/values.csv). The core linearity row comes from signoff/core.toml, and the rows marked schematic from signoff/copies.toml, which keeps the core as a schematic because its benches read device currents inside it. Model agreement compares the real-number model, with parameters from block simulations of the extracted core, with the transistor law, and the weights are those block simulations' segment slopes. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow. The limits down to the flow slack are the specification's, and the rows from linearity at BP = 11 on are the project's own.
+Every figure below comes from the whole `.ci/run` of revision b476dfb on a fresh clone with an empty HOME, and its last column names the view. The extracted core is the drawn core's netlist (capacitance only, with the well junctions measured on the drawing) in the whole generator, whose other blocks are schematics with estimated wire loads.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.23 | 0.28 | 0.27 |
-| monotonic | 1 | 1 | 1 | 1 |
-| span (dB) | 26 to 34 | 29.7 | 30.0 | 28.0 |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.67 | | |
-| ramp linearity (dB) | at most 0.8 | 0.28 | 0.37 | 0.39 |
-| supply ripple (%) | at most 5 | 3.06 | 3.87 | 3.05 |
-| settling (ns) | at most 500 | 361 | 422 | 387 |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.59 | | |
-| power, IOUT excluded (uA) | at most 300, tt | 105.5 | | |
-| start-up (us) | at most 10 | 2.98 | 4.09 | 2.10 |
-| vtoi loop phase margin (deg) | at least 45 | 76.7 | 81.8 | 67.8 |
-| iref loop phase margin (deg) | at least 45 | 85.9 | 80.4 | 84.0 |
-| summer loop phase margin (deg) | at least 45 | 87.1 | 87.5 | 87.7 |
-| fold loop phase margin (deg) | at least 45 | 49.2 | 47.9 | 52.2 |
-| rectifier loop phase margin (deg) | at least 45 | 51.0 | 50.7 | 53.8 |
-| core linearity, signoff/core.toml (dB) | at most 0.8 | 0.23 | 0.28 | 0.27 |
-| model agreement (dB), model against transistors | at most 0.3, tt | 0.154 | | |
-| logic bench failures (Icarus, RTL and gates) | 0 | 0 | | |
-| outputs unknown after reset (Icarus) | 0 | 0 | | |
-| flow violations (routed decoder) | 0 | 0 | | |
-| flow slack at the slow and fast corner, 5% derate (ns) | at least 0 | 4.36, 4.14 | | |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.33 | 0.38 | 0.26 |
-| smallest step (nA) | at least 10 | 56 | 52 | 54 |
-| iref loop at ff, 1.32 V, -20 C (deg) | at least 45 | | | 93.3 |
-| VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 |
-| range ratios x2, x1/2, x1/4 | within 2% | within 0.03% | within 0.05% | within 1.12% |
-| knee shift at BP = 01, 10, 11 (mV) | 3.1 to 5.2, 6.3 to 10.4, 9.4 to 15.6 | 4.2, 8.4, 12.7 | 4.2, 8.4, 12.6 | 4.2, 8.5, 12.7 |
-| weights against the design ratios (%), model bench | at most 2, tt | 0.73 | | |
-| replica accuracy (%), schematic | at most 0.5 | 0.18 | 0.16 | 0.32 |
-| every copy of I_U against its units (%), schematic | at most 3 | 0.44 | 0.51 | 2.34 |
-| idle diode voltage (mV), schematic | at most 50 | 27.1 | 23.9 | 34.5 |
-| idle segments' leak into S (nA), schematic | at most 300 | 6.2 | 0.08 | 238 |
-| turn-down copies against Mt (%), schematic | at most 3 | 0.86 | 0.89 | 0.90 |
+| row | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| linearity (dB) | at most 0.8 | 0.241 | 0.285 | 0.294 | extracted core |
+| linearity stretch goal (dB) | at most 0.5 | 0.241 | 0.285 | 0.294 | extracted core |
+| monotonic | 1 | 1 | 1 | 1 | extracted core |
+| span (dB) | 26 to 34 | 29.79 | 30.03 | 28.17 | extracted core |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.61 |  |  | extracted core |
+| ramp linearity (dB) | at most 0.8 | 0.305 | 0.392 | 0.502 | extracted core |
+| supply ripple (%) | at most 5 | 3.19 | 3.67 | 3.02 | extracted core |
+| supply ripple stretch goal (%) | at most 2 | 3.19 | 3.67 | 3.02 | extracted core |
+| settling, 0.1 to 0.9 V (ns) | at most 500 | 463 | 495 | 433 | extracted core |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.692 |  |  | extracted core |
+| power, IOUT excluded (uA) | at most 300, tt | 106.4 |  |  | extracted core |
+| start-up (us) | at most 10 | 2.79 | 3.95 | 1.83 | extracted core |
+| vtoi loop phase margin (deg) | at least 45 | 72.7 | 76.7 | 63.9 | extracted core |
+| iref loop phase margin (deg) | at least 45 | 83.7 | 77.0 | 82.2 | extracted core |
+| summer loop phase margin (deg) | at least 45 | 88.0 | 88.2 | 88.5 | extracted core |
+| fold loop phase margin (deg) | at least 45 | 56.2 | 54.7 | 58.3 | extracted core |
+| rectifier loop phase margin (deg) | at least 45 | 56.2 | 56.3 | 54.3 | extracted core |
+| model agreement (dB) | at most 0.3, tt | 0.095 |  |  | model against extracted core |
+| logic bench failures | 0 | 0 |  |  | logic |
+| logic outputs unknown after reset | 0 | 0 |  |  | logic |
+| flow violations | 0 | 0 |  |  | flow |
+| flow slack, slow corner (ns) | at least 0 | 4.36 |  |  | flow |
+| flow slack, fast corner (ns) | at least 0 | 4.14 |  |  | flow |
+| core linearity (dB) | at most 0.8 | 0.241 | 0.285 | 0.294 | extracted core |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.339 | 0.379 | 0.278 | extracted core |
+| monotonic at BP = 11 | 1 | 1 | 1 | 1 | extracted core |
+| smallest step (nA) | at least 10 | 55.3 | 52.0 | 51.8 | extracted core |
+| settling, 0.9 to 0.1 V (ns) | at most 500 | 1184 | 1221 | 959 | extracted core |
+| settling, 0.5 to 0.1 V (ns) | at most 500 | 1117 | 1144 | 935 | extracted core |
+| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.903 |  |  | extracted core |
+| VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 | extracted core |
+| iref loop at ff, 1.32 V, -20 C (deg) | at least 45 |  |  | 90.2 | extracted core |
+| range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9962 | extracted core |
+| range x2 at 0.9 V | 1.96 to 2.04 | 1.9996 | 1.9995 | 1.9991 | extracted core |
+| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5019 | extracted core |
+| range x1/2 at 0.9 V | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5002 | extracted core |
+| range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2529 | extracted core |
+| range x1/4 at 0.9 V | 0.245 to 0.255 | 0.2501 | 0.2501 | 0.2502 | extracted core |
+| knee shift at BP = 01 (mV) | 3.1 to 5.2 | 4.22 | 4.21 | 4.23 | extracted core |
+| knee shift at BP = 10 (mV) | 6.3 to 10.4 | 8.44 | 8.42 | 8.46 | extracted core |
+| knee shift at BP = 11 (mV) | 9.4 to 15.6 | 12.66 | 12.63 | 12.69 | extracted core |
+| weights against their design ratios (%) | at most 2 | 0.70 | 3.02 | 11.22 | model bench, extracted core |
+| knees against their design voltages (mV) | at most 5 | 4.94 | 3.93 | 5.39 | model bench, extracted core |
+| centroid of a matched group off its array centre (um) | at most 1 | 6.75 | 6.75 | 6.75 | layout |
+| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.087 | 0.145 | 0.046 | layout |
+| replica accuracy (%) | at most 0.5 | 0.18 | 0.16 | 0.32 | schematic |
+| every copy of I_U against its units (%) | at most 3 | 0.44 | 0.53 | 2.35 | schematic |
+| idle diode voltage (mV) | at most 50 | 27.1 | 23.9 | 34.5 | schematic |
+| idle segments' leak into S (nA) | at most 300 | 6.2 | 0.1 | 237.8 | schematic |
+| turn-down copy against Mt (%) | at most 3 | 0.86 | 0.89 | 0.90 | schematic (op bench) |
 
-The planted faults of that run were all caught: the missing tie strip of the sink row by the LU.b measurement, the fold sink cascode on VNU by core linearity (1.29 to 2.53 dB), the missing output leg of segment 4 by the weight comparison (11.9%) and the swapped range code by the logic bench (8 failures).
+The rows down to core linearity are the specification's, and the rest are the project's own. The verdicts were SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml and SIGNOFF PASS for signoff/copies.toml. Every row that missed stands in signoff/pending with its best figure and the attempts made: both falling steps, the weights and the knees away from tt, the centroid of the single weight diodes, and the supply ripple stretch goal. The planted faults that signoff could judge were caught: the missing tie strips by the LU.b measurement (128.6 um against 20 um), the fold sink cascode on VNU by core linearity (1.40 to 2.55 dB) and the swapped range code by the logic bench (56 failures). The short breakpoint leg (knee row 12.2 to 15.3 mV) and the missing weight leg (11.9 to 12.3%) move their rows in that run, but their rows already miss without them, so they stand in signoff/pending too. Over the 100 mismatch samples at tt the first knee had a sigma of 11.9 mV and midscale IOUT a sigma of 6.2% (`make plots` on that run).
 
-The linearity stretch goal (0.5 dB) is met at every corner. The supply ripple stretch goal (2%) is missed with the core extracted, and the schematic gives 1.91% at ss_cold in a single-bench run. Every figure still missed stands in signoff/pending with its reason. doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic), and doc/model_sweep.md the model's law at every range and breakpoint code.
+doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic, an earlier revision), and doc/model_sweep.md the model's law at every range and breakpoint code.
 
 ## Pins
 
@@ -119,7 +136,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | flow | (command, no corners) cfg through the stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 | drawn | (command, signoff/core.toml) the drawn core's GDS: each matched device's centroid against its array's centre, and each supply's resistance from its pin to every unit's source through the drawn metal and vias with the corner's sheet set of the kit, loaded with the design currents at VCTRL 0.9 V | centroid_um, r_vdd_ohm, r_vss_ohm, drop_mv |
 
-On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision 65e3923 took 19 min 18 s of wall time (1158 s). `make signoff` runs the three configurations side by side. build/signoff/cuneslope/spec took 1050 s of it, including the 30 mismatch samples of the law, the model, logic and flow benches and the weight and logic faults, and the ripple bench sets that length: with the core extracted, its 50 ps steps over 2 us take 12 to 17 minutes a corner, run side by side. The verdicts are SIGNOFF PASS for all three configurations. The supply ripple stretch goal is printed as missed and gates nothing.
+On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision b476dfb took 41 min 44 s of wall time. `make signoff` runs the three configurations side by side, and signoff/cuneslope.toml sets the length: its benches took 35 min, with the ripple bench's 50 ps steps over 2 us, the 100 mismatch samples of the law, the model bench at every corner and the settle benches, and its faults another 5 min, two of which rebuild the layout and run the model bench at every corner. This is over the 30 minutes that CI aims at. The verdicts are SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml, and SIGNOFF PASS for signoff/copies.toml; the rows and faults that are open stand in signoff/pending.
 
 ## Core layout
 

@@ -69,15 +69,15 @@ where u+ passes only positive values. The weights are W_k = 4 w_k with r = 10^(1
 
 ![IOUT against VCTRL](law.png)
 
-The curves and figures of this section come from the law bench of the run named under Performance, with the core extracted. The law at the three corners follows the ideal law closely. At tt, IOUT is 2.10 uA at 0.1 V, 11.67 uA at midscale and 64.2 uA at 0.9 V. ff_hot runs 8 to 31% above tt, most at the bottom of the range (2.76 uA at 0.1 V), which narrows its span to 28.0 dB. ss_cold runs 8 to 11% below tt over the range (1.87 uA at 0.1 V, 59.0 uA at 0.9 V), with a span of 30.0 dB.
+The curves and figures of this section come from the law bench of the run named under Performance, with the core extracted. The law at the three corners follows the ideal law closely. At tt, IOUT is 2.07 uA at 0.1 V, 11.61 uA at midscale and 64.0 uA at 0.9 V. ff_hot runs 8 to 30% above tt, most at the bottom of the range (2.69 uA at 0.1 V), which narrows its span to 28.2 dB. ss_cold runs 8 to 11% below tt over the range (1.86 uA at 0.1 V, 58.9 uA at 0.9 V), with a span of 30.0 dB.
 
 ![dB error against VCTRL](law_error.png)
 
-The dB error is the deviation of 20 log10(IOUT) from its least-squares line between 0.1 and 0.9 V, which is the measure of the linearity row. The ideal law itself deviates by 0.24 dB, because its chords lie above the exponential. The transistor law stays within 0.28 dB of its line at every corner.
+The dB error is the deviation of 20 log10(IOUT) from its least-squares line between 0.1 and 0.9 V, which is the measure of the linearity row. The ideal law itself deviates by 0.24 dB, because its chords lie above the exponential. The transistor law stays within 0.30 dB of its line at every corner.
 
 ## Performance
 
-Every figure below comes from one whole CI run of revision 65e3923 on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
+Every figure below comes from the whole CI run of revision b476dfb on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
 
 - extracted core: the whole generator with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics with estimated wire loads (signoff/cuneslope.toml and signoff/core.toml). The wells of the core's signal nets enter these runs as the kit's n-well junctions, with the areas and perimeters that the layout script measures on the drawing (circuits/wells.spice), because Magic's extraction of the kit gives none.
 - schematic: the core as a schematic, because the bench reads device currents inside it (signoff/copies.toml).
@@ -86,76 +86,82 @@ Every figure below comes from one whole CI run of revision 65e3923 on a fresh cl
 - logic: the range decoder's RTL and its gate netlist in Icarus (logic bench).
 - flow: the range decoder placed and routed by the OpenROAD flow and timed at the kit's slow and fast Liberty corners with 5% derate (flow bench).
 
-The margin is the distance of the worst corner from the limit, in the row's unit. Rows down to core LVS are the specification's, and the rows from linearity at BP = 11 on are the project's own. Stretch goals gate nothing.
+Rows down to core linearity are the specification's, and the rest are the project's own. Stretch goals gate nothing.
 
-| row | limit | tt | ss_cold | ff_hot | worst margin | source |
-|---|---|---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.227 | 0.282 | 0.267 | 0.518 | extracted core |
-| linearity stretch goal (dB) | at most 0.5 | 0.227 | 0.282 | 0.267 | 0.218 | extracted core |
-| monotonic | 1 | 1 | 1 | 1 | met | extracted core |
-| span (dB) | 26 to 34 | 29.71 | 30.01 | 28.04 | 2.04 | extracted core |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.67 | | | 0.73 | extracted core |
-| ramp linearity (dB) | at most 0.8 | 0.282 | 0.369 | 0.386 | 0.414 | extracted core |
-| supply ripple (%) | at most 5 | 3.06 | 3.87 | 3.05 | 1.13 | extracted core |
-| supply ripple stretch goal (%) | at most 2 | 3.06 | 3.87 | 3.05 | missed by 1.87 | extracted core |
-| settling (ns) | at most 500 | 361 | 422 | 387 | 78 | extracted core |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.586 | | | 0.615 | extracted core |
-| power, IOUT excluded (uA) | at most 300, tt | 105.5 | | | 194.5 | extracted core |
-| start-up (us) | at most 10 | 2.98 | 4.09 | 2.10 | 5.91 | extracted core |
-| vtoi loop phase margin (deg) | at least 45 | 76.7 | 81.8 | 67.8 | 22.8 | extracted core |
-| iref loop phase margin (deg) | at least 45 | 85.9 | 80.4 | 84.0 | 35.4 | extracted core |
-| summer loop phase margin (deg) | at least 45 | 87.1 | 87.5 | 87.7 | 42.1 | extracted core |
-| fold loop phase margin (deg) | at least 45 | 49.2 | 47.9 | 52.2 | 2.9 | extracted core |
-| rectifier loop phase margin (deg) | at least 45 | 51.0 | 50.7 | 53.8 | 5.7 | extracted core |
-| model agreement (dB) | at most 0.3, tt | 0.154 | | | 0.146 | model against extracted core |
-| logic bench failures | 0 | 0 | | | met | logic |
-| logic outputs unknown after reset | 0 | 0 | | | met | logic |
-| flow violations | 0 | 0 | | | met | flow |
-| flow slack, slow corner (ns) | at least 0 | 4.36 | | | 4.36 | flow |
-| flow slack, fast corner (ns) | at least 0 | 4.14 | | | 4.14 | flow |
-| core linearity (dB) | at most 0.8 | 0.227 | 0.282 | 0.267 | 0.518 | extracted core |
-| core DRC markers (kit's KLayout deck) | 0 | 0 | | | met | layout |
-| core LVS | match | 579 devices and 23 ports match | | | met | layout |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.326 | 0.378 | 0.257 | 0.422 | extracted core |
-| monotonic at BP = 11 | 1 | 1 | 1 | 1 | met | extracted core |
-| smallest step (nA) | at least 10 | 55.8 | 52.1 | 54.2 | 42.1 | extracted core |
-| VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 | 0.17 | extracted core |
-| iref loop at ff, 1.32 V, -20 C (deg) | at least 45 | | | 93.3 | 48.3 | extracted core |
-| range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9964 | 0.036 | extracted core |
-| range x2 at 0.9 V | 1.96 to 2.04 | 1.9995 | 1.9993 | 1.9995 | 0.039 | extracted core |
-| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5019 | 0.0081 | extracted core |
-| range x1/2 at 0.9 V | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5001 | 0.0099 | extracted core |
-| range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2528 | 0.0022 | extracted core |
-| range x1/4 at 0.9 V | 0.245 to 0.255 | 0.2501 | 0.2501 | 0.2502 | 0.0048 | extracted core |
-| knee shift at BP = 01 (mV) | 3.1 to 5.2 | 4.22 | 4.21 | 4.23 | 0.97 | extracted core |
-| knee shift at BP = 10 (mV) | 6.3 to 10.4 | 8.44 | 8.42 | 8.46 | 1.94 | extracted core |
-| knee shift at BP = 11 (mV) | 9.4 to 15.6 | 12.66 | 12.63 | 12.68 | 2.92 | extracted core |
-| weights against their design ratios (%) | at most 2, tt | 0.73 | | | 1.27 | model bench, extracted core |
-| replica accuracy (%) | at most 0.5 | 0.18 | 0.16 | 0.32 | 0.18 | schematic |
-| every copy of I_U against its units (%) | at most 3 | 0.44 | 0.51 | 2.34 | 0.66 | schematic |
-| idle diode voltage (mV) | at most 50 | 27.1 | 23.9 | 34.5 | 15.5 | schematic |
-| idle segments' leak into S (nA) | at most 300 | 6.2 | 0.08 | 238 | 62 | schematic |
-| turn-down copy against Mt (%) | at most 3 | 0.86 | 0.89 | 0.90 | 2.10 | schematic (op bench) |
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| linearity (dB) | at most 0.8 | 0.241 | 0.285 | 0.294 | extracted core |
+| linearity stretch goal (dB) | at most 0.5 | 0.241 | 0.285 | 0.294 | extracted core |
+| monotonic | 1 | 1 | 1 | 1 | extracted core |
+| span (dB) | 26 to 34 | 29.79 | 30.03 | 28.17 | extracted core |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.61 |  |  | extracted core |
+| ramp linearity (dB) | at most 0.8 | 0.305 | 0.392 | 0.502 | extracted core |
+| supply ripple (%) | at most 5 | 3.19 | 3.67 | 3.02 | extracted core |
+| supply ripple stretch goal (%) | at most 2 | 3.19 | 3.67 | 3.02 | extracted core |
+| settling, 0.1 to 0.9 V (ns) | at most 500 | 463 | 495 | 433 | extracted core |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.692 |  |  | extracted core |
+| power, IOUT excluded (uA) | at most 300, tt | 106.4 |  |  | extracted core |
+| start-up (us) | at most 10 | 2.79 | 3.95 | 1.83 | extracted core |
+| vtoi loop phase margin (deg) | at least 45 | 72.7 | 76.7 | 63.9 | extracted core |
+| iref loop phase margin (deg) | at least 45 | 83.7 | 77.0 | 82.2 | extracted core |
+| summer loop phase margin (deg) | at least 45 | 88.0 | 88.2 | 88.5 | extracted core |
+| fold loop phase margin (deg) | at least 45 | 56.2 | 54.7 | 58.3 | extracted core |
+| rectifier loop phase margin (deg) | at least 45 | 56.2 | 56.3 | 54.3 | extracted core |
+| model agreement (dB) | at most 0.3, tt | 0.095 |  |  | model against extracted core |
+| logic bench failures | 0 | 0 |  |  | logic |
+| logic outputs unknown after reset | 0 | 0 |  |  | logic |
+| flow violations | 0 | 0 |  |  | flow |
+| flow slack, slow corner (ns) | at least 0 | 4.36 |  |  | flow |
+| flow slack, fast corner (ns) | at least 0 | 4.14 |  |  | flow |
+| core DRC markers (kit's KLayout deck) | 0 | 0 |  |  | layout |
+| core LVS (Magic and netgen) | match | match |  |  | layout |
+| core linearity (dB) | at most 0.8 | 0.241 | 0.285 | 0.294 | extracted core |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.339 | 0.379 | 0.278 | extracted core |
+| monotonic at BP = 11 | 1 | 1 | 1 | 1 | extracted core |
+| smallest step (nA) | at least 10 | 55.3 | 52.0 | 51.8 | extracted core |
+| settling, 0.9 to 0.1 V (ns) | at most 500 | 1184 | 1221 | 959 | extracted core |
+| settling, 0.5 to 0.1 V (ns) | at most 500 | 1117 | 1144 | 935 | extracted core |
+| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.903 |  |  | extracted core |
+| VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 | extracted core |
+| iref loop at ff, 1.32 V, -20 C (deg) | at least 45 |  |  | 90.2 | extracted core |
+| range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9962 | extracted core |
+| range x2 at 0.9 V | 1.96 to 2.04 | 1.9996 | 1.9995 | 1.9991 | extracted core |
+| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5019 | extracted core |
+| range x1/2 at 0.9 V | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5002 | extracted core |
+| range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2529 | extracted core |
+| range x1/4 at 0.9 V | 0.245 to 0.255 | 0.2501 | 0.2501 | 0.2502 | extracted core |
+| knee shift at BP = 01 (mV) | 3.1 to 5.2 | 4.22 | 4.21 | 4.23 | extracted core |
+| knee shift at BP = 10 (mV) | 6.3 to 10.4 | 8.44 | 8.42 | 8.46 | extracted core |
+| knee shift at BP = 11 (mV) | 9.4 to 15.6 | 12.66 | 12.63 | 12.69 | extracted core |
+| weights against their design ratios (%) | at most 2 | 0.70 | 3.02 | 11.22 | model bench, extracted core |
+| knees against their design voltages (mV) | at most 5 | 4.94 | 3.93 | 5.39 | model bench, extracted core |
+| centroid of a matched group off its array centre (um) | at most 1 | 6.75 | 6.75 | 6.75 | layout |
+| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.087 | 0.145 | 0.046 | layout |
+| replica accuracy (%) | at most 0.5 | 0.18 | 0.16 | 0.32 | schematic |
+| every copy of I_U against its units (%) | at most 3 | 0.44 | 0.53 | 2.35 | schematic |
+| idle diode voltage (mV) | at most 50 | 27.1 | 23.9 | 34.5 | schematic |
+| idle segments' leak into S (nA) | at most 300 | 6.2 | 0.1 | 237.8 | schematic |
+| turn-down copy against Mt (%) | at most 3 | 0.86 | 0.89 | 0.90 | schematic (op bench) |
 
-The weights and the model agreement are specified at tt only. The model bench also ran at ss_cold and ff_hot outside that run, and its figures there, which gate nothing, are given under Model.
+In that run, signoff/cuneslope.toml and signoff/core.toml ended SIGNOFF OPEN and signoff/copies.toml SIGNOFF PASS, and `.ci/run` passed in 41 min 44 s on 8 cores. The rows that missed are listed under Limitations. The fold sink cascode on VNU (core linearity 1.40 to 2.55 dB), the missing tie strips (LU.b, 128.6 um) and the swapped range code (56 logic bench failures) were caught. The short breakpoint leg and the missing weight leg moved their rows (knee row 12.2 to 15.3 mV, weight row 11.9 to 12.3%), but those rows miss without them too, so signoff did not judge them.
 
-In that run, all three configurations ended SIGNOFF PASS, every planted fault was caught, and `.ci/run` passed in 1158 s. Every row was met except the supply ripple stretch goal, which gates nothing.
+Over the 100 mismatch samples of the matching row at tt, the first knee (law bench v1_v) has a mean of 78.3 mV and a sigma of 11.9 mV, and midscale IOUT a mean of 11.59 uA and a sigma of 0.72 uA (6.2%). The worst linearity of the 100 samples is 0.903 dB, and of the first 30 (the locked matching row) 0.692 dB.
 
-Each block's shortest bench was also run once at revision 85b3cbf, whose circuits are those of this revision, outside CI, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row is met there except the midscale current, which is specified at tt only and reaches 13.42 uA at ff, 1.08 V, 85 C.
+Each block's shortest bench was also run once outside CI, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row is met there except the midscale current, which is specified at tt only and reaches 13.42 uA at ff, 1.08 V, 85 C.
 
 ## Dynamic behaviour
 
 ![VCTRL ramp](ramp.png)
 
-The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 V in 20 us and falling back. Each half is fitted to its own line. The rising half trails the falling half just above each knee, by 6.0 to 23.7 mV over the three corners and most at knee 1, because each rectifier's gate must cross its dead zone before its follower conducts. The worst half, the rising one at ff_hot, stays within 0.39 dB of its line.
+The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 V in 20 us and falling back. Each half is fitted to its own line. The rising half trails the falling half just above each knee, by 7.3 to 29.0 mV over the three corners and most at knee 1, because each rectifier's gate must cross its dead zone before its follower conducts, and the output mirror's gate-line and IOUT capacitors delay the rising half at the bottom of the range. The worst half, the rising one at ff_hot, stays within 0.50 dB of its line.
 
 ![Supply ripple](supply_ripple.png)
 
-A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 3.06% peak to peak at tt, 3.87% at ss_cold and 3.05% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations).
+A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 3.19% peak to peak at tt, 3.67% at ss_cold and 3.02% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations). The drawn core puts a current spike into S at each edge (Mrc's current moves 22 to 32% peak to peak), and the 10 pF on the output mirror's gate line integrates it, so the gate line's Vsg moves 2.7 to 3.1 mV.
 
 ![Settling](settling.png)
 
-After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 361 ns at tt, 422 ns at ss_cold and 387 ns at ff_hot. The marker on each curve is the point where it enters the band for good.
+After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 463 ns at tt, 495 ns at ss_cold and 433 ns at ff_hot. The marker on each curve is the point where it enters the band for good. Steps down are slower, because they end at 2 uA, where the gate line's 10 pF and the 8 pF on IOUT make poles of about 170 and 140 ns: after a step from 0.9 to 0.1 V IOUT settles in 1184, 1221 and 959 ns, and after a step from 0.5 to 0.1 V in 1117, 1144 and 935 ns, at tt, ss_cold and ff_hot. Allow for that in your AGC loop's attack time.
 
 ## Modes
 
@@ -168,29 +174,30 @@ RNG[1:0] selects the output range. The decoder (cfg) enables four, eight, two or
 | 10 | 2 | x1/2 |
 | 11 | 1 | x1/4 |
 
-Every row of the specification is judged at RNG = 00. In the codes bench the range ratios hold within 0.05% of their design values at tt and ss_cold, and within 1.12% at ff_hot, where x1/4 gives 0.2528 at 0.1 V.
+Every row of the specification is judged at RNG = 00. In the codes bench the range ratios hold within 0.05% of their design values at tt and ss_cold, and within 1.16% at ff_hot, where x1/4 gives 0.2529 at 0.1 V.
 
-BP[1:0] moves every breakpoint down together by injecting BP x I_U/32 into VX, so each step shifts the law 4.17 mV toward lower VCTRL (12.5 mV at BP = 11). The codes bench measures 4.21 to 4.23 mV a step and 12.63 to 12.68 mV at BP = 11. Shifts go down only, so the first knee never enters the range. BP = 11 keeps the law within 0.38 dB of its line at every corner. BP = 01 and 10 were run through the codes bench (knee shift at the midscale crossing) and through the model sweep, not through a transistor law sweep.
+BP[1:0] moves every breakpoint down together by injecting BP x I_U/32 into VX, so each step shifts the law 4.17 mV toward lower VCTRL (12.5 mV at BP = 11). The codes bench measures 4.21 to 4.23 mV a step and 12.63 to 12.69 mV at BP = 11. Shifts go down only, so the first knee never enters the range. BP = 11 keeps the law within 0.38 dB of its line at every corner. BP = 01 and 10 were run through the codes bench (knee shift at the midscale crossing) and through the model sweep, not through a transistor law sweep.
 
 RNG and BP are static pins. No bench changes them while the law is running, so set them before you rely on IOUT.
 
 ## Model
 
-rtl/cuneslope_model.sv is a real-number model of the law in SystemVerilog for your system simulations in Icarus. It computes IOUT as FLOOR plus the sum of W_k u+(VCTRL - V_k + shift) / (4 R_U) over the six segments, where the shift is BP x I_U R_U / 32, and scales the sum by the range of RNG. An unknown RNG or BP bit gives no current. Its parameters are I_U, R_U, FLOOR, V_1 to V_6 and W_1 to W_6, which default to the design values of Transfer law.
+rtl/cuneslope_model.sv is a real-number model of the law in SystemVerilog for your system simulations in Icarus. It computes IOUT as FLOOR plus the sum of W_k u+(VCTRL - V_k + shift) / (4 R_U) over the six segments, where the shift is BP x I_U R_U / 32, and scales the sum by the output legs that the decoder's four enables switch on (one unit each for EN0 and EN1, two for EN2, four for EN3, over four). An unknown enable or BP bit gives no current. Its parameters are I_U, R_U, FLOOR, V_1 to V_6 and W_1 to W_6, which default to the design values of Transfer law.
 
 The model bench (`signoff sim signoff/cuneslope.toml model --corner CORNER`) measures the parameters of the circuit at one corner. It simulates the reference alone for I_U, and the core and summer driven by the converter's replicas for the rest. It fits the floor 33 to 53 mV below the first knee and one line to each segment, from 40 mV above its knee to 25 mV below the next. Each knee V_k is where two lines meet, and each W_k is the rise in slope at V_k divided by the transconductance of the replicas, from which R_U follows. The model then runs in Icarus with these parameters, and its law is compared with the law bench of the whole circuit. The bench writes the parameters to model.params in its run folder, and you can set them on the model's instance for the corner you simulate.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | I_U (uA) | 1.994 | 1.824 | 2.196 |
-| R_U (kOhm) | 66.80 | 72.90 | 60.85 |
-| FLOOR (uA) | 1.812 | 1.645 | 2.345 |
-| V_1 to V_6 (mV) | 77.3, 228.2, 361.9, 495.4, 628.8, 762.3 | 79.8, 229.0, 362.5, 496.0, 629.4, 762.3 | 77.2, 236.5, 371.1, 502.4, 632.0, 760.8 |
-| W_1 to W_6 | 3.113, 2.425, 4.300, 7.713, 13.60, 24.12 | 3.132, 2.494, 4.353, 7.689, 13.52, 24.52 | 3.220, 2.580, 4.417, 7.599, 13.44, 21.75 |
-| worst weight against its design ratio (%) | 0.73 | 3.01 (W_2 high) | 10.22 (W_6 low) |
-| model against the circuit (dB) | 0.154 | 0.062 | 0.388 |
+| R_U (kOhm) | 66.85 | 72.94 | 61.05 |
+| FLOOR (uA) | 1.812 | 1.645 | 2.337 |
+| V_1 to V_6 (mV) | 78.4, 229.0, 362.5, 495.9, 629.3, 763.0 | 80.6, 229.6, 362.9, 496.3, 629.7, 762.7 | 79.4, 237.6, 372.1, 503.3, 633.3, 763.1 |
+| worst knee against its design voltage (mV) | 4.94 | 3.93 | 5.39 (knee 3 high) |
+| W_1 to W_6 | 3.115, 2.426, 4.300, 7.710, 13.60, 24.10 | 3.134, 2.494, 4.351, 7.686, 13.52, 24.51 | 3.199, 2.576, 4.413, 7.582, 13.36, 21.50 |
+| worst weight against its design ratio (%) | 0.70 | 3.02 (W_2 high) | 11.22 (W_6 low) |
+| model against the circuit (dB) | 0.095 | 0.054 | 0.281 |
 
-The tt column comes from the run named under Performance, with the core extracted. The ss_cold and ff_hot columns come from `signoff sim signoff/cuneslope.toml model --corner ss_cold` and `--corner ff_hot` at revision 65e3923, also with the core extracted. The specification holds the weights and the model's agreement at tt only, so the ss_cold and ff_hot figures gate nothing. At ff_hot the model departs from the circuit by 0.388 dB even with that corner's own parameters, more than the 0.3 dB that the agreement row allows at tt, so you should allow for that error in model figures at ff_hot.
+Every column comes from the run named under Performance, with the core extracted. The specification holds the model's agreement at tt only, and the project's own weight and knee rows run at every corner. At ff_hot the knees are rounded (see Limitations), so the model, whose knees are sharp, departs from the circuit by 0.281 dB there even with that corner's own parameters.
 
 The model sweep (`make model-sweep`) runs the model with the tt parameters at every range and breakpoint code in 1 mV steps. Its record, "Model sweep", was made at revision 7aadfb6 and gives 0.260 dB at BP = 00 and 0.359 dB at BP = 11, with every one of the 16 codes monotonic and within 0.8 dB. These are model figures, not transistor figures.
 
@@ -214,7 +221,7 @@ The logic bench runs a self-checking testbench of the decoder and the model, wit
 
 You should drive VREF and IBIAS from sources at least as quiet as the testbench's (VREF through 1 kOhm, IBIAS from a 10 uA source with 10 MOhm and 1 pF across it). The supply ripple figures assume the 50 mVpp square on VDD alone, with VREF, IBIAS and VCTRL held.
 
-**IOUT capacitor and route coupling.** Every capacitance from IOUT to VDD turns the supply ripple into IOUT ripple, and the 4 pF on IOUT is sized against it. The output mirror is not drawn, so neither its own coupling nor that of your IOUT route can be extracted. The ripple bench takes the coupling as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every figure of this datasheet. On the schematic at ss_cold, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, which is about 0.19% for each 10 fF. With the core extracted, the run named under Performance gives 3.87% at ss_cold, 1.13% under the 5% row. If the schematic's slope holds with the core extracted, the output mirror's wiring and your route together may add about 58 fF from IOUT to VDD before the row is missed, so keep the route's coupling to VDD well under 50 fF. This budget has not been checked with the core extracted and c_route set, and any coupling adds to the stretch goal, which is already missed. A larger IOUT capacitor would slow the settling at the bottom of the range, where the load's 1/gm is largest.
+**IOUT capacitor and route coupling.** Every capacitance from IOUT to VDD turns the supply ripple into IOUT ripple, and the 8 pF on IOUT is sized against it. The output mirror is not drawn, so neither its own coupling nor that of your IOUT route can be extracted. The ripple bench takes the coupling as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every figure of this datasheet. With 4 pF on IOUT, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, about 0.19% for each 10 fF. The 8 pF now on IOUT should about halve that slope, which was not run. With the core extracted, the run named under Performance gives 3.67% at ss_cold, 1.33% under the 5% row, so keep the coupling of the output mirror's wiring and your route to VDD well under 50 fF. A larger IOUT capacitor would slow the settling at the bottom of the range further, where the load's 1/gm is largest.
 
 **Control voltage.** The converter's resistor takes its current straight from VCTRL, so your driver must source up to 7.5 uA at 0.9 V and sink up to 4.5 uA at 0.1 V. Every figure was taken with VCTRL driven through 1 kOhm with 10 ns edges.
 
@@ -228,13 +235,17 @@ Magic's extraction of the kit gives no n-well junction, so the layout script mea
 
 ## Limitations
 
-The following stand open in this revision.
+The following stand open in this revision, each in signoff/pending with its figures and the attempts made.
 
-- The stretch goal of the supply ripple row (2%) is missed with the core extracted (3.06% at tt, 3.87% at ss_cold, 3.05% at ff_hot), while the schematic gives 1.91% at ss_cold. The extra ripple enters through the drawn core's wiring, as measured at tt on copies of the extracted netlist at revision 9cc6520, before the copy repair (Design notes, section Supply ripple in the drawn core). With every wiring capacitance removed, a 1 us run fell from 3.77% to 1.53%. About half of the excess is coupling from nets that follow VDD, chiefly the fold nodes T1 to T6, into nets that follow VSS. The rest is the 80 to 119 fF of wiring on each rectifier input, against 20 fF estimated, which must be recharged at every edge because the inverter's trip point follows VDD. Three layout repairs gave 3.04%, 3.01% and 2.00% at tt, and none was kept. Closing the gap needs an input whose trip point follows VDD less, or an output gate-line filter larger than 20 pF.
-- The weights meet their 2% row at tt (0.73%, extracted core) only because the weight mirror's diode widths are set from the simulated segment slopes at tt, not built as unit ratios. Unit ratios would need several times the output width, whose leakage the idle leak row does not allow at ff_hot. Away from tt, the model bench gives 3.01% at ss_cold (W_2 high) and 10.22% at ff_hot (W_6 low), where the model's law departs from the circuit by 0.388 dB (model, see Model). These gate nothing, and the law rows are met at every corner. Three attempts are recorded in the design notes (section Rectifiers, fold and bank, entry Weight mirror diodes above S).
-- At ff_hot and VCTRL 0.1 V the idle segments leak 238 nA into S against the 300 nA row (schematic), and IOUT is 2.76 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
-- At ff_hot the copies of I_U run up to 2.34% off their unit counts (schematic), and 2.90% at the crossing of ff, 1.32 V, 85 C with wcs resistors, against the 3% row. The cascode fingers move their sources with the drain voltage (Design notes, section Rectifiers, fold and bank, entry Cascode drift at ff_hot).
-- The absolute level of IOUT moves with the corner. Midscale IOUT is 11.67 uA at tt, 10.68 uA at ss_cold and 13.53 uA at ff_hot (extracted core), and the specification holds it only at tt.
+- The falling steps miss 500 ns: IOUT takes 1184, 1221 and 959 ns to settle after VCTRL falls from 0.9 to 0.1 V, and 1117, 1144 and 935 ns after a step from 0.5 to 0.1 V, at tt, ss_cold and ff_hot. Both end at 2 uA, where the 10 pF of the output mirror's gate line and the 8 pF on IOUT make their slowest poles, and the supply ripple row does not allow less with the core as drawn. With 3 pF and 4 pF the falling step took 486, 648 and 512 ns (Design notes, Falling steps three times the rising one, Supply ripple through the redrawn core).
+- The weights hold their design ratios at tt only (0.70%), because the weight mirror's diodes are single devices whose widths were set from simulated segment slopes at tt. The model bench gives 3.02% at ss_cold, where the diodes and their outputs sit at different drain voltages, and 11.22% at ff_hot, where the removal legs leave saturation before each weight diode conducts and so round every knee. Three unit-ratio weight mirrors and three removal repairs were tried and not kept (Design notes, Weight mirror as unit ratios, Removal legs short of 2 I_Q at ff_hot).
+- For the same reason the knee row misses at ff_hot (5.39 mV against 5 mV), and the planted faults aimed at the weight and knee rows cannot be judged, because their rows already miss without them.
+- The weight diodes are single devices, so only one of them sits on the centre of the weight mirror array, and the centroid row reads 6.75 um (Md6).
+- The stretch goal of the supply ripple row (2%) is missed: 3.19%, 3.67% and 3.02% at tt, ss_cold and ff_hot with the core extracted.
+- At ff_hot and VCTRL 0.1 V the idle segments leak 238 nA into S against the 300 nA row (schematic), and IOUT is 2.69 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
+- At ff_hot the copies of I_U run up to 2.35% off their unit counts (schematic) against the 3% row. The cascode fingers move their sources with the drain voltage (Design notes, Cascode drift at ff_hot).
+- At ff_hot and VCTRL 0.1 V the output mirror's diode-side cascodes stay 35 mV inside triode (op bench, schematic), because the diode's Vsg at 0.5 uA a unit is smaller than the two saturation voltages together. The diode and output units still sit at matched Vsd.
+- The absolute level of IOUT moves with the corner. Midscale IOUT is 11.61 uA at tt, 10.65 uA at ss_cold and 13.25 uA at ff_hot (extracted core), and the specification holds it only at tt.
 - Only the core is drawn. The converter, reference, bias, summer, output mirror and decoder are simulated as schematics with estimated wire loads, so their coupling to IOUT and the IOUT compliance are not measured (see Integration).
 
 ## Changes from the original architecture
