@@ -237,7 +237,7 @@ The landed design was read again as a designer would: the drawn core's GDS and l
      - Magic's extraction gives no n-well junction, so the follower wells on IN and the copy wells on C were missing from every extracted run.
      - major
      - The copy well nets are core ports C1 to C6, the layout script writes each well's area and perimeter into circuits/wells.spice, and the level above adds the kit's ddnwpsub junction for every well on a signal net, in the schematic and in the extracted runs alike.
-     - signoff/core.toml compares the committed circuits/wells.spice with the one written from the drawing; settle, ramp, loop_fold and loop_rectifier at every corner include the junctions. In that run the committed file matched the drawing. Without the junctions a copy of the extracted ripple run gave 10.1% against 8.6% at tt, so they are not negligible.
+     - signoff/core.toml compares the committed circuits/wells.spice with the one written from the drawing; settle, ramp, loop_fold and loop_rectifier at every corner include the junctions. In that run the committed file matched the drawing. Without the junctions a copy of the extracted ripple run of revision 9e4d5eb (3 pF on the gate line) gave 10.1% against 8.6% at tt, so they are not negligible.
    * - R3-7
      - No substrate tie lay within the top 73 um of the core.
      - minor
