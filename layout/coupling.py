@@ -20,30 +20,38 @@ def number(text):
     return float(match.group(1)) * scale
 
 
-def couplings(path, cell, aggressor):
-    """Capacitance (F) from the aggressor to every other net of one subcircuit, and its nets."""
+def subcircuit(path, name):
+    """Ports and element lines, as lists of words, of one subcircuit of a SPICE netlist."""
     with open(path) as stream:
         lines = stream.read().splitlines()
+    ports = None
+    elements = []
     inside = False
-    found = False
-    nets = set()
-    totals = {}
     for line in lines:
         words = line.split()
         if not words:
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            found = found or inside
+            inside = len(words) > 1 and words[1].lower() == name.lower()
             if inside:
-                nets.update(word.upper() for word in words[2:])
-            continue
-        if keyword == ".ends":
+                ports = words[2:]
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside:
-            continue
+        elif inside:
+            elements.append(words)
+    if ports is None:
+        raise ValueError(f"{path} has no subcircuit {name}")
+    return ports, elements
+
+
+def couplings(path, cell, aggressor):
+    """Capacitance (F) from the aggressor to every other net of one subcircuit, and its nets."""
+    ports, elements = subcircuit(path, cell)
+    nets = {port.upper() for port in ports}
+    totals = {}
+    for words in elements:
+        keyword = words[0].lower()
         if keyword.startswith("x"):
             nets.update(word.upper() for word in words[1:] if "=" not in word)
         if keyword.startswith("c") and len(words) >= 4:
@@ -53,8 +61,6 @@ def couplings(path, cell, aggressor):
             if aggressor in (first, second) and first != second:
                 other = second if first == aggressor else first
                 totals[other] = totals.get(other, 0.0) + value
-    if not found:
-        raise ValueError(f"{path} has no subcircuit {cell}")
     return totals, nets
 
 

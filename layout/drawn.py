@@ -14,6 +14,7 @@ import numpy
 import klayout.db as db
 import klayout.pex as pex
 
+from coupling import subcircuit
 from rules import LayoutError, load, region
 
 ARRAYS = ("nunit", "punit", "mirror")
@@ -71,28 +72,14 @@ def segment_current(k):
 def netlist_devices(path, name):
     """Number of MOS devices in subcircuit name of an extracted netlist."""
     try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
+        ports, elements = subcircuit(path, name)
     except OSError as error:
         raise LayoutError(f"cannot read {path}: {error}")
-    count = 0
-    inside = False
-    found = False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and any(re.fullmatch(r"sg13_(lv|hv)_[np]mos", word) for word in words):
-            count += 1
-    if not found:
-        raise LayoutError(f"{path} has no subcircuit {name}")
-    return count
+    except ValueError as error:
+        raise LayoutError(str(error))
+    mos = re.compile(r"sg13_(lv|hv)_[np]mos")
+    return sum(1 for words in elements
+               if words[0].lower().startswith("x") and any(mos.fullmatch(word) for word in words))
 
 
 def tiles(cell):
