@@ -147,7 +147,7 @@ In that run, signoff/cuneslope.toml and signoff/core.toml ended SIGNOFF OPEN and
 
 Over the 100 mismatch samples of the matching row at tt, the first knee (law bench v1_v) has a mean of 78.3 mV and a sigma of 11.9 mV, and midscale IOUT a mean of 11.59 uA and a sigma of 0.72 uA (6.2%). The worst linearity of the 100 samples is 0.903 dB, and of the first 30 (the locked matching row) 0.692 dB.
 
-Each block's shortest bench was also run once outside CI, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row is met there except the midscale current, which is specified at tt only and reaches 13.42 uA at ff, 1.08 V, 85 C.
+Each block's shortest bench was run once outside CI at revision 85b3cbf, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row was met there except the midscale current, which is specified at tt only and reached 13.42 uA at ff, 1.08 V, 85 C. The circuits have changed since (the falling-step repairs, the output mirror's cascode line and the inverter), and the crossings were not run again at this revision.
 
 ## Dynamic behaviour
 
