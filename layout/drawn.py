@@ -51,14 +51,15 @@ LABELS = [(134, 25), (126, 25), (67, 25), (8, 25)]
 # Segment k of the weight mirror carries W_k (0.9 V - V_k) / (4 R_U) in its outputs, shared
 # over its output units, with R_U = 66.7 kOhm and V_k = 0.08333 V + (k - 1) 0.13333 V, and
 # each of its diode units carries the current of one output unit. Rectifier devices on a
-# supply carry their own design currents: the inverter's source and sink 4 uA, the fold
-# device 3.1 uA and each turn-down copy a quarter of it, the PMOS follower 3.1 uA.
+# supply carry their own design currents: the inverter's source and sink 3 uA, the fold
+# device 3.1 uA and each turn-down copy a quarter of it, the PMOS follower 3.1 uA. The
+# rectifier cells are named by their size, so this table must follow the netlist's sizes.
 I_U = 2e-6
 R_U = 66.7e3
 WEIGHTS = (3.113, 2.421, 4.306, 7.657, 13.62, 24.22)
 RECTIFIER_CURRENTS = [
-    (r"^pmos_w8_l2$", 4e-6),
-    (r"^nmos_w5_l2$", 4e-6),
+    (r"^pmos_w6_l2$", 3e-6),
+    (r"^nmos_w5_l2$", 3e-6),
     (r"^pmos_w4_l2$", 3.1e-6),
     (r"^pmos_w8_l0p25$", 3.1e-6 / 4),
 ]
