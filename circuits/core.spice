@@ -16,6 +16,6 @@ xr5 VDD VSS IN5 G5 G5 T5 T5 D5 C5 VBC VNU VNC VBP VBN rectifier copies=4
 xr6 VDD VSS IN6 G6 GF6 T6 TG6 D6 C6 VBC VNU VNC VBP VBN rectifier copies=4
 
 * weights, breakpoints and floor
-xbank VDD VSS S D1 D2 D3 D4 D5 D6 IN1 IN2 IN3 IN4 IN5 IN6 VBC VNU VNC VPU VCP bank
+xbank VDD VSS S D1 D2 D3 D4 D5 D6 IN1 IN2 IN3 IN4 IN5 IN6 VBC VNU VNC VPU VCP C1 C2 C3 C4 C5 C6 bank
 
 .ends core

@@ -5,29 +5,29 @@
 # Every device of the rectifier and the bank, found by name, goes to one row or array. Sizes,
 # counts and nets come from the netlist.
 set placement {
-    rectifier {Ms}                               nunit
-    rectifier {Mq}                               ncascode
-    rectifier {Msp Mip Mc}                       supply
-    rectifier {Mt Mk}                            fold
-    rectifier {Mkc}                              copy
-    rectifier {Mp}                               follower
-    rectifier {Min Msn Mn}                       sink
-    bank      {Mgu Mhu Mju Mbs Mb[1-4] Mr[0-9] Mf} nunit
-    bank      {Mgn Mbq}                          ncascode
-    bank      {Mr[0-9]c Mfc}                     outlegs
-    bank      {Mb[1-4]c}                         inlegs
-    bank      {Mgp Mhp Mjp Mb[5-9]}              punit
-    bank      {Mgc Mhc Mjc}                      pcascode
-    bank      {Md[0-9] Mo[0-9]}                  mirror
-    bank      {Mbc}                              pmisc
-    bank      {Mb[5-9]c}                         pinlegs
-    bank      {Rbc Cbc Cgn}                      passive
+    rectifier {Ms}                                         nunit
+    rectifier {Mq}                                         ncascode
+    rectifier {Msp Mip Mc}                                 supply
+    rectifier {Mt Mk}                                      fold
+    rectifier {Mkc}                                        copy
+    rectifier {Mp}                                         follower
+    rectifier {Min Msn Mn}                                 sink
+    bank      {Mgu Mhu Mju Mbs Mb[1-4] Mr[0-9] Me[0-9] Mf} nunit
+    bank      {Mgn Mbq}                                    ncascode
+    bank      {Mr[0-9]c Me[0-9]c Mfc}                      outlegs
+    bank      {Mb[1-4]c}                                   inlegs
+    bank      {Mgp Mhp Mjp Mb[5-9]}                        punit
+    bank      {Mgc Mhc Mjc}                                pcascode
+    bank      {Md[0-9] Mo[0-9]}                            mirror
+    bank      {Mbc}                                        pmisc
+    bank      {Mb[5-9]c}                                   pinlegs
+    bank      {Rbc Cbc Cgn}                                passive
 }
 
 # Arrays in common centroid: unit row, cascode row beside it, columns of units, and the
 # order in which their devices are dealt, so that matched pairs sit next to each other.
 set arrays {
-    nunit  ncascode 26 {Mgu Mhu Mju Mbs Mb* Mf xr1_Ms Mr1 xr2_Ms Mr2 xr3_Ms Mr3 xr4_Ms Mr4 xr5_Ms Mr5 xr6_Ms Mr6}
+    nunit  ncascode 26 {Mgu Mhu Mju Mbs Mb* Mf xr1_Ms Mr1 Me1 xr2_Ms Mr2 Me2 xr3_Ms Mr3 Me3 xr4_Ms Mr4 Me4 xr5_Ms Mr5 Me5 xr6_Ms Mr6 Me6}
     punit  pcascode 20 {Mgp Mhp Mjp Mb*}
     mirror -        11 {Md1 Mo1 Md2 Mo2 Md3 Mo3 Md4 Mo4 Md5 Mo5 Md6 Mo6}
 }

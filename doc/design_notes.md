@@ -42,7 +42,7 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 **Cascode drift at ff_hot.** At ff_hot the units sit at only 0.1 V of Vds, where their current still rises about 1.2% per 10 mV. The cascode fingers move their sources by about 20 mV per volt of drain voltage there, so copies whose cascode drains sit far above VNC run high: the breakpoint legs by 1.4%, the fold's I_Q sinks by 2.0 to 2.3% and the VBC bias by 1.9%. The leg_accuracy row allows 3%. This is open.
 
-**Idle leak at ff_hot.** With every idle diode at 34 mV, the output legs of segments 2 to 6 still put 0.24 uA into S at ff_hot and VCTRL 0.1 V (6 nA at tt). These legs leak about 0.1 uA at ff_hot even with their gates at 0 V, so the residue is set by the size of the weight mirror, not by the removal. The idle_leak row allows 0.3 uA. A denser weight mirror (legs four times longer at the same width) was tried: it lowered IOUT at 0.1 V by 0.29 uA at ff_hot, but the diodes then sat up to 0.26 V above S at ss_cold and IOUT at 0.9 V fell by 17% at ff_hot (span 25.6 dB), so it was not kept.
+**Idle leak at ff_hot.** With every idle diode at 34 mV, the output legs of segments 2 to 6 still put 0.24 uA into S at ff_hot and VCTRL 0.1 V (6 nA at tt). These legs leak about 0.1 uA at ff_hot even with their gates at 0 V, so the residue is set by the size of the weight mirror, not by the removal. The idle_leak row allows 0.3 uA. A denser weight mirror (legs four times longer at the same width) was tried: it lowered IOUT at 0.1 V by 0.29 uA at ff_hot, but the diodes then sat up to 0.26 V above S at ss_cold and IOUT at 0.9 V fell by 17% at ff_hot (span 25.6 dB), so it was not kept. Since the removal was split between the copy's drain and D (see Falling steps), the idle diodes sit at 12 mV at ff_hot and the leak is 133 nA (replicas bench, schematic).
 
 **Settling tail from the VNU line.** When a segment turns on, the drains of its removal units rise by about 0.23 V and kick VNU through their drain capacitance by 5 mV at ss_cold, which moves every copy by about 16% for a few hundred ns. The VNC line took a similar kick from the channel charge of the removal cascodes. A second diode of 32 VNU units in the bank, fed by its own copy of I_U, halves the recovery time of VNU, and 2 pF on VNC takes the cascode charge.
 
@@ -84,13 +84,23 @@ With 3 pF the falling step settled in 430, 532 and 394 ns at tt, ss_cold and ff_
 
 The self-cascode equalises the lower devices' drain voltages, but the lower device sits near triode, so the upper's DIBL still leaves 1 to 2% of mirror error. None was kept. The error at ff_hot does not come from the mirror at all: with ideal weight mirrors (controlled sources of the design gain) in place of the output legs, the model bench gave 0.70%, 0.45% and 9.45%. At ff_hot the removal leg of segment 2 is 2.9% short at D2 = 0.15 V and reaches its full current only above about 0.28 V, while the weight diode already conducts 40 to 140 nA between 96 and 150 mV, so each knee is rounded over the window in which the model bench fits its segment lines. Raising the diode's onset cannot mend it: at ff_hot the onset rises only about 28 mV for each halving of W/L, a cut of about ten times would be needed, and the headroom at ss_cold (D below about 0.63 V at 3 uA) allows about 2.5 times. The weight row at ff_hot therefore needs a removal whose compliance lies below the diode's onset, which is open.
 
-**Knees below their design voltage.** The model bench put every knee 4.4 to 6 mV below its design voltage at tt on the schematic. A DC deck of the model bench's core and summer, reading every device current, split the offset of each segment's diode current at its design knee into its parts. The turn-down copy runs about 0.7% high near the knee, because Mkc (four times Mc's W/L, no body effect) holds the copy 48 to 63 mV above Mt's Vsd there, which moves every knee down by 1.9 mV at every corner. The removal legs fall 0.3 to 1.8% short of 2 I_Q, because D at the knee (0.18 to 0.33 V at tt, 0.13 to 0.26 V at ff_hot) is below the removal stack's headroom, which moves the knees down by up to 5.6 mV at ff_hot. The weight mirror's ratio drifts with D while its outputs sit at S, a further 1.5 to 4 mV. The VX offset moves the knees up, and the dead zone plays no part. At ff_hot the same lack of headroom makes each segment put out 110 to 280 nA already 30 mV below its knee, which bends the fitted line below it, so the model bench places knees 2 to 4 there 2 to 4 mV above the diodes' own onsets. The inverter repair below lowered the worst knee to 4.94, 3.95 and 5.38 mV at tt, ss_cold and ff_hot as a side effect. A copy cascode of twice Mc's W/L matched the copy better near the knee (5.34, 3.80 and 5.79 mV) but ran the copy 1.15% low at the top and was not kept. The cause at ff_hot is the same removal compliance that rounds the knees there (see Weight mirror as unit ratios), and it is open.
+**Knees below their design voltage.** The model bench put every knee 4.4 to 6 mV below its design voltage at tt on the schematic. A DC deck of the model bench's core and summer, reading every device current, split the offset of each segment's diode current at its design knee into its parts. The turn-down copy runs about 0.7% high near the knee, because Mkc (four times Mc's W/L, no body effect) holds the copy 48 to 63 mV above Mt's Vsd there, which moves every knee down by 1.9 mV at every corner. The removal legs fall 0.3 to 1.8% short of 2 I_Q, because D at the knee (0.18 to 0.33 V at tt, 0.13 to 0.26 V at ff_hot) is below the removal stack's headroom, which moves the knees down by up to 5.6 mV at ff_hot. The weight mirror's ratio drifts with D while its outputs sit at S, a further 1.5 to 4 mV. The VX offset moves the knees up, and the dead zone plays no part. At ff_hot the same lack of headroom makes each segment put out 110 to 280 nA already 30 mV below its knee, which bends the fitted line below it, so the model bench places knees 2 to 4 there 2 to 4 mV above the diodes' own onsets. The inverter repair below lowered the worst knee to 4.94, 3.95 and 5.38 mV at tt, ss_cold and ff_hot as a side effect. A copy cascode of twice Mc's W/L matched the copy better near the knee (5.34, 3.80 and 5.79 mV) but ran the copy 1.15% low at the top and was not kept. The cause at ff_hot is the same removal compliance that rounds the knees there (see Weight mirror as unit ratios). The removal split between the copy's drain and D (below) brought the row within 5 mV at every corner.
 
 **Removal legs short of 2 I_Q at ff_hot.** At ff_hot a VNU unit's Vgs at I_U/32, and so the drain voltage at which the VNC line holds every copy, is only 95 mV, and the removal stack needs about 0.2 V in all, while the weight diodes of the worst segments start to conduct at 0.13 V. Test decks of one 16-unit leg with its master and gate line (schematic, each corner's process and temperature) gave 0.954, 0.980 and 0.995 of the ideal current at D = 0.13, 0.16 and 0.20 V at ff_hot, and 0.893 to 0.945 at ss_cold. Three ways to lower the compliance were tried:
 - A gate line below VNC from a plain diode master leaves the removal units short of their master at every D (0.967 and 0.936 of the ideal current at 2 and 3 times the cascode density, D = 0.3 V, ff_hot), and a master cascoded on the same line drops into triode, because its drain cannot rise above its own 0.1 V gate.
 - A line VNCR of its own for the removal cascodes, with fingers twice as wide and half as long on a diode of the same fingers, 32 units at I_U and 2 pF: knee_err_mv 4.88, 4.34 and 4.56 at tt, ss_cold and ff_hot, w_err_pct 0.51, 2.72 and 10.73% (model bench, schematic), idle leak 211 nA at ff_hot. VNCR carries only the removal cascodes, so the charge that they dump at a falling step moves it much further than VNC, and the falling step took 531 ns at tt on the schematic against 367 ns.
 - The same with segment 1's removal cascode left on VNC: 483 ns at tt, knee_err_mv 4.67 at ff_hot, w_err_pct 10.74%.
-None was kept, because the falling step would miss its row with the core extracted and the weights at ff_hot hardly moved. What is left is a weight diode whose onset sits higher, which the headroom at ss_cold limits (see Weight mirror as unit ratios), or a level-shifted master that lets the removal units run matched at a lower Vds.
+None of these three was kept, because the falling step would miss its row with the core extracted and the weights at ff_hot hardly moved. What is left is a weight diode whose onset sits higher, which the headroom at ss_cold limits (see Weight mirror as unit ratios), or a level-shifted master that lets the removal units run matched at a lower Vds.
+
+**Removal split between the copy's drain and D.** The shortfall that rounds each knee scales with the current that the stack on D must carry where it leaves saturation. The removal does not have to leave at D in whole: every fold copy carries at least its rectifier's idle I_Q, so part of that I_Q can leave at the copy's drain C, about 0.9 V up, where a cascoded leg never nears triode. Each removal leg now keeps 10 of its 16 units on D (I_Q + I_Q/4, the excess unchanged) and puts 6 (3 I_Q/4) on C, with one cascode finger a unit on VNC and the units on VNU, since they stay saturated. The quarter of I_Q left in the copy's cascode at idle keeps it conducting, with 25% of margin against the mismatch of the two copies of I_Q. With the model bench on the schematic (`signoff sim signoff/cuneslope.toml model --schematic`, one corner at a time):
+
+| removal | knee_err_mv tt / ss_cold / ff_hot | w_err_pct tt / ss_cold / ff_hot | settling at ss_cold (ns) |
+|---|---|---|---|
+| 16 units on D (before) | 4.94 / 3.95 / 5.38 | 0.30 / 2.91 / 10.98 | 399 |
+| 9 on D, 7 on C | 4.12 / 3.69 / 4.33 | 0.59 / 2.85 / 9.14 | 287 |
+| 10 on D, 6 on C (kept) | 4.23 / 3.71 / 4.24 | 0.54 / 2.85 / 9.40 | 305 |
+
+The settling column is the settle bench's rising step on the schematic. The rising step is faster because D has less removal to overcome when a segment turns on. The 9 and 7 split left one odd unit of each leg off the centre of the NMOS array (1.01 um for Mr1 to Mr4 against the 1 um row) and drew the core at 64,805 um2, so the even split was kept: every removal group sits on the array's centre and the core is 63,321 um2 (`signoff run signoff/core.toml`). With the core extracted, `signoff sim signoff/cuneslope.toml model` gave knee_err_mv 4.22, 3.69 and 4.23 and w_err_pct 0.80, 2.96 and 9.64% at tt, ss_cold and ff_hot, and the settle bench 369.7 ns at ss_cold against 495.5 ns before. The replicas bench (schematic) puts the idle diodes at 9.2, 7.8 and 12.0 mV and the idle leak at 3.5 nA, 0.04 nA and 133 nA at ff_hot, against 238 nA before; the legs on C run 2.6% high at ff_hot, with the fold's sinks (2.35%), whose drains also sit high. The weights at ff_hot still miss, and the rest of that error is the removal left on D and the mirror (see Weight mirror as unit ratios).
 
 **Inverter source in triode at the ends of the range.** XMsp is saturated only while the pull-down draws its full current. When a rectifier is driven hard, G must reach 0.74 to 0.80 V or 0.06 V, and with 4 uA and a 1 um XMin, IN rose about 50 mV above the trip point, so XMsp sat 33 mV inside triode at ss_cold (op bench, schematic). A 4 um XMin gave +10 mV but lowered the trip point to 0.38 V, and the rectifier loop lost its DC gain at ss_cold. A 32 um XMip made the margin -91 mV. The inverter now runs at 3 uA (three VBP units) with a 2 um XMin: +199, +15 and +401 mV of margin at tt, ss_cold and ff_hot, with the rectifier loop at 55.9 degrees or more.
 
