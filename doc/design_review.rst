@@ -212,27 +212,27 @@ The landed design was read again as a designer would: the drawn core's GDS and l
      - A falling step was never run. VCTRL 0.9 to 0.1 V settled to 1% in 1.58 us at tt on the schematic and 1.98 us with the core extracted, because the removal legs pulled D1 far below its working point and segment 1 recovered on tens of nA.
      - critical
      - Four causes were found and mended: the VNC stack runs at I_U, the removal units of segments 2 to 6 take their own gate line VNUR, R_U is split around 1 pF so that a fast VCTRL edge no longer makes the converter's amplifier slew and ring, and the output mirror's gate-line capacitor was cut from 10 to 3 pF. The falling step then met 500 ns at tt with the core extracted, but the redrawn core let 8 to 10% of supply ripple through with 3 pF, so the gate line is back at 10 pF with 8 pF on IOUT, and the falling steps stand open (Design notes, Falling steps three times the rising one, Supply ripple through the redrawn core).
-     - Benches settle, settle_fall (0.9 to 0.1 V) and settle_mid (0.5 to 0.1 V) at every corner with the core extracted; rows settling (locked, rising step), settling_fall and settling_mid (500 ns). In the whole CI run of revision b476dfb the rising step settles in 463, 495 and 433 ns at tt, ss_cold and ff_hot, and the falling steps in 1184, 1221 and 959 ns (0.9 to 0.1 V) and 1117, 1144 and 935 ns (0.5 to 0.1 V), down from about 2 us. With 3 pF on the gate line and 4 pF on IOUT they took 486, 648 and 512 ns and 438, 410 and 378 ns, but the supply ripple reached 10% at ss_cold, so the capacitors are 10 and 8 pF and both falling-step rows stand in signoff/pending with their attempts.
+     - Benches settle, settle_fall (0.9 to 0.1 V) and settle_mid (0.5 to 0.1 V) at every corner with the core extracted; rows settling (locked, rising step), settling_fall and settling_mid (500 ns). In the whole CI run of revision c39c16c the rising step settles in 329, 370 and 297 ns at tt, ss_cold and ff_hot, and the falling steps in 1200, 1239 and 1021 ns (0.9 to 0.1 V) and 1132, 1163 and 991 ns (0.5 to 0.1 V), down from about 2 us. With 3 pF on the gate line and 4 pF on IOUT they took 486, 648 and 512 ns and 438, 410 and 378 ns on an earlier revision, but the supply ripple reached 10% at ss_cold, so the capacitors are 10 and 8 pF and both falling-step rows stand in signoff/pending with their attempts.
    * - R3-2
      - The bank's matched groups were not balanced: the fold sinks and removal legs of a rectifier lay 37 to 57 um apart, and each segment diode sat beside its outputs.
      - major
      - The bank is drawn as three two-dimensional common-centroid arrays (NMOS units with their cascode fingers, PMOS units, the weight mirror) with dummies at every edge. The layout script reads every device from the netlist and prints each group's centroid offset.
-     - Bench drawn (signoff/core.toml), row centroid_offset (1 um) at every corner. Every matched group lies within 0.18 um of its array's centre except the weight diodes Md_k, single devices of which only one can sit on the centre: 6.75 um (Md6) in that run, in signoff/pending with the weight row.
+     - Bench drawn (signoff/core.toml), row centroid_offset (1 um) at every corner. Every matched device lies within 0.19 um of its array's centre except the weight diodes Md_k, single devices of which only one can sit on the centre (6.75 um, Md6, in that run), and segment 1's output legs Mo1 (2.26 um), whose odd unit cannot take the centre that Md1 holds; the row stands in signoff/pending with the weight row.
    * - R3-3
      - The weights hold only at tt, where the diode widths were set from simulated slopes: 3.01% at ss_cold and 10.2% at ff_hot.
      - major
-     - Not mended. Three unit-ratio weight mirrors were built and run (plain units, and self-cascode units with two kinds of upper device), and none met the row at every corner without breaking the idle leak or the settling. With ideal weight mirrors the error at ff_hot stays at 9.45%, because the idle removal rounds every knee there (Design notes, Weight mirror as unit ratios).
-     - Row weight_ratios (2%) now at every corner, against the design ratios of the architecture. 0.70%, 3.02% and 11.22% at tt, ss_cold and ff_hot in that run, in signoff/pending with the three unit-ratio attempts and three removal repairs.
+     - Not mended. Three unit-ratio weight mirrors were built and run (plain units, and self-cascode units with two kinds of upper device), and none met the row at every corner without breaking the idle leak or the settling. With ideal weight mirrors the error at ff_hot stays at 9.45%, because the idle removal rounds every knee there (Design notes, Weight mirror as unit ratios). Three quarters of each rectifier's idle I_Q now leave at the turn-down copy's drain, where the leg stays saturated, which cut the rounding but left W_6 low at ff_hot (Design notes, Removal split between the copy's drain and D).
+     - Row weight_ratios (2%) now at every corner, against the design ratios of the architecture. 0.80%, 2.96% and 9.64% at tt, ss_cold and ff_hot in that run, in signoff/pending with the three unit-ratio attempts and four removal repairs.
    * - R3-4
      - The knees were not checked, and a breakpoint leg one unit short moved knee 3 by 15.9 mV with every row met.
      - major
-     - The model bench prints knee_err_mv, the worst distance of a knee from its design voltage, and a row holds it.
-     - Row knee_error (5 mV) at every corner, and the planted fault short_breakpoint_leg (one unit of breakpoint leg 3 removed in the netlist, which the layout reads). 4.94, 3.93 and 5.39 mV in that run, so the row misses at ff_hot and stands in signoff/pending. With the fault the row reads 12.2, 13.3 and 15.3 mV, but signoff does not judge a fault whose row misses without it, so the fault stands in signoff/pending too.
+     - The model bench prints knee_err_mv, the worst distance of a knee from its design voltage, and a row holds it. At ff_hot the removal legs left saturation where the weight diodes already conducted and rounded knees 2 to 4 up to 5.4 mV high; three quarters of each rectifier's idle I_Q now leave at the turn-down copy's drain, so the stack on D carries 10 of 16 units (Design notes, Removal split between the copy's drain and D).
+     - Row knee_error (5 mV) at every corner, and the planted fault short_breakpoint_leg (one unit of breakpoint leg 3 removed in the netlist, which the layout reads). 4.22, 3.69 and 4.23 mV in that run, against 4.94, 3.93 and 5.39 mV with the whole removal on D (whole CI run of revision b476dfb). With the fault the row reads 13.0 to 15.2 mV, and signoff caught it.
    * - R3-5
      - The supplies were 0.2 um wires with 130 to 153 Ohm along the VSS trunk, and no row saw the drop.
      - major
      - TopMetal1 straps of 2 um over every tap strip, bars of vias down to the strips, and a TopMetal2 mesh that joins VDD and VSS across the core.
-     - Bench drawn, row supply_drop (0.2 mV at VCTRL 0.9 V, with the corner's sheet set of the kit). 0.087, 0.145 and 0.046 mV with the typ, wcs and bcs sheet sets in that run. The drawn bench's own tests (tests/drawn_test.py) check a strap of known squares and the worst-source search.
+     - Bench drawn, row supply_drop (0.2 mV at VCTRL 0.9 V, with the corner's sheet set of the kit). 0.087, 0.144 and 0.047 mV with the typ, wcs and bcs sheet sets in that run. The drawn bench's own tests (tests/drawn_test.py) check a strap of known squares and the worst-source search.
    * - R3-6
      - Magic's extraction gives no n-well junction, so the follower wells on IN and the copy wells on C were missing from every extracted run.
      - major
@@ -242,12 +242,12 @@ The landed design was read again as a designer would: the drawn core's GDS and l
      - No substrate tie lay within the top 73 um of the core.
      - minor
      - Three tie rows through the rectifier array.
-     - layout/rules.py LU.b and the kit's DRC on the redrawn core. LU.b worst 6.68 um against 20 um and zero DRC markers in that run; the tie-strip fault (all strips of the NMOS unit array removed) fails LU.b at 128.6 um.
+     - layout/rules.py LU.b and the kit's DRC on the redrawn core. LU.b worst 6.68 um against 20 um and zero DRC markers in that run; the tie-strip fault (all strips of the NMOS unit array removed) fails LU.b at 147.2 um.
    * - R3-8
      - The output mirror's diode-side cascodes were in triode at ff_hot, and the starved inverter's source at ss_cold.
      - minor
      - The diode-side cascodes and the output switches take a line VCT that follows the diode node one NMOS follower Vgs down, so diode and output units sit at matched Vsd. The inverter runs at 3 uA with a 2 um XMin, because one more XMsp unit would only deepen its triode.
-     - Bench op (signoff/copies.toml) prints margin_mirror_mv and margin_starve_mv at every corner. In that run (signoff/copies.toml, schematic) margin_mirror_mv is +16, +56 and -35 mV and margin_starve_mv +200, +15 and +401 mV at tt, ss_cold and ff_hot. At ff_hot the diode's Vsg at 0.5 uA a unit is below the two saturation voltages together, which no unit W/L within the ss_cold headroom closes, and the datasheet lists it.
+     - Bench op (signoff/copies.toml) prints margin_mirror_mv and margin_starve_mv at every corner. In that run (signoff/copies.toml, schematic) margin_mirror_mv is +16, +56 and -36 mV and margin_starve_mv +200, +15 and +401 mV at tt, ss_cold and ff_hot. At ff_hot the diode's Vsg at 0.5 uA a unit is below the two saturation voltages together, which no unit W/L within the ss_cold headroom closes, and the datasheet lists it.
    * - R3-9
      - The logic bench's model decoded RNG itself, so a decoder that drove the wrong legs with the right code passed.
      - minor

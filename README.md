@@ -14,62 +14,62 @@ BP[1:0] -> breakpoint legs into vtoi
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` of revision b476dfb on a fresh clone with an empty HOME, and its last column names the view. The extracted core is the drawn core's netlist (capacitance only, with the well junctions measured on the drawing) in the whole generator, whose other blocks are schematics with estimated wire loads.
+Every figure below comes from the whole `.ci/run` of revision c39c16c on a fresh clone with an empty HOME, and its last column names the view. The extracted core is the drawn core's netlist (capacitance only, with the well junctions measured on the drawing) in the whole generator, whose other blocks are schematics with estimated wire loads.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.241 | 0.285 | 0.294 | extracted core |
-| linearity stretch goal (dB) | at most 0.5 | 0.241 | 0.285 | 0.294 | extracted core |
+| linearity (dB) | at most 0.8 | 0.239 | 0.283 | 0.168 | extracted core |
+| linearity stretch goal (dB) | at most 0.5 | 0.239 | 0.283 | 0.168 | extracted core |
 | monotonic | 1 | 1 | 1 | 1 | extracted core |
-| span (dB) | 26 to 34 | 29.79 | 30.03 | 28.17 | extracted core |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.61 |  |  | extracted core |
-| ramp linearity (dB) | at most 0.8 | 0.305 | 0.392 | 0.502 | extracted core |
-| supply ripple (%) | at most 5 | 3.19 | 3.67 | 3.02 | extracted core |
-| supply ripple stretch goal (%) | at most 2 | 3.19 | 3.67 | 3.02 | extracted core |
-| settling, 0.1 to 0.9 V (ns) | at most 500 | 463 | 495 | 433 | extracted core |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.692 |  |  | extracted core |
-| power, IOUT excluded (uA) | at most 300, tt | 106.4 |  |  | extracted core |
-| start-up (us) | at most 10 | 2.79 | 3.95 | 1.83 | extracted core |
+| span (dB) | 26 to 34 | 29.87 | 30.08 | 28.68 | extracted core |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.55 |  |  | extracted core |
+| ramp linearity (dB) | at most 0.8 | 0.305 | 0.391 | 0.350 | extracted core |
+| supply ripple (%) | at most 5 | 2.61 | 3.03 | 2.46 | extracted core |
+| supply ripple stretch goal (%) | at most 2 | 2.61 | 3.03 | 2.46 | extracted core |
+| settling, 0.1 to 0.9 V (ns) | at most 500 | 329 | 370 | 297 | extracted core |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.968 |  |  | extracted core |
+| power, IOUT excluded (uA) | at most 300, tt | 106.3 |  |  | extracted core |
+| start-up (us) | at most 10 | 2.89 | 4.03 | 1.95 | extracted core |
 | vtoi loop phase margin (deg) | at least 45 | 72.7 | 76.7 | 63.9 | extracted core |
 | iref loop phase margin (deg) | at least 45 | 83.7 | 77.0 | 82.2 | extracted core |
-| summer loop phase margin (deg) | at least 45 | 88.0 | 88.2 | 88.5 | extracted core |
-| fold loop phase margin (deg) | at least 45 | 56.2 | 54.7 | 58.3 | extracted core |
-| rectifier loop phase margin (deg) | at least 45 | 56.2 | 56.3 | 54.3 | extracted core |
-| model agreement (dB) | at most 0.3, tt | 0.095 |  |  | model against extracted core |
+| summer loop phase margin (deg) | at least 45 | 88.0 | 88.2 | 88.4 | extracted core |
+| fold loop phase margin (deg) | at least 45 | 51.1 | 49.5 | 53.0 | extracted core |
+| rectifier loop phase margin (deg) | at least 45 | 56.5 | 56.4 | 54.4 | extracted core |
+| model agreement (dB) | at most 0.3, tt | 0.056 |  |  | model against extracted core |
 | logic bench failures | 0 | 0 |  |  | logic |
 | logic outputs unknown after reset | 0 | 0 |  |  | logic |
 | flow violations | 0 | 0 |  |  | flow |
 | flow slack, slow corner (ns) | at least 0 | 4.36 |  |  | flow |
 | flow slack, fast corner (ns) | at least 0 | 4.14 |  |  | flow |
-| core linearity (dB) | at most 0.8 | 0.241 | 0.285 | 0.294 | extracted core |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.339 | 0.379 | 0.278 | extracted core |
+| core linearity (dB) | at most 0.8 | 0.239 | 0.283 | 0.168 | extracted core |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.337 | 0.377 | 0.276 | extracted core |
 | monotonic at BP = 11 | 1 | 1 | 1 | 1 | extracted core |
-| smallest step (nA) | at least 10 | 55.3 | 52.0 | 51.8 | extracted core |
-| settling, 0.9 to 0.1 V (ns) | at most 500 | 1184 | 1221 | 959 | extracted core |
-| settling, 0.5 to 0.1 V (ns) | at most 500 | 1117 | 1144 | 935 | extracted core |
-| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.903 |  |  | extracted core |
+| smallest step (nA) | at least 10 | 56.9 | 52.7 | 54.1 | extracted core |
+| settling, 0.9 to 0.1 V (ns) | at most 500 | 1200 | 1239 | 1021 | extracted core |
+| settling, 0.5 to 0.1 V (ns) | at most 500 | 1132 | 1163 | 991 | extracted core |
+| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.968 |  |  | extracted core |
 | VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 | extracted core |
 | iref loop at ff, 1.32 V, -20 C (deg) | at least 45 |  |  | 90.2 | extracted core |
-| range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9962 | extracted core |
+| range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9959 | extracted core |
 | range x2 at 0.9 V | 1.96 to 2.04 | 1.9996 | 1.9995 | 1.9991 | extracted core |
-| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5019 | extracted core |
+| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5020 | extracted core |
 | range x1/2 at 0.9 V | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5002 | extracted core |
-| range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2529 | extracted core |
+| range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2531 | extracted core |
 | range x1/4 at 0.9 V | 0.245 to 0.255 | 0.2501 | 0.2501 | 0.2502 | extracted core |
 | knee shift at BP = 01 (mV) | 3.1 to 5.2 | 4.22 | 4.21 | 4.23 | extracted core |
 | knee shift at BP = 10 (mV) | 6.3 to 10.4 | 8.44 | 8.42 | 8.46 | extracted core |
 | knee shift at BP = 11 (mV) | 9.4 to 15.6 | 12.66 | 12.63 | 12.69 | extracted core |
-| weights against their design ratios (%) | at most 2 | 0.70 | 3.02 | 11.22 | model bench, extracted core |
-| knees against their design voltages (mV) | at most 5 | 4.94 | 3.93 | 5.39 | model bench, extracted core |
+| weights against their design ratios (%) | at most 2 | 0.80 | 2.96 | 9.64 | model bench, extracted core |
+| knees against their design voltages (mV) | at most 5 | 4.22 | 3.69 | 4.23 | model bench, extracted core |
 | centroid of a matched group off its array centre (um) | at most 1 | 6.75 | 6.75 | 6.75 | layout |
-| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.087 | 0.145 | 0.046 | layout |
+| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.087 | 0.144 | 0.047 | layout |
 | replica accuracy (%) | at most 0.5 | 0.18 | 0.16 | 0.32 | schematic |
-| every copy of I_U against its units (%) | at most 3 | 0.44 | 0.53 | 2.35 | schematic |
-| idle diode voltage (mV) | at most 50 | 27.1 | 23.9 | 34.5 | schematic |
-| idle segments' leak into S (nA) | at most 300 | 6.2 | 0.1 | 237.8 | schematic |
-| turn-down copy against Mt (%) | at most 3 | 0.86 | 0.89 | 0.90 | schematic (op bench) |
+| every copy of I_U against its units (%) | at most 3 | 0.67 | 0.53 | 2.62 | schematic |
+| idle diode voltage (mV) | at most 50 | 9.2 | 7.8 | 12.0 | schematic |
+| idle segments' leak into S (nA) | at most 300 | 3.5 | 0.04 | 133.0 | schematic |
+| turn-down copy against Mt (%) | at most 3 | 1.22 | 1.26 | 1.24 | schematic (op bench) |
 
-The rows down to core linearity are the specification's, and the rest are the project's own. The verdicts were SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml and SIGNOFF PASS for signoff/copies.toml. Every row that missed stands in signoff/pending with its best figure and the attempts made: both falling steps, the weights and the knees away from tt, the centroid of the single weight diodes, and the supply ripple stretch goal. The planted faults that signoff could judge were caught: the missing tie strips by the LU.b measurement (128.6 um against 20 um), the fold sink cascode on VNU by core linearity (1.40 to 2.55 dB) and the swapped range code by the logic bench (56 failures). The short breakpoint leg (knee row 12.2 to 15.3 mV) and the missing weight leg (11.9 to 12.3%) move their rows in that run, but their rows already miss without them, so they stand in signoff/pending too. Over the 100 mismatch samples at tt the first knee had a sigma of 11.9 mV and midscale IOUT a sigma of 6.2% (`make plots` on that run).
+The rows down to core linearity are the specification's, and the rest are the project's own. The verdicts were SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml and SIGNOFF PASS for signoff/copies.toml. Every row that missed stands in signoff/pending with its best figure and the attempts made: both falling steps, the weights away from tt, the centroid of the single weight diodes and of segment 1's outputs, and the supply ripple stretch goal. The planted faults that signoff could judge were caught: the missing tie strips by the LU.b measurement (147.2 um against 20 um), the fold sink cascode on VNU by core linearity (1.44 to 2.57 dB), the short breakpoint leg by the knee row (13.0 to 15.2 mV) and the swapped range code by the logic bench (56 failures). The missing weight leg (11.9 to 12.6%) moves its row in that run, but the row already misses without it, so it stands in signoff/pending too. Over the 100 mismatch samples at tt the first knee had a sigma of 12.7 mV and midscale IOUT a sigma of 5.9% (`make plots` on that run).
 
 doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic, an earlier revision), and doc/model_sweep.md the model's law at every range and breakpoint code.
 
@@ -136,7 +136,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | flow | (command, no corners) cfg through the stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 | drawn | (command, signoff/core.toml) the drawn core's GDS: each matched device's centroid against its array's centre, and each supply's resistance from its pin to every unit's source through the drawn metal and vias with the corner's sheet set of the kit, loaded with the design currents at VCTRL 0.9 V | centroid_um, r_vdd_ohm, r_vss_ohm, drop_mv |
 
-On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision b476dfb took 41 min 44 s of wall time. `make signoff` runs the three configurations side by side, and signoff/cuneslope.toml sets the length: its benches took 35 min, with the ripple bench's 50 ps steps over 2 us, the 100 mismatch samples of the law, the model bench at every corner and the settle benches, and its faults another 5 min, two of which rebuild the layout and run the model bench at every corner. This is over the 30 minutes that CI aims at. The verdicts are SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml, and SIGNOFF PASS for signoff/copies.toml; the rows and faults that are open stand in signoff/pending.
+On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision c39c16c took 33 min 45 s of wall time. `make signoff` runs the three configurations side by side, and signoff/cuneslope.toml sets the length: its benches took 28 min 27 s, with the ripple bench's 50 ps steps over 2 us, the 100 mismatch samples of the law, the model bench at every corner and the settle benches, and its faults another 4 min 32 s, two of which rebuild the layout and run the model bench at every corner. This is over the 30 minutes that CI aims at. The verdicts are SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml, and SIGNOFF PASS for signoff/copies.toml; the rows and faults that are open stand in signoff/pending.
 
 ## Core layout
 
@@ -151,11 +151,11 @@ The rectifier array and the bank are drawn by layout/core.tcl, a Magic script th
 | pmisc | the fold gate bias diode XMbc |
 | nunit | every VNU or VNUR unit of the core (master diodes, breakpoint legs, removal legs, floor, the rectifiers' fold sinks) with its 0.3 um cascode finger above it, a common-centroid array |
 | mirror | the weight diodes and their output legs, a common-centroid array |
-| outlegs, inlegs, pinlegs | the cascodes whose drains are signal nets (removal legs on D_k and the floor on S, NMOS and PMOS breakpoint legs on IN_k), each device's fingers together |
+| outlegs, inlegs, pinlegs | the cascodes whose drains are signal nets (removal legs on D_k and C_k, the floor on S, NMOS and PMOS breakpoint legs on IN_k), each device's fingers together |
 | sink, follower, copy, supply, fold | the six rectifiers in columns, the followers Mp in wells on IN and the copy cascodes Mkc in wells on C |
 | ties1 to ties3 | substrate tie strips through the rectifier array |
 
-Each array deals its devices' units into mirrored pairs of slots about its centre, puts an odd unit in the centre slot where there is one, centres every tile in a slot of one size and lines every edge with dummies. The script prints each device's centroid offset, and the drawn bench reads the same offsets from the GDS. The weight diodes Md_k are single devices, so only one of them sits on the centre (see signoff/pending). A tile whose cascode moved to the rows above keeps a shorted dummy finger, so every tile is alike. The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three.
+Each array deals its devices' units into mirrored pairs of slots about its centre, puts an odd unit in the centre slot where there is one, centres every tile in a slot of one size and lines every edge with dummies. The script prints each device's centroid offset, and the drawn bench reads the same offsets from the GDS. The weight diodes Md_k are single devices, so only one of them sits on the centre, and the odd unit of segment 1's three output legs cannot take the centre that Md1 holds (see signoff/pending). A tile whose cascode moved to the rows above keeps a shorted dummy finger, so every tile is alike. The rectifiers stand in columns in the order 5 3 1 2 4 6, and the left three are the mirror image of the right three.
 
 A TopMetal1 strap of 2 um runs over every tap strip, tied down by bars of vias, and a TopMetal2 mesh joins the straps of VDD and VSS across the core. Each pin is taken up on Metal3 to a Metal4 track above its row, a Metal5 trunk joins the tracks of a net that reaches several rows, and the VDD trunk keeps 2.4 um from every signal trunk. The ports, C1 to C6 included, are labelled on their trunks. The script writes build/layout/wells.spice, the kit's n-well junction of every well on a signal net with its drawn area and perimeter, and circuits/wells.spice is that file as committed. Magic writes rppd without its pSD and EXTBlock layers, so layout/rppd_implant.py adds them to the GDS.
 
@@ -167,15 +167,15 @@ make layout-plot
 signoff run signoff/core.toml
 ```
 
-The figures below come from `signoff run signoff/core.toml` in the whole CI run of revision 65e3923, which checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and runs the law bench with the core's extracted netlist (capacitance only) in the whole generator.
+The figures below come from the whole CI run of revision c39c16c: `signoff run signoff/core.toml`, which checks DRC with the kit's KLayout deck and LVS with Magic and netgen and runs the law bench with the core's extracted netlist (capacitance only) in the whole generator, and `make rules`. The wiring capacitance is the sum of the capacitors in the core's extracted netlist, which `make coupling` writes, at the same revision.
 
 | figure | extracted core |
 |---|---|
-| size | 170.3 um by 378.0 um (64,379 um2) |
+| size | 152.7 um by 414.5 um (63,321 um2) |
 | DRC markers | 0 |
-| LVS | 579 devices and 23 ports match |
-| extracted wiring capacitance | 7351 fF |
-| linearity at tt, ss_cold, ff_hot (dB) | 0.227, 0.282, 0.267 |
+| LVS | 698 devices and 29 ports match |
+| extracted wiring capacitance | 6596 fF |
+| linearity at tt, ss_cold, ff_hot (dB) | 0.239, 0.283, 0.168 |
 | LU.b, worst distance to a substrate tie (layout/rules.py) | 6.68 um |
 
 The law bench is a DC sweep, so the extracted capacitance does not move its figures. The drawn junctions (every finger is its own instance, so no diffusion is shared) and the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt), move them slightly from the schematic's.

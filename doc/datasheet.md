@@ -77,7 +77,7 @@ The dB error is the deviation of 20 log10(IOUT) from its least-squares line betw
 
 ## Performance
 
-Every figure below comes from the whole CI run of revision b476dfb on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
+Every figure below comes from the whole CI run of revision c39c16c on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
 
 - extracted core: the whole generator with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics with estimated wire loads (signoff/cuneslope.toml and signoff/core.toml). The wells of the core's signal nets enter these runs as the kit's n-well junctions, with the areas and perimeters that the layout script measures on the drawing (circuits/wells.spice), because Magic's extraction of the kit gives none.
 - schematic: the core as a schematic, because the bench reads device currents inside it (signoff/copies.toml).
@@ -90,24 +90,24 @@ Rows down to core linearity are the specification's, and the rest are the projec
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.241 | 0.285 | 0.294 | extracted core |
-| linearity stretch goal (dB) | at most 0.5 | 0.241 | 0.285 | 0.294 | extracted core |
+| linearity (dB) | at most 0.8 | 0.239 | 0.283 | 0.168 | extracted core |
+| linearity stretch goal (dB) | at most 0.5 | 0.239 | 0.283 | 0.168 | extracted core |
 | monotonic | 1 | 1 | 1 | 1 | extracted core |
-| span (dB) | 26 to 34 | 29.79 | 30.03 | 28.17 | extracted core |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.61 |  |  | extracted core |
-| ramp linearity (dB) | at most 0.8 | 0.305 | 0.392 | 0.502 | extracted core |
-| supply ripple (%) | at most 5 | 3.19 | 3.67 | 3.02 | extracted core |
-| supply ripple stretch goal (%) | at most 2 | 3.19 | 3.67 | 3.02 | extracted core |
-| settling, 0.1 to 0.9 V (ns) | at most 500 | 463 | 495 | 433 | extracted core |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.692 |  |  | extracted core |
-| power, IOUT excluded (uA) | at most 300, tt | 106.4 |  |  | extracted core |
-| start-up (us) | at most 10 | 2.79 | 3.95 | 1.83 | extracted core |
+| span (dB) | 26 to 34 | 29.87 | 30.08 | 28.68 | extracted core |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.55 |  |  | extracted core |
+| ramp linearity (dB) | at most 0.8 | 0.305 | 0.391 | 0.350 | extracted core |
+| supply ripple (%) | at most 5 | 2.61 | 3.03 | 2.46 | extracted core |
+| supply ripple stretch goal (%) | at most 2 | 2.61 | 3.03 | 2.46 | extracted core |
+| settling, 0.1 to 0.9 V (ns) | at most 500 | 329 | 370 | 297 | extracted core |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.968 |  |  | extracted core |
+| power, IOUT excluded (uA) | at most 300, tt | 106.3 |  |  | extracted core |
+| start-up (us) | at most 10 | 2.89 | 4.03 | 1.95 | extracted core |
 | vtoi loop phase margin (deg) | at least 45 | 72.7 | 76.7 | 63.9 | extracted core |
 | iref loop phase margin (deg) | at least 45 | 83.7 | 77.0 | 82.2 | extracted core |
-| summer loop phase margin (deg) | at least 45 | 88.0 | 88.2 | 88.5 | extracted core |
-| fold loop phase margin (deg) | at least 45 | 56.2 | 54.7 | 58.3 | extracted core |
-| rectifier loop phase margin (deg) | at least 45 | 56.2 | 56.3 | 54.3 | extracted core |
-| model agreement (dB) | at most 0.3, tt | 0.095 |  |  | model against extracted core |
+| summer loop phase margin (deg) | at least 45 | 88.0 | 88.2 | 88.4 | extracted core |
+| fold loop phase margin (deg) | at least 45 | 51.1 | 49.5 | 53.0 | extracted core |
+| rectifier loop phase margin (deg) | at least 45 | 56.5 | 56.4 | 54.4 | extracted core |
+| model agreement (dB) | at most 0.3, tt | 0.056 |  |  | model against extracted core |
 | logic bench failures | 0 | 0 |  |  | logic |
 | logic outputs unknown after reset | 0 | 0 |  |  | logic |
 | flow violations | 0 | 0 |  |  | flow |
@@ -115,37 +115,37 @@ Rows down to core linearity are the specification's, and the rest are the projec
 | flow slack, fast corner (ns) | at least 0 | 4.14 |  |  | flow |
 | core DRC markers (kit's KLayout deck) | 0 | 0 |  |  | layout |
 | core LVS (Magic and netgen) | match | match |  |  | layout |
-| core linearity (dB) | at most 0.8 | 0.241 | 0.285 | 0.294 | extracted core |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.339 | 0.379 | 0.278 | extracted core |
+| core linearity (dB) | at most 0.8 | 0.239 | 0.283 | 0.168 | extracted core |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.337 | 0.377 | 0.276 | extracted core |
 | monotonic at BP = 11 | 1 | 1 | 1 | 1 | extracted core |
-| smallest step (nA) | at least 10 | 55.3 | 52.0 | 51.8 | extracted core |
-| settling, 0.9 to 0.1 V (ns) | at most 500 | 1184 | 1221 | 959 | extracted core |
-| settling, 0.5 to 0.1 V (ns) | at most 500 | 1117 | 1144 | 935 | extracted core |
-| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.903 |  |  | extracted core |
+| smallest step (nA) | at least 10 | 56.9 | 52.7 | 54.1 | extracted core |
+| settling, 0.9 to 0.1 V (ns) | at most 500 | 1200 | 1239 | 1021 | extracted core |
+| settling, 0.5 to 0.1 V (ns) | at most 500 | 1132 | 1163 | 991 | extracted core |
+| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.968 |  |  | extracted core |
 | VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 | extracted core |
 | iref loop at ff, 1.32 V, -20 C (deg) | at least 45 |  |  | 90.2 | extracted core |
-| range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9962 | extracted core |
+| range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9959 | extracted core |
 | range x2 at 0.9 V | 1.96 to 2.04 | 1.9996 | 1.9995 | 1.9991 | extracted core |
-| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5019 | extracted core |
+| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5020 | extracted core |
 | range x1/2 at 0.9 V | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5002 | extracted core |
-| range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2529 | extracted core |
+| range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2531 | extracted core |
 | range x1/4 at 0.9 V | 0.245 to 0.255 | 0.2501 | 0.2501 | 0.2502 | extracted core |
 | knee shift at BP = 01 (mV) | 3.1 to 5.2 | 4.22 | 4.21 | 4.23 | extracted core |
 | knee shift at BP = 10 (mV) | 6.3 to 10.4 | 8.44 | 8.42 | 8.46 | extracted core |
 | knee shift at BP = 11 (mV) | 9.4 to 15.6 | 12.66 | 12.63 | 12.69 | extracted core |
-| weights against their design ratios (%) | at most 2 | 0.70 | 3.02 | 11.22 | model bench, extracted core |
-| knees against their design voltages (mV) | at most 5 | 4.94 | 3.93 | 5.39 | model bench, extracted core |
+| weights against their design ratios (%) | at most 2 | 0.80 | 2.96 | 9.64 | model bench, extracted core |
+| knees against their design voltages (mV) | at most 5 | 4.22 | 3.69 | 4.23 | model bench, extracted core |
 | centroid of a matched group off its array centre (um) | at most 1 | 6.75 | 6.75 | 6.75 | layout |
-| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.087 | 0.145 | 0.046 | layout |
+| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.087 | 0.144 | 0.047 | layout |
 | replica accuracy (%) | at most 0.5 | 0.18 | 0.16 | 0.32 | schematic |
-| every copy of I_U against its units (%) | at most 3 | 0.44 | 0.53 | 2.35 | schematic |
-| idle diode voltage (mV) | at most 50 | 27.1 | 23.9 | 34.5 | schematic |
-| idle segments' leak into S (nA) | at most 300 | 6.2 | 0.1 | 237.8 | schematic |
-| turn-down copy against Mt (%) | at most 3 | 0.86 | 0.89 | 0.90 | schematic (op bench) |
+| every copy of I_U against its units (%) | at most 3 | 0.67 | 0.53 | 2.62 | schematic |
+| idle diode voltage (mV) | at most 50 | 9.2 | 7.8 | 12.0 | schematic |
+| idle segments' leak into S (nA) | at most 300 | 3.5 | 0.04 | 133.0 | schematic |
+| turn-down copy against Mt (%) | at most 3 | 1.22 | 1.26 | 1.24 | schematic (op bench) |
 
-In that run, signoff/cuneslope.toml and signoff/core.toml ended SIGNOFF OPEN and signoff/copies.toml SIGNOFF PASS, and `.ci/run` passed in 41 min 44 s on 8 cores. The rows that missed are listed under Limitations. The fold sink cascode on VNU (core linearity 1.40 to 2.55 dB), the missing tie strips (LU.b, 128.6 um) and the swapped range code (56 logic bench failures) were caught. The short breakpoint leg and the missing weight leg moved their rows (knee row 12.2 to 15.3 mV, weight row 11.9 to 12.3%), but those rows miss without them too, so signoff did not judge them.
+In that run, signoff/cuneslope.toml and signoff/core.toml ended SIGNOFF OPEN and signoff/copies.toml SIGNOFF PASS, and `.ci/run` passed in 33 min 45 s on 8 cores. The rows that missed are listed under Limitations. The fold sink cascode on VNU (core linearity 1.44 to 2.57 dB), the missing tie strips (LU.b, 147.2 um), the short breakpoint leg (knee row 13.0 to 15.2 mV) and the swapped range code (56 logic bench failures) were caught. The missing weight leg moved its row (11.9 to 12.6%), but that row misses without it too, so signoff did not judge it.
 
-Over the 100 mismatch samples of the matching row at tt, the first knee (law bench v1_v) has a mean of 78.3 mV and a sigma of 11.9 mV, and midscale IOUT a mean of 11.59 uA and a sigma of 0.72 uA (6.2%). The worst linearity of the 100 samples is 0.903 dB, and of the first 30 (the locked matching row) 0.692 dB.
+Over the 100 mismatch samples of the matching row at tt, the first knee (law bench v1_v) has a mean of 79.5 mV and a sigma of 12.7 mV, and midscale IOUT a mean of 11.55 uA and a sigma of 0.68 uA (5.9%). The worst linearity of the 100 samples is 0.968 dB, and it lies among the first 30 (the locked matching row). The mean of the 100 is 0.44 dB.
 
 Each block's shortest bench was run once outside CI at revision 85b3cbf, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row was met there except the midscale current, which is specified at tt only and reached 13.42 uA at ff, 1.08 V, 85 C. The circuits have changed since (the falling-step repairs, the output mirror's cascode line and the inverter), and the crossings were not run again at this revision.
 
@@ -153,15 +153,15 @@ Each block's shortest bench was run once outside CI at revision 85b3cbf, at five
 
 ![VCTRL ramp](ramp.png)
 
-The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 V in 20 us and falling back. Each half is fitted to its own line. The rising half trails the falling half just above each knee, by 7.3 to 29.0 mV over the three corners and most at knee 1, because each rectifier's gate must cross its dead zone before its follower conducts, and the output mirror's gate-line and IOUT capacitors delay the rising half at the bottom of the range. The worst half, the rising one at ff_hot, stays within 0.50 dB of its line.
+The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 V in 20 us and falling back. Each half is fitted to its own line. The rising half trails the falling half just above each knee, by 7.3 to 29.2 mV over the three corners and most at knee 1, because each rectifier's gate must cross its dead zone before its follower conducts, and the output mirror's gate-line and IOUT capacitors delay the rising half at the bottom of the range. The worst half, the rising one at ss_cold, stays within 0.39 dB of its line.
 
 ![Supply ripple](supply_ripple.png)
 
-A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 3.19% peak to peak at tt, 3.67% at ss_cold and 3.02% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations). The drawn core puts a current spike into S at each edge (Mrc's current moves 22 to 32% peak to peak), and the 10 pF on the output mirror's gate line integrates it, so the gate line's Vsg moves 2.7 to 3.1 mV.
+A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 2.61% peak to peak at tt, 3.03% at ss_cold and 2.46% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations). The drawn core puts a current spike into S at each edge (Mrc's current moves 18.5 to 26.5% peak to peak), and the 10 pF on the output mirror's gate line integrates it, so the gate line's Vsg moves 2.2 to 2.5 mV.
 
 ![Settling](settling.png)
 
-After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 463 ns at tt, 495 ns at ss_cold and 433 ns at ff_hot. The marker on each curve is the point where it enters the band for good. Steps down are slower, because they end at 2 uA, where the gate line's 10 pF and the 8 pF on IOUT make poles of about 170 and 140 ns: after a step from 0.9 to 0.1 V IOUT settles in 1184, 1221 and 959 ns, and after a step from 0.5 to 0.1 V in 1117, 1144 and 935 ns, at tt, ss_cold and ff_hot. Allow for that in your AGC loop's attack time.
+After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 329 ns at tt, 370 ns at ss_cold and 297 ns at ff_hot. The marker on each curve is the point where it enters the band for good. Steps down are slower, because they end at 2 uA, where the gate line's 10 pF and the 8 pF on IOUT make poles of about 170 and 140 ns: after a step from 0.9 to 0.1 V IOUT settles in 1200, 1239 and 1021 ns, and after a step from 0.5 to 0.1 V in 1132, 1163 and 991 ns, at tt, ss_cold and ff_hot. Allow for that in your AGC loop's attack time.
 
 ## Modes
 
@@ -174,7 +174,7 @@ RNG[1:0] selects the output range. The decoder (cfg) enables four, eight, two or
 | 10 | 2 | x1/2 |
 | 11 | 1 | x1/4 |
 
-Every row of the specification is judged at RNG = 00. In the codes bench the range ratios hold within 0.05% of their design values at tt and ss_cold, and within 1.16% at ff_hot, where x1/4 gives 0.2529 at 0.1 V.
+Every row of the specification is judged at RNG = 00. In the codes bench the range ratios hold within 0.05% of their design values at tt and ss_cold, and within 1.24% at ff_hot, where x1/4 gives 0.2531 at 0.1 V.
 
 BP[1:0] moves every breakpoint down together by injecting BP x I_U/32 into VX, so each step shifts the law 4.17 mV toward lower VCTRL (12.5 mV at BP = 11). The codes bench measures 4.21 to 4.23 mV a step and 12.63 to 12.69 mV at BP = 11. Shifts go down only, so the first knee never enters the range. BP = 11 keeps the law within 0.38 dB of its line at every corner. BP = 01 and 10 were run through the codes bench (knee shift at the midscale crossing) and through the model sweep, not through a transistor law sweep.
 
@@ -188,16 +188,16 @@ The model bench (`signoff sim signoff/cuneslope.toml model --corner CORNER`) mea
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| I_U (uA) | 1.994 | 1.824 | 2.196 |
+| I_U (uA) | 1.994 | 1.824 | 2.195 |
 | R_U (kOhm) | 66.85 | 72.94 | 61.05 |
-| FLOOR (uA) | 1.812 | 1.645 | 2.337 |
-| V_1 to V_6 (mV) | 78.4, 229.0, 362.5, 495.9, 629.3, 763.0 | 80.6, 229.6, 362.9, 496.3, 629.7, 762.7 | 79.4, 237.6, 372.1, 503.3, 633.3, 763.1 |
-| worst knee against its design voltage (mV) | 4.94 | 3.93 | 5.39 (knee 3 high) |
-| W_1 to W_6 | 3.115, 2.426, 4.300, 7.710, 13.60, 24.10 | 3.134, 2.494, 4.351, 7.686, 13.52, 24.51 | 3.199, 2.576, 4.413, 7.582, 13.36, 21.50 |
-| worst weight against its design ratio (%) | 0.70 | 3.02 (W_2 high) | 11.22 (W_6 low) |
-| model against the circuit (dB) | 0.095 | 0.054 | 0.281 |
+| FLOOR (uA) | 1.807 | 1.645 | 2.190 |
+| V_1 to V_6 (mV) | 79.1, 229.5, 362.9, 496.3, 629.7, 763.4 | 81.2, 230.1, 363.3, 496.7, 630.0, 763.0 | 79.1, 235.7, 369.9, 501.7, 633.0, 764.3 |
+| worst knee against its design voltage (mV) | 4.22 (knee 1 low) | 3.69 (knee 6 low) | 4.23 (knee 1 low) |
+| W_1 to W_6 | 3.122, 2.418, 4.302, 7.718, 13.62, 24.16 | 3.142, 2.493, 4.355, 7.691, 13.53, 24.55 | 3.174, 2.506, 4.358, 7.590, 13.38, 21.89 |
+| worst weight against its design ratio (%) | 0.80 (W_4 high) | 2.96 (W_2 high) | 9.64 (W_6 low) |
+| model against the circuit (dB) | 0.056 | 0.035 | 0.238 |
 
-Every column comes from the run named under Performance, with the core extracted. The specification holds the model's agreement at tt only, and the project's own weight and knee rows run at every corner. At ff_hot the knees are rounded (see Limitations), so the model, whose knees are sharp, departs from the circuit by 0.281 dB there even with that corner's own parameters.
+Every column comes from the run named under Performance, with the core extracted. The specification holds the model's agreement at tt only, and the project's own weight and knee rows run at every corner. At ff_hot the knees are rounded (see Limitations), so the model, whose knees are sharp, departs from the circuit by 0.238 dB there even with that corner's own parameters.
 
 The model sweep (`make model-sweep`) runs the model with the tt parameters at every range and breakpoint code in 1 mV steps. Its record, "Model sweep", was made at revision 7aadfb6 and gives 0.260 dB at BP = 00 and 0.359 dB at BP = 11, with every one of the 16 codes monotonic and within 0.8 dB. These are model figures, not transistor figures.
 
@@ -221,7 +221,7 @@ The logic bench runs a self-checking testbench of the decoder and the model, wit
 
 You should drive VREF and IBIAS from sources at least as quiet as the testbench's (VREF through 1 kOhm, IBIAS from a 10 uA source with 10 MOhm and 1 pF across it). The supply ripple figures assume the 50 mVpp square on VDD alone, with VREF, IBIAS and VCTRL held.
 
-**IOUT capacitor and route coupling.** Every capacitance from IOUT to VDD turns the supply ripple into IOUT ripple, and the 8 pF on IOUT is sized against it. The output mirror is not drawn, so neither its own coupling nor that of your IOUT route can be extracted. The ripple bench takes the coupling as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every figure of this datasheet. With 4 pF on IOUT, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, about 0.19% for each 10 fF. The 8 pF now on IOUT should about halve that slope, which was not run. With the core extracted, the run named under Performance gives 3.67% at ss_cold, 1.33% under the 5% row, so keep the coupling of the output mirror's wiring and your route to VDD well under 50 fF. A larger IOUT capacitor would slow the settling at the bottom of the range further, where the load's 1/gm is largest.
+**IOUT capacitor and route coupling.** Every capacitance from IOUT to VDD turns the supply ripple into IOUT ripple, and the 8 pF on IOUT is sized against it. The output mirror is not drawn, so neither its own coupling nor that of your IOUT route can be extracted. The ripple bench takes the coupling as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every figure of this datasheet. With 4 pF on IOUT, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, about 0.19% for each 10 fF. The 8 pF now on IOUT should about halve that slope, which was not run. With the core extracted, the run named under Performance gives 3.03% at ss_cold, 1.97% under the 5% row, so keep the coupling of the output mirror's wiring and your route to VDD well under 50 fF. A larger IOUT capacitor would slow the settling at the bottom of the range further, where the load's 1/gm is largest.
 
 **Control voltage.** The converter's resistor takes its current straight from VCTRL, so your driver must source up to 7.5 uA at 0.9 V and sink up to 4.5 uA at 0.1 V. Every figure was taken with VCTRL driven through 1 kOhm with 10 ns edges.
 
@@ -229,7 +229,7 @@ You should drive VREF and IBIAS from sources at least as quiet as the testbench'
 
 ![Core layout](core_layout.png)
 
-The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators, with every size and count read from the netlist. As drawn by `make layout` in the run named under Performance, it measures 152.7 um by 392.0 um, and signoff/core.toml reports 59,885 um2, of which the device cells take 30.5%. The bank stands in three common-centroid arrays with dummies at every edge: the NMOS units with their cascode fingers, the PMOS units, and the weight mirror. Every matched group lies within 0.18 um of its array's centre except the weight diodes, single devices of which only one can sit on the centre (6.75 um at worst, see Limitations). The cascodes whose drains are signal nets stand in compact rows between the weight mirror and the rectifiers, which keeps the diode nets at 51 to 156 fF and the rectifier inputs at 40 to 65 fF of wiring. A TopMetal1 strap over every tap strip and a TopMetal2 mesh carry VDD and VSS, and the drawn bench computes 0.087, 0.145 and 0.046 mV of drop at VCTRL 0.9 V with the kit's typ, wcs and bcs sheet sets. The rectifier array is mirrored about its centre and has three substrate tie rows through it. The extraction holds 6.30 pF of wiring capacitance and no resistance.
+The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators, with every size and count read from the netlist. As drawn by `make layout` in the run named under Performance, it measures 152.7 um by 414.5 um, and signoff/core.toml reports 63,321 um2, of which the device cells take 28.9%. The bank stands in three common-centroid arrays with dummies at every edge: the NMOS units with their cascode fingers, the PMOS units, and the weight mirror. Every matched device lies within 0.19 um of its array's centre except the weight diodes, single devices of which only one can sit on the centre (6.75 um at worst, see Limitations), and segment 1's three output legs (2.26 um), whose odd unit cannot take the centre that its diode holds. The cascodes whose drains are signal nets stand in compact rows between the weight mirror and the rectifiers, which keeps the diode nets at 43 to 130 fF and the rectifier inputs at 39 to 71 fF of wiring (the extracted netlist that `make coupling` writes at the same revision). A TopMetal1 strap over every tap strip and a TopMetal2 mesh carry VDD and VSS, and the drawn bench computes 0.087, 0.144 and 0.047 mV of drop at VCTRL 0.9 V with the kit's typ, wcs and bcs sheet sets. The rectifier array is mirrored about its centre and has three substrate tie rows through it. The extraction holds 6.60 pF of wiring capacitance and no resistance.
 
 Magic's extraction of the kit gives no n-well junction, so the layout script measures every well on a signal net (the follower wells on IN1 to IN6, 98.9 um2 each, and the copy wells on C1 to C4, 66.2 um2, and on C5 and C6, 199 um2, which hold four copies) and writes the kit's ddnwpsub junction for each into circuits/wells.spice. The level above the core instantiates them, so every figure of this datasheet, on the schematic and with the core extracted, includes the junctions. signoff/core.toml checks that the committed file equals the one written from the drawing. The other blocks are not drawn yet.
 
@@ -237,15 +237,14 @@ Magic's extraction of the kit gives no n-well junction, so the layout script mea
 
 The following stand open in this revision, each in signoff/pending with its figures and the attempts made.
 
-- The falling steps miss 500 ns: IOUT takes 1184, 1221 and 959 ns to settle after VCTRL falls from 0.9 to 0.1 V, and 1117, 1144 and 935 ns after a step from 0.5 to 0.1 V, at tt, ss_cold and ff_hot. Both end at 2 uA, where the 10 pF of the output mirror's gate line and the 8 pF on IOUT make their slowest poles, and the supply ripple row does not allow less with the core as drawn. With 3 pF and 4 pF the falling step took 486, 648 and 512 ns (Design notes, Falling steps three times the rising one, Supply ripple through the redrawn core).
-- The weights hold their design ratios at tt only (0.70%), because the weight mirror's diodes are single devices whose widths were set from simulated segment slopes at tt. The model bench gives 3.02% at ss_cold, where the diodes and their outputs sit at different drain voltages, and 11.22% at ff_hot, where the removal legs leave saturation before each weight diode conducts and so round every knee. Three unit-ratio weight mirrors and three removal repairs were tried and not kept (Design notes, Weight mirror as unit ratios, Removal legs short of 2 I_Q at ff_hot).
-- For the same reason the knee row misses at ff_hot (5.39 mV against 5 mV), and the planted faults aimed at the weight and knee rows cannot be judged, because their rows already miss without them.
+- The falling steps miss 500 ns: IOUT takes 1200, 1239 and 1021 ns to settle after VCTRL falls from 0.9 to 0.1 V, and 1132, 1163 and 991 ns after a step from 0.5 to 0.1 V, at tt, ss_cold and ff_hot. Both end at 2 uA, where the 10 pF of the output mirror's gate line and the 8 pF on IOUT make their slowest poles, and the supply ripple row does not allow less with the core as drawn. With 3 pF and 4 pF the falling step took 486, 648 and 512 ns at an earlier revision (Design notes, Falling steps three times the rising one, Supply ripple through the redrawn core).
+- The weights hold their design ratios at tt only (0.80%), because the weight mirror's diodes are single devices whose widths were set from simulated segment slopes at tt. The model bench gives 2.96% at ss_cold, where the diodes and their outputs sit at different drain voltages, and 9.64% at ff_hot (W_6 low), where the removal legs on D leave saturation before each weight diode conducts and so round the knees. Three unit-ratio weight mirrors and three removal repairs were tried and not kept, and a fourth, the removal split between the copy's drain and D, was kept: it brought the knee row within 5 mV at every corner, but the weights at ff_hot only from 11.22% to 9.64% (Design notes, Weight mirror as unit ratios, Removal legs short of 2 I_Q at ff_hot, Removal split between the copy's drain and D). The planted fault aimed at the weight row cannot be judged, because the row already misses without it.
 - The weight diodes are single devices, so only one of them sits on the centre of the weight mirror array, and the centroid row reads 6.75 um (Md6).
-- The stretch goal of the supply ripple row (2%) is missed: 3.19%, 3.67% and 3.02% at tt, ss_cold and ff_hot with the core extracted.
-- At ff_hot and VCTRL 0.1 V the idle segments leak 238 nA into S against the 300 nA row (schematic), and IOUT is 2.69 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
-- At ff_hot the copies of I_U run up to 2.35% off their unit counts (schematic) against the 3% row. The cascode fingers move their sources with the drain voltage (Design notes, Cascode drift at ff_hot).
-- At ff_hot and VCTRL 0.1 V the output mirror's diode-side cascodes stay 35 mV inside triode (op bench, schematic), because the diode's Vsg at 0.5 uA a unit is smaller than the two saturation voltages together. The diode and output units still sit at matched Vsd.
-- The absolute level of IOUT moves with the corner. Midscale IOUT is 11.61 uA at tt, 10.65 uA at ss_cold and 13.25 uA at ff_hot (extracted core), and the specification holds it only at tt.
+- The stretch goal of the supply ripple row (2%) is missed: 2.61%, 3.03% and 2.46% at tt, ss_cold and ff_hot with the core extracted.
+- At ff_hot and VCTRL 0.1 V the idle segments leak 133 nA into S against the 300 nA row (schematic), and IOUT is 2.53 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
+- At ff_hot the copies of I_U run up to 2.62% off their unit counts (schematic, the removal legs on C) against the 3% row. The cascode fingers move their sources with the drain voltage (Design notes, Cascode drift at ff_hot).
+- At ff_hot and VCTRL 0.1 V the output mirror's diode-side cascodes stay 36 mV inside triode (op bench, schematic), because the diode's Vsg at 0.5 uA a unit is smaller than the two saturation voltages together. The diode and output units still sit at matched Vsd.
+- The absolute level of IOUT moves with the corner. Midscale IOUT is 11.55 uA at tt, 10.62 uA at ss_cold and 12.99 uA at ff_hot (extracted core), and the specification holds it only at tt.
 - Only the core is drawn. The converter, reference, bias, summer, output mirror and decoder are simulated as schematics with estimated wire loads, so their coupling to IOUT and the IOUT compliance are not measured (see Integration).
 
 ## Changes from the original architecture
@@ -255,12 +254,12 @@ The specification describes the rectifier's NMOS follower landing on a folded no
 | change | reason | record |
 |---|---|---|
 | The fold is a flipped voltage follower. Mc (gate VBC) carries I_Q = I_U/4 into a sink, its drain T drives Mt, which feeds F, and a PMOS copy of Mt, cascoded on VBC, turns the rectified current down into the bank. Each bank diode first loses I_Q through a removal leg matched to the fold's sink. | A fold with a fixed bias delivers the complement of the rectified current, and cancelling a pedestal of about 62 uA at a 2 uA floor fails the linearity and matching rows. Removing I_Q per fold, before the weights, leaves only the rectified current in each diode. | cuneslope architecture, section Changes from the original architecture. Design review, DR-4 and DR-10. |
-| The removal legs sink 2 I_Q and are cascoded like the fold's sink, and every breakpoint leg carries the same excess. | Uncascoded legs at the idle diode voltage sank only 0.83 to 0.90 I_Q, so the idle segments leaked 2.7 uA into S at ff_hot. With the excess, every idle diode sits below 35 mV and the knees stay at their design voltages. | Design review, LR-1. Design notes, Idle removal lost its excess. |
+| The removal legs sink 2 I_Q and are cascoded like the fold's sink, and every breakpoint leg carries the same excess of I_Q. Of each leg, 3 I_Q/4 leaves at the turn-down copy's drain C and 5 I_Q/4 at the bank diode D. | Uncascoded legs at the idle diode voltage sank only 0.83 to 0.90 I_Q, so the idle segments leaked 2.7 uA into S at ff_hot. With the excess, every idle diode sits low and the knees stay at their design voltages. The stack on D leaves saturation below about 0.2 V at ff_hot, where a weight diode already conducts, and its shortfall rounds the knees; at C, about 0.9 V up, the leg stays saturated, so taking part of I_Q there cuts that rounding. | Design review, LR-1 and R3-4. Design notes, Idle removal lost its excess, Removal split between the copy's drain and D. |
 | Each rectifier receives a quarter of the input current, from six cascoded quarter-scale replicas in the converter, with I_Q = I_U/4 and the weights four times larger. | The followers stay below 3.1 uA, so the dead zone is crossed quickly, and the fold runs about 8:1 over I_Q at its peak instead of 49:1, where its loop had 18 degrees of margin. | Design review, DR-5 and DR-6. |
 | The first knee sits at 0.0833 V, below the range, and the floor is cut to 0.903 I_U. | The law rises from the first step at 0.1 V. With the knee on 0.1 V, a short leg or a shifted knee left the first steps flat and failed the monotonic row. | Design review, DR-2. |
 | The inverter is current-starved at 3 uA (XMsp on VBP and XMsn on VBN), with XMip 16 um by 0.5 um and XMin 2 um by 1 um. | The starving current sets the slew of G and the idle current. XMsp must stay saturated at 1.08 V, also when G swings to either end, because in triode it lets the inverter's trip point, and so every rectifier input, follow VDD. | Design notes, Inverter not starved at ss_cold, Inverter source in triode at the ends of the range. |
 | IOUT carries 8 pF to VSS, the output mirror's gate line 10 pF to VDD, and the output cascodes' wells sit on their sources. | Supply ripple. 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple, and 1 mV on the gate line moves IOUT by 2.8%. With the redrawn core and 3 pF on the gate line the ripple reached 10% at ss_cold, so the gate line keeps 10 pF and IOUT has 8 pF, at the cost of the falling steps, which end at 2 uA where both poles are slowest. | Design review, DR-8, DR-9, LR-5 and R3-1. Design notes, Supply ripple over 2%, Falling steps three times the rising one, Supply ripple through the redrawn core. |
-| The VNC stack runs at I_U, the removal units of segments 2 to 6 take their own gate line VNUR from its own I_U diode, and R_U is split in two halves with 1 pF at the middle. | A falling step turns segments off, whose removal cascodes kick VNC and whose removal units kick VNU; both lines moved every copy of I_U for hundreds of ns. A 10 ns VCTRL edge made the converter's amplifier slew, and VX rang by 0.12 V. | Design review, R3-1. Design notes, Falling steps three times the rising one. |
+| The VNC stack runs at I_U, the removal units on D of segments 2 to 6 take their own gate line VNUR from its own I_U diode, and R_U is split in two halves with 1 pF at the middle. | A falling step turns segments off, whose removal cascodes kick VNC and whose removal units kick VNU; both lines moved every copy of I_U for hundreds of ns. A 10 ns VCTRL edge made the converter's amplifier slew, and VX rang by 0.12 V. | Design review, R3-1. Design notes, Falling steps three times the rising one. |
 | The output mirror's diode-side cascodes and its output switches take a line VCT that follows the diode node one NMOS follower Vgs down, instead of VCP. | With VCP fixed against VDD, the diode-side cascodes sat in triode at ff_hot, and diode and output units saw different Vsd. | Design review, R3-8. Design notes, Output mirror cascodes in triode at ff_hot. |
 | The copy well net C of each rectifier is a port of the core (C1 to C6), and the level above adds the kit's n-well junctions of the follower and copy wells. | Magic's extraction of the kit gives no well junction, so these wells were missing from every extracted run. | Design review, R3-6. |
 | The breakpoint legs are I_U/32 and I_U/16 (4.17 mV a step, 12.5 mV in all) instead of I_U/8 and I_U/4 (16.7 mV a step, 50 mV). | At BP = 11 the larger step stretched the last chord so far that the ideal law alone deviated 0.66 dB from its line. | Design review, R2-1. Design notes, Breakpoint code step. |
@@ -271,7 +270,7 @@ The specification describes the rectifier's NMOS follower landing on a folded no
 | The converter loop is compensated into the lower node of its GN sink, the reference loop lost its Miller capacitor to GN and gained 1 pF from VPU to VDD, and the PMOS follower Mp is 32 um by 0.25 um. | The old compensation carried VDD into VX and VPU, and Mp's gate-to-well charge made the rising ramp lag each knee. | Design review, LR-4 and LR-5. Design notes, Supply ripple through the compensation, Rising ramp late at every knee. |
 | The reference loop has a 4 pF, 2 kOhm Miller network to GP and an R-node zero of 33 kOhm and 15 pF. | With the unit-built master, the loop crossed between two poles with negative margin, and the crossings found 39.9 degrees at ff, 1.32 V, -20 C. | Design review, AR-4. Design notes, iref loop with the unit master, iref loop short at ff and cold. |
 | Segments 5 and 6 use four turn-down copies and a four-times removal leg, with their weights divided by four. | Segment 6's diode gets only 0.5 uA into about 1 pF, which the review put at about 600 ns to rise from off, against the 500 ns settling row. | Design review, R2-2. Design notes, Settling 285 ns, segment 6 slow. |
-| The turn-down copy's cascode XMkc is four times Mc's W/L at half its length (16 um by 0.5 um a copy), in an n-well of its own on node C and in a row of its own in the drawn core, and the weight mirror's diodes were rescaled to the repaired copy. | A copy of Mc on VBC held C on F only at idle. The copy carries up to nine times I_Q, so at ff_hot and VCTRL 0.9 V the copy of segment 1 sat at 0.16 V of Vsd against Mt's 0.25 V and ran 10.4% below Mt. The wider cascode in the VDD well coupled VDD onto the bank diodes through its drain junction and raised the schematic's ripple at ss_cold from 1.88% to 2.20%. In its own well on C the copy runs within 0.90% of Mt at every corner (turn_down_copy row), and the schematic's ripple at ss_cold is 1.92%. | Design notes, Turn-down copy low at the top of its segment, Weights high after the copy repair. |
+| The turn-down copy's cascode XMkc is four times Mc's W/L at half its length (16 um by 0.5 um a copy), in an n-well of its own on node C and in a row of its own in the drawn core, and the weight mirror's diodes were rescaled to the repaired copy. | A copy of Mc on VBC held C on F only at idle. The copy carries up to nine times I_Q, so at ff_hot and VCTRL 0.9 V the copy of segment 1 sat at 0.16 V of Vsd against Mt's 0.25 V and ran 10.4% below Mt. The wider cascode in the VDD well coupled VDD onto the bank diodes through its drain junction and raised the schematic's ripple at ss_cold from 1.88% to 2.20%. In its own well on C the copy ran within 0.90% of Mt at every corner (turn_down_copy row), and the schematic's ripple at ss_cold was 1.92%. Since three quarters of the idle I_Q leave at C, the cascode carries only I_Q/4 at idle and sits lower, which gives the copy more Vsd there, and the copy runs within 1.26% of Mt (run named under Performance). | Design notes, Turn-down copy low at the top of its segment, Weights high after the copy repair. |
 
 ## References
 

@@ -102,6 +102,8 @@ None of these three was kept, because the falling step would miss its row with t
 
 The settling column is the settle bench's rising step on the schematic. The rising step is faster because D has less removal to overcome when a segment turns on. The 9 and 7 split left one odd unit of each leg off the centre of the NMOS array (1.01 um for Mr1 to Mr4 against the 1 um row) and drew the core at 64,805 um2, so the even split was kept: every removal group sits on the array's centre and the core is 63,321 um2 (`signoff run signoff/core.toml`). With the core extracted, `signoff sim signoff/cuneslope.toml model` gave knee_err_mv 4.22, 3.69 and 4.23 and w_err_pct 0.80, 2.96 and 9.64% at tt, ss_cold and ff_hot, and the settle bench 369.7 ns at ss_cold against 495.5 ns before. The replicas bench (schematic) puts the idle diodes at 9.2, 7.8 and 12.0 mV and the idle leak at 3.5 nA, 0.04 nA and 133 nA at ff_hot, against 238 nA before; the legs on C run 2.6% high at ff_hot, with the fold's sinks (2.35%), whose drains also sit high. The weights at ff_hot still miss, and the rest of that error is the removal left on D and the mirror (see Weight mirror as unit ratios).
 
+The whole CI run of revision c39c16c (core extracted) then gave knee_err_mv 4.22, 3.69 and 4.23, w_err_pct 0.80, 2.96 and 9.64% (W_6 low at ff_hot), and caught the short breakpoint leg at 13.0 to 15.2 mV, against 4.94, 3.93 and 5.39 mV, 0.70, 3.02 and 11.22% in the whole CI run of revision b476dfb. In the same pair of runs the rising step went from 463, 495 and 433 ns to 329, 370 and 297 ns, the supply ripple from 3.19, 3.67 and 3.02% to 2.61, 3.03 and 2.46%, and linearity at ff_hot from 0.294 to 0.168 dB. Three figures moved the other way, each still within its row: the fold loop's phase margin fell from 56.2, 54.7 and 58.3 to 51.1, 49.5 and 53.0 degrees (row 45 degrees), whose cause was not traced; the turn-down copy runs 1.22 to 1.26% above Mt against 0.86 to 0.90%, because its cascode carries only I_Q/4 at idle and gives the copy more Vsd there; and the worst of the 100 mismatch samples at tt is 0.968 dB against 0.903 dB, with a mean of 0.44 dB against 0.42 dB.
+
 **Inverter source in triode at the ends of the range.** XMsp is saturated only while the pull-down draws its full current. When a rectifier is driven hard, G must reach 0.74 to 0.80 V or 0.06 V, and with 4 uA and a 1 um XMin, IN rose about 50 mV above the trip point, so XMsp sat 33 mV inside triode at ss_cold (op bench, schematic). A 4 um XMin gave +10 mV but lowered the trip point to 0.38 V, and the rectifier loop lost its DC gain at ss_cold. A 32 um XMip made the margin -91 mV. The inverter now runs at 3 uA (three VBP units) with a 2 um XMin: +199, +15 and +401 mV of margin at tt, ss_cold and ff_hot, with the rectifier loop at 55.9 degrees or more.
 
 ## Summer and output
@@ -140,7 +142,7 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 
 **Supply stacks of one cut.** The first mesh tied each TopMetal1 strap down through stacks of 0.6 um squares, which hold one cut a level, about 38 Ohm a stack at typ, and `layout/drawn.py` found 84.6 Ohm from the VSS pin to the worst source. Part of that was the measurement, which had counted the contact of a shorted dummy finger that carries no current. The strips now carry bars of vias two cuts high, the TopMetal2 mesh is 4 um wide with two cuts at each crossing, and each supply pin sits at the foot of its strap nearest the weight mirror, which draws most of the current. The drop at VCTRL 0.9 V fell from 0.28 mV to 0.09, 0.15 and 0.05 mV with the kit's typ, wcs and bcs sheet sets. A dense nodal solve of the 25,700-node network needed 10 GB, so the script solves it by sparse conjugate gradients.
 
-**Odd units far from the centre.** The first arrays put each device's odd unit in the free slot nearest the middle by slot index, which in raster order is the far end of a line, 66 um out, and tiles of unequal size were aligned by their corners, so the arrays were not symmetric in space. Odd units are now placed first, one in the centre slot where there is one and the rest in mirrored pairs nearest the centre, and every tile is centred in a slot of one size. Every matched group is then within 0.18 um of its array's centre, except the weight diodes Md_k, each a single device, of which only one can sit at the centre.
+**Odd units far from the centre.** The first arrays put each device's odd unit in the free slot nearest the middle by slot index, which in raster order is the far end of a line, 66 um out, and tiles of unequal size were aligned by their corners, so the arrays were not symmetric in space. Odd units are now placed first, one in the centre slot where there is one and the rest in mirrored pairs nearest the centre, and every tile is centred in a slot of one size. Every matched device is then within 0.19 um of its array's centre (drawn bench in the whole CI run of revision c39c16c), except the weight diodes Md_k, each a single device, of which only one can sit at the centre, and segment 1's three output legs Mo1 (2.26 um), whose odd unit cannot take the centre slot that Md1 holds. An earlier version of this note said 0.18 um for every group but the diodes and left Mo1 out; the drawn bench of revision b476dfb already gave 2.26 um for it.
 
 **VDD trunk beside signal trunks.** The VDD Metal5 trunk ran the full height of the core, and whichever signal trunk was routed 0.6 um beside it picked up 12 to 19 fF (18.97 fF on D1, 12.3 fF on S, `make coupling` on the extracted core). The VDD trunk now keeps 2.4 um from every signal trunk.
 
