@@ -104,7 +104,7 @@ The settling column is the settle bench's rising step on the schematic. The risi
 
 The whole CI run of revision c39c16c (core extracted) then gave knee_err_mv 4.22, 3.69 and 4.23, w_err_pct 0.80, 2.96 and 9.64% (W_6 low at ff_hot), and caught the short breakpoint leg at 13.0 to 15.2 mV, against 4.94, 3.93 and 5.39 mV, 0.70, 3.02 and 11.22% in the whole CI run of revision b476dfb. In the same pair of runs the rising step went from 463, 495 and 433 ns to 329, 370 and 297 ns, the supply ripple from 3.19, 3.67 and 3.02% to 2.61, 3.03 and 2.46%, and linearity at ff_hot from 0.294 to 0.168 dB. Three figures moved the other way, each still within its row: the fold loop's phase margin fell from 56.2, 54.7 and 58.3 to 51.1, 49.5 and 53.0 degrees (row 45 degrees), whose cause was not traced; the turn-down copy runs 1.22 to 1.26% above Mt against 0.86 to 0.90%, because its cascode carries only I_Q/4 at idle and gives the copy more Vsd there; and the worst of the 100 mismatch samples at tt is 0.968 dB against 0.903 dB, with a mean of 0.44 dB against 0.42 dB.
 
-**Operating point lost at ff, 1.32 V, -20 C.** With the removal split, `make crossings` found no operating point at that crossing: in the law, codes, loop and replicas benches ngspice's gmin stepping, source stepping and transient operating point all failed and left every node at NaN, while the power-up bench's transient start-up settled (2.26 us) and revision 26f1641 converged in the same codes bench. Each copy drain C_k now feeds a sink and is fed by the turn-down copy alone, which the stepping does not find. With the copy drains started near their working point, `.nodeset` at 0.95 V on C1 to C6 in lawgen, the law and codes benches converge there (0.213 dB, every code row met, `signoff sim benches/crossings.toml codes law --corner ff_cold_high --schematic --samples 0`), and the law bench with the core extracted gives the figures of the whole CI run of c39c16c to the last digit at tt, ss_cold and ff_hot. Raising gminsteps and srcsteps to 100 and itl1 to 500 did not help.
+**Operating point lost at ff, 1.32 V, -20 C.** With the removal split, `make crossings` found no operating point at that crossing: in the law, codes, loop and replicas benches ngspice's gmin stepping, source stepping and transient operating point all failed and left every node at NaN, while the power-up bench's transient start-up settled (2.26 us) and revision 26f1641 converged in the same codes bench. Each copy drain C_k now feeds a sink and is fed by the turn-down copy alone, which the stepping does not find. With the copy drains started near their working point, `.nodeset` at 0.95 V on C1 to C6 in lawgen, the law and codes benches converge there (0.213 dB, every code row met, `signoff sim benches/crossings.toml codes law --corner ff_cold_high --schematic --samples 0`), and the law bench with the core extracted gives the figures of the whole CI run of c39c16c to the last digit at tt, ss_cold and ff_hot. Raising gminsteps and srcsteps to 100 and itl1 to 500 did not help. The next crossing run then lost the operating point of the iref loop bench at ss, 1.32 V, -20 C (the iref_loop_fast_cold row, at the ss_hot_low crossing). There a nodeset of 1.07 V on the copy drains, or 0.95 V with the rectifier inputs at 0.42 V, converged, so lawgen also starts IN1 to IN6 at 0.42 V, near the inverters' trip point at every corner and supply: 90.1 degrees at that crossing, the law and codes benches at ff, 1.32 V, -20 C as before (midscale 12.8298 against 12.8299 uA), and the law bench at tt with the core extracted unchanged.
 
 **Inverter source in triode at the ends of the range.** XMsp is saturated only while the pull-down draws its full current. When a rectifier is driven hard, G must reach 0.74 to 0.80 V or 0.06 V, and with 4 uA and a 1 um XMin, IN rose about 50 mV above the trip point, so XMsp sat 33 mV inside triode at ss_cold (op bench, schematic). A 4 um XMin gave +10 mV but lowered the trip point to 0.38 V, and the rectifier loop lost its DC gain at ss_cold. A 32 um XMip made the margin -91 mV. The inverter now runs at 3 uA (three VBP units) with a 2 um XMin: +199, +15 and +401 mV of margin at tt, ss_cold and ff_hot, with the rectifier loop at 55.9 degrees or more.
 
