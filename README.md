@@ -71,7 +71,7 @@ Every figure below comes from the whole `.ci/run` of revision c39c16c on a fresh
 
 The rows down to core linearity are the specification's, and the rest are the project's own. The verdicts were SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml and SIGNOFF PASS for signoff/copies.toml. Every row that missed stands in signoff/pending with its best figure and the attempts made: both falling steps, the weights away from tt, the centroid of the single weight diodes and of segment 1's outputs, and the supply ripple stretch goal. The planted faults that signoff could judge were caught: the missing tie strips by the LU.b measurement (147.2 um against 20 um), the fold sink cascode on VNU by core linearity (1.44 to 2.57 dB), the short breakpoint leg by the knee row (13.0 to 15.2 mV) and the swapped range code by the logic bench (56 failures). The missing weight leg (11.9 to 12.6%) moves its row in that run, but the row already misses without it, so it stands in signoff/pending too. Over the 100 mismatch samples at tt the first knee had a sigma of 12.7 mV and midscale IOUT a sigma of 5.9% (`make plots` on that run).
 
-doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic, an earlier revision), and doc/model_sweep.md the model's law at every range and breakpoint code.
+doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic, revision f39fcca), and doc/model_sweep.md the model's law at every range and breakpoint code.
 
 ## Pins
 

@@ -10,34 +10,34 @@ Ss devices, 1.08 V, 85 C, resistors and capacitors wcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.23028 | dB | ss_hot_low | 0.23028 | 0.23028 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.23028 | dB | ss_hot_low | 0.23028 | 0.23028 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.24745 | dB | ss_hot_low | 0.24745 | 0.24745 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.24745 | dB | ss_hot_low | 0.24745 | 0.24745 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ss_hot_low | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.549 | dB | ss_hot_low | 29.549 | 29.549 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.604 | uA | ss_hot_low | 10.604 | 10.604 | met on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.7882 | us | ss_hot_low | 3.7882 | 3.7882 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 81.358 | deg | ss_hot_low | 81.358 | 81.358 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 78.952 | deg | ss_hot_low | 78.952 | 78.952 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.071 | deg | ss_hot_low | 90.071 | 90.071 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 53.478 | deg | ss_hot_low | 53.478 | 53.478 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 69.765 | deg | ss_hot_low | 69.765 | 69.765 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.32709 | dB | ss_hot_low bp0=1 bp1=1 | 0.32709 | 0.32709 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.762 | dB | ss_hot_low | 29.762 | 29.762 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.469 | uA | ss_hot_low | 10.469 | 10.469 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.6477 | us | ss_hot_low | 3.6477 | 3.6477 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 77.266 | deg | ss_hot_low | 77.266 | 77.266 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 77.472 | deg | ss_hot_low | 77.472 | 77.472 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.04 | deg | ss_hot_low | 90.04 | 90.04 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 52.069 | deg | ss_hot_low | 52.069 | 52.069 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 59.27 | deg | ss_hot_low | 59.27 | 59.27 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.34375 | dB | ss_hot_low bp0=1 bp1=1 | 0.34375 | 0.34375 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ss_hot_low bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 50.521 | nA | ss_hot_low | 50.521 | 50.521 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 92.313 | deg | ss_hot_low temp=-20 vdd=1.32 | 92.313 | 92.313 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 51.48 | nA | ss_hot_low | 51.48 | 51.48 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 90.116 | deg | ss_hot_low temp=-20 vdd=1.32 | 90.116 | 90.116 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9995 |  | ss_hot_low | 1.9995 | 1.9995 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9993 |  | ss_hot_low | 1.9993 | 1.9993 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50024 |  | ss_hot_low | 0.50024 | 0.50024 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50011 |  | ss_hot_low | 0.50011 | 0.50011 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25036 |  | ss_hot_low | 0.25036 | 0.25036 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.2501 |  | ss_hot_low | 0.2501 | 0.2501 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2156 | mV | ss_hot_low | 4.2156 | 4.2156 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4303 | mV | ss_hot_low | 8.4303 | 8.4303 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.645 | mV | ss_hot_low | 12.645 | 12.645 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.21964 | % | ss_hot_low | 0.21964 | 0.21964 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.34626 | % | ss_hot_low | 0.34626 | 0.34626 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 32.082 | mV | ss_hot_low | 32.082 | 32.082 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 18.69 | nA | ss_hot_low | 18.69 | 18.69 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9991 |  | ss_hot_low | 1.9991 | 1.9991 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50025 |  | ss_hot_low | 0.50025 | 0.50025 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50014 |  | ss_hot_low | 0.50014 | 0.50014 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25038 |  | ss_hot_low | 0.25038 | 0.25038 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25013 |  | ss_hot_low | 0.25013 | 0.25013 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2146 | mV | ss_hot_low | 4.2146 | 4.2146 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4277 | mV | ss_hot_low | 8.4277 | 8.4277 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.641 | mV | ss_hot_low | 12.641 | 12.641 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.21966 | % | ss_hot_low | 0.21966 | 0.21966 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.60199 | % | ss_hot_low | 0.60199 | 0.60199 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 10.876 | mV | ss_hot_low | 10.876 | 10.876 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 10.659 | nA | ss_hot_low | 10.659 | 10.659 | met on the schematic |
 
 ## ff_cold_high
 
@@ -45,34 +45,34 @@ Ff devices, 1.32 V, -20 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.20167 | dB | ff_cold_high | 0.20167 | 0.20167 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.20167 | dB | ff_cold_high | 0.20167 | 0.20167 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.21347 | dB | ff_cold_high | 0.21347 | 0.21347 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.21347 | dB | ff_cold_high | 0.21347 | 0.21347 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_cold_high | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.752 | dB | ff_cold_high | 29.752 | 29.752 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.968 | uA | ff_cold_high | 12.968 | 12.968 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.381 | us | ff_cold_high | 2.381 | 2.381 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 70.502 | deg | ff_cold_high | 70.502 | 70.502 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 93.999 | deg | ff_cold_high | 93.999 | 93.999 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 88.937 | deg | ff_cold_high | 88.937 | 88.937 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 51.329 | deg | ff_cold_high | 51.329 | 51.329 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 67.751 | deg | ff_cold_high | 67.751 | 67.751 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.29991 | dB | ff_cold_high bp0=1 bp1=1 | 0.29991 | 0.29991 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.882 | dB | ff_cold_high | 29.882 | 29.882 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.83 | uA | ff_cold_high | 12.83 | 12.83 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.2599 | us | ff_cold_high | 2.2599 | 2.2599 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 66.836 | deg | ff_cold_high | 66.836 | 66.836 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 91.613 | deg | ff_cold_high | 91.613 | 91.613 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 88.908 | deg | ff_cold_high | 88.908 | 88.908 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 50.428 | deg | ff_cold_high | 50.428 | 50.428 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 58.534 | deg | ff_cold_high | 58.534 | 58.534 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.31094 | dB | ff_cold_high bp0=1 bp1=1 | 0.31094 | 0.31094 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_cold_high bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 60.824 | nA | ff_cold_high | 60.824 | 60.824 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 93.999 | deg | ff_cold_high temp=-20 vdd=1.32 | 93.999 | 93.999 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 62.354 | nA | ff_cold_high | 62.354 | 62.354 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 91.613 | deg | ff_cold_high temp=-20 vdd=1.32 | 91.613 | 91.613 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 2 |  | ff_cold_high | 2 | 2 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9996 |  | ff_cold_high | 1.9996 | 1.9996 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9997 |  | ff_cold_high | 1.9997 | 1.9997 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50002 |  | ff_cold_high | 0.50002 | 0.50002 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50008 |  | ff_cold_high | 0.50008 | 0.50008 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50006 |  | ff_cold_high | 0.50006 | 0.50006 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25004 |  | ff_cold_high | 0.25004 | 0.25004 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25007 |  | ff_cold_high | 0.25007 | 0.25007 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2262 | mV | ff_cold_high | 4.2262 | 4.2262 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4522 | mV | ff_cold_high | 8.4522 | 8.4522 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.679 | mV | ff_cold_high | 12.679 | 12.679 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.17197 | % | ff_cold_high | 0.17197 | 0.17197 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.57495 | % | ff_cold_high | 0.57495 | 0.57495 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 23.271 | mV | ff_cold_high | 23.271 | 23.271 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 2.673 | nA | ff_cold_high | 2.673 | 2.673 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25005 |  | ff_cold_high | 0.25005 | 0.25005 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2285 | mV | ff_cold_high | 4.2285 | 4.2285 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4568 | mV | ff_cold_high | 8.4568 | 8.4568 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.685 | mV | ff_cold_high | 12.685 | 12.685 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.17195 | % | ff_cold_high | 0.17195 | 0.17195 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.77245 | % | ff_cold_high | 0.77245 | 0.77245 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 7.8933 | mV | ff_cold_high | 7.8933 | 7.8933 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 1.5054 | nA | ff_cold_high | 1.5054 | 1.5054 | met on the schematic |
 
 ## ff_hot_low
 
@@ -80,34 +80,34 @@ Ff devices, 1.08 V, 85 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.26321 | dB | ff_hot_low | 0.26321 | 0.26321 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.26321 | dB | ff_hot_low | 0.26321 | 0.26321 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.17507 | dB | ff_hot_low | 0.17507 | 0.17507 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.17507 | dB | ff_hot_low | 0.17507 | 0.17507 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_hot_low | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 28.012 | dB | ff_hot_low | 28.012 | 28.012 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 13.416 | uA | ff_hot_low | 13.416 | 13.416 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.156 | us | ff_hot_low | 2.156 | 2.156 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 66.475 | deg | ff_hot_low | 66.475 | 66.475 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 79.971 | deg | ff_hot_low | 79.971 | 79.971 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.118 | deg | ff_hot_low | 90.118 | 90.118 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 55.191 | deg | ff_hot_low | 55.191 | 55.191 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.756 | deg | ff_hot_low | 68.756 | 68.756 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.25336 | dB | ff_hot_low bp0=1 bp1=1 | 0.25336 | 0.25336 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 28.626 | dB | ff_hot_low | 28.626 | 28.626 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.963 | uA | ff_hot_low | 12.963 | 12.963 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.0244 | us | ff_hot_low | 2.0244 | 2.0244 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 62.466 | deg | ff_hot_low | 62.466 | 62.466 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 78.364 | deg | ff_hot_low | 78.364 | 78.364 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.002 | deg | ff_hot_low | 90.002 | 90.002 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 53.218 | deg | ff_hot_low | 53.218 | 53.218 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 56.701 | deg | ff_hot_low | 56.701 | 56.701 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.2852 | dB | ff_hot_low bp0=1 bp1=1 | 0.2852 | 0.2852 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_hot_low bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 53.62 | nA | ff_hot_low | 53.62 | 53.62 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 93.999 | deg | ff_hot_low temp=-20 vdd=1.32 | 93.999 | 93.999 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9964 |  | ff_hot_low | 1.9964 | 1.9964 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9992 |  | ff_hot_low | 1.9992 | 1.9992 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50182 |  | ff_hot_low | 0.50182 | 0.50182 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50018 |  | ff_hot_low | 0.50018 | 0.50018 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25274 |  | ff_hot_low | 0.25274 | 0.25274 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.2502 |  | ff_hot_low | 0.2502 | 0.2502 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2257 | mV | ff_hot_low | 4.2257 | 4.2257 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4565 | mV | ff_hot_low | 8.4565 | 8.4565 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.682 | mV | ff_hot_low | 12.682 | 12.682 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.36518 | % | ff_hot_low | 0.36518 | 0.36518 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 1.749 | % | ff_hot_low | 1.749 | 1.749 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 34.255 | mV | ff_hot_low | 34.255 | 34.255 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 235.12 | nA | ff_hot_low | 235.12 | 235.12 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 53.995 | nA | ff_hot_low | 53.995 | 53.995 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 91.613 | deg | ff_hot_low temp=-20 vdd=1.32 | 91.613 | 91.613 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.996 |  | ff_hot_low | 1.996 | 1.996 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9981 |  | ff_hot_low | 1.9981 | 1.9981 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50201 |  | ff_hot_low | 0.50201 | 0.50201 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50037 |  | ff_hot_low | 0.50037 | 0.50037 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.253 |  | ff_hot_low | 0.253 | 0.253 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25036 |  | ff_hot_low | 0.25036 | 0.25036 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2313 | mV | ff_hot_low | 4.2313 | 4.2313 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4623 | mV | ff_hot_low | 8.4623 | 8.4623 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.694 | mV | ff_hot_low | 12.694 | 12.694 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.36516 | % | ff_hot_low | 0.36516 | 0.36516 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 2.1199 | % | ff_hot_low | 2.1199 | 2.1199 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 11.898 | mV | ff_hot_low | 11.898 | 11.898 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 132.17 | nA | ff_hot_low | 132.17 | 132.17 | met on the schematic |
 
 ## ff_hot_wcs
 
@@ -115,34 +115,34 @@ Ff devices, 1.32 V, 85 C, resistors and capacitors wcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.30498 | dB | ff_hot_wcs | 0.30498 | 0.30498 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.30498 | dB | ff_hot_wcs | 0.30498 | 0.30498 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.19106 | dB | ff_hot_wcs | 0.19106 | 0.19106 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.19106 | dB | ff_hot_wcs | 0.19106 | 0.19106 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_hot_wcs | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 27.864 | dB | ff_hot_wcs | 27.864 | 27.864 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 11.262 | uA | ff_hot_wcs | 11.262 | 11.262 | met on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.2735 | us | ff_hot_wcs | 3.2735 | 3.2735 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 74.763 | deg | ff_hot_wcs | 74.763 | 74.763 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 89.488 | deg | ff_hot_wcs | 89.488 | 89.488 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.173 | deg | ff_hot_wcs | 90.173 | 90.173 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 53.193 | deg | ff_hot_wcs | 53.193 | 53.193 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 67.668 | deg | ff_hot_wcs | 67.668 | 67.668 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.29176 | dB | ff_hot_wcs bp0=1 bp1=1 | 0.29176 | 0.29176 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 28.581 | dB | ff_hot_wcs | 28.581 | 28.581 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.586 | uA | ff_hot_wcs | 10.586 | 10.586 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.1362 | us | ff_hot_wcs | 3.1362 | 3.1362 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 72.609 | deg | ff_hot_wcs | 72.609 | 72.609 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 88.449 | deg | ff_hot_wcs | 88.449 | 88.449 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.017 | deg | ff_hot_wcs | 90.017 | 90.017 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 48.498 | deg | ff_hot_wcs | 48.498 | 48.498 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 51.363 | deg | ff_hot_wcs | 51.363 | 51.363 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.20027 | dB | ff_hot_wcs bp0=1 bp1=1 | 0.20027 | 0.20027 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_hot_wcs bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 44.721 | nA | ff_hot_wcs | 44.721 | 44.721 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 99.774 | deg | ff_hot_wcs temp=-20 vdd=1.32 | 99.774 | 99.774 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9957 |  | ff_hot_wcs | 1.9957 | 1.9957 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9996 |  | ff_hot_wcs | 1.9996 | 1.9996 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.5022 |  | ff_hot_wcs | 0.5022 | 0.5022 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50013 |  | ff_hot_wcs | 0.50013 | 0.50013 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25332 |  | ff_hot_wcs | 0.25332 | 0.25332 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25017 |  | ff_hot_wcs | 0.25017 | 0.25017 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.213 | mV | ff_hot_wcs | 4.213 | 4.213 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4305 | mV | ff_hot_wcs | 8.4305 | 8.4305 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.643 | mV | ff_hot_wcs | 12.643 | 12.643 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.32704 | % | ff_hot_wcs | 0.32704 | 0.32704 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 2.9002 | % | ff_hot_wcs | 2.9002 | 2.9002 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 33.489 | mV | ff_hot_wcs | 33.489 | 33.489 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 231.81 | nA | ff_hot_wcs | 231.81 | 231.81 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 43.028 | nA | ff_hot_wcs | 43.028 | 43.028 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 97.891 | deg | ff_hot_wcs temp=-20 vdd=1.32 | 97.891 | 97.891 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9951 |  | ff_hot_wcs | 1.9951 | 1.9951 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9993 |  | ff_hot_wcs | 1.9993 | 1.9993 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50247 |  | ff_hot_wcs | 0.50247 | 0.50247 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50019 |  | ff_hot_wcs | 0.50019 | 0.50019 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25372 |  | ff_hot_wcs | 0.25372 | 0.25372 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25022 |  | ff_hot_wcs | 0.25022 | 0.25022 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.217 | mV | ff_hot_wcs | 4.217 | 4.217 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.433 | mV | ff_hot_wcs | 8.433 | 8.433 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.649 | mV | ff_hot_wcs | 12.649 | 12.649 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.32693 | % | ff_hot_wcs | 0.32693 | 0.32693 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 3.1338 | % | ff_hot_wcs | 3.1338 | 3.1338 | missed on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 11.567 | mV | ff_hot_wcs | 11.567 | 11.567 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 131.63 | nA | ff_hot_wcs | 131.63 | 131.63 | met on the schematic |
 
 ## ss_cold_bcs
 
@@ -150,31 +150,31 @@ Ss devices, 1.08 V, -20 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.25605 | dB | ss_cold_bcs | 0.25605 | 0.25605 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.25605 | dB | ss_cold_bcs | 0.25605 | 0.25605 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.2735 | dB | ss_cold_bcs | 0.2735 | 0.2735 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.2735 | dB | ss_cold_bcs | 0.2735 | 0.2735 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ss_cold_bcs | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.99 | dB | ss_cold_bcs | 29.99 | 29.99 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.999 | uA | ss_cold_bcs | 12.999 | 12.999 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.9089 | us | ss_cold_bcs | 2.9089 | 2.9089 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 73.563 | deg | ss_cold_bcs | 73.563 | 73.563 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 75.205 | deg | ss_cold_bcs | 75.205 | 75.205 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 89.37 | deg | ss_cold_bcs | 89.37 | 89.37 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 50.456 | deg | ss_cold_bcs | 50.456 | 50.456 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 68.432 | deg | ss_cold_bcs | 68.432 | 68.432 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.3493 | dB | ss_cold_bcs bp0=1 bp1=1 | 0.3493 | 0.3493 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 30.041 | dB | ss_cold_bcs | 30.041 | 30.041 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.928 | uA | ss_cold_bcs | 12.928 | 12.928 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.7925 | us | ss_cold_bcs | 2.7925 | 2.7925 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 68.637 | deg | ss_cold_bcs | 68.637 | 68.637 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 71.871 | deg | ss_cold_bcs | 71.871 | 71.871 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 89.356 | deg | ss_cold_bcs | 89.356 | 89.356 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 49.17 | deg | ss_cold_bcs | 49.17 | 49.17 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 58.264 | deg | ss_cold_bcs | 58.264 | 58.264 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.35171 | dB | ss_cold_bcs bp0=1 bp1=1 | 0.35171 | 0.35171 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ss_cold_bcs bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 62.076 | nA | ss_cold_bcs | 62.076 | 62.076 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 86.523 | deg | ss_cold_bcs temp=-20 vdd=1.32 | 86.523 | 86.523 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 63.766 | nA | ss_cold_bcs | 63.766 | 63.766 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 83.744 | deg | ss_cold_bcs temp=-20 vdd=1.32 | 83.744 | 83.744 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 2 |  | ss_cold_bcs | 2 | 2 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9988 |  | ss_cold_bcs | 1.9988 | 1.9988 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9993 |  | ss_cold_bcs | 1.9993 | 1.9993 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50001 |  | ss_cold_bcs | 0.50001 | 0.50001 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.5002 |  | ss_cold_bcs | 0.5002 | 0.5002 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50011 |  | ss_cold_bcs | 0.50011 | 0.50011 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25 |  | ss_cold_bcs | 0.25 | 0.25 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25017 |  | ss_cold_bcs | 0.25017 | 0.25017 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2238 | mV | ss_cold_bcs | 4.2238 | 4.2238 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4463 | mV | ss_cold_bcs | 8.4463 | 8.4463 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.669 | mV | ss_cold_bcs | 12.669 | 12.669 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.21422 | % | ss_cold_bcs | 0.21422 | 0.21422 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.55917 | % | ss_cold_bcs | 0.55917 | 0.55917 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 24.587 | mV | ss_cold_bcs | 24.587 | 24.587 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 0.080852 | nA | ss_cold_bcs | 0.080852 | 0.080852 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25009 |  | ss_cold_bcs | 0.25009 | 0.25009 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2246 | mV | ss_cold_bcs | 4.2246 | 4.2246 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4483 | mV | ss_cold_bcs | 8.4483 | 8.4483 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.673 | mV | ss_cold_bcs | 12.673 | 12.673 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.21415 | % | ss_cold_bcs | 0.21415 | 0.21415 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.52669 | % | ss_cold_bcs | 0.52669 | 0.52669 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 8.096 | mV | ss_cold_bcs | 8.096 | 8.096 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 0.043652 | nA | ss_cold_bcs | 0.043652 | 0.043652 | met on the schematic |

@@ -147,7 +147,7 @@ In that run, signoff/cuneslope.toml and signoff/core.toml ended SIGNOFF OPEN and
 
 Over the 100 mismatch samples of the matching row at tt, the first knee (law bench v1_v) has a mean of 79.5 mV and a sigma of 12.7 mV, and midscale IOUT a mean of 11.55 uA and a sigma of 0.68 uA (5.9%). The worst linearity of the 100 samples is 0.968 dB, and it lies among the first 30 (the locked matching row). The mean of the 100 is 0.44 dB.
 
-Each block's shortest bench was run once outside CI at revision 85b3cbf, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row was met there except the midscale current, which is specified at tt only and reached 13.42 uA at ff, 1.08 V, 85 C. The circuits have changed since (the falling-step repairs, the output mirror's cascode line and the inverter), and the crossings were not run again at this revision.
+Each block's shortest bench was run once outside CI at revision f39fcca, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row was met there except two. The midscale current, which is specified at tt only, reached 12.96 uA at ff, 1.08 V, 85 C. The removal legs on the copy drains ran 3.13% above their unit count at ff, 1.32 V, 85 C with wcs passives, against the 3% of the leg accuracy row, because their drains sit about 0.25 V below VDD and the cascode fingers move their sources with the drain voltage (see Limitations).
 
 ## Dynamic behaviour
 
@@ -242,7 +242,7 @@ The following stand open in this revision, each in signoff/pending with its figu
 - The weight diodes are single devices, so only one of them sits on the centre of the weight mirror array, and the centroid row reads 6.75 um (Md6).
 - The stretch goal of the supply ripple row (2%) is missed: 2.61%, 3.03% and 2.46% at tt, ss_cold and ff_hot with the core extracted.
 - At ff_hot and VCTRL 0.1 V the idle segments leak 133 nA into S against the 300 nA row (schematic), and IOUT is 2.53 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
-- At ff_hot the copies of I_U run up to 2.62% off their unit counts (schematic, the removal legs on C) against the 3% row. The cascode fingers move their sources with the drain voltage (Design notes, Cascode drift at ff_hot).
+- At ff_hot the copies of I_U run up to 2.62% off their unit counts (schematic, the removal legs on C) against the 3% row, and 3.13% at ff, 1.32 V, 85 C with wcs passives (Crossings). The cascode fingers move their sources with the drain voltage (Design notes, Cascode drift at ff_hot).
 - At ff_hot and VCTRL 0.1 V the output mirror's diode-side cascodes stay 36 mV inside triode (op bench, schematic), because the diode's Vsg at 0.5 uA a unit is smaller than the two saturation voltages together. The diode and output units still sit at matched Vsd.
 - The absolute level of IOUT moves with the corner. Midscale IOUT is 11.55 uA at tt, 10.62 uA at ss_cold and 12.99 uA at ff_hot (extracted core), and the specification holds it only at tt.
 - Only the core is drawn. The converter, reference, bias, summer, output mirror and decoder are simulated as schematics with estimated wire loads, so their coupling to IOUT and the IOUT compliance are not measured (see Integration).

@@ -40,7 +40,7 @@ Each entry is a failure met while the generator was brought up, first at the typ
 
 **Idle removal lost its excess.** The uncascoded removal legs sat at the idle diode voltage of 0.10 to 0.16 V, where they sank only 0.90 I_Q at tt and 0.83 I_Q at ff_hot, so each idle diode passed the shortfall times its weight (2.7 uA into S at ff_hot, VCTRL 0.1 V). Each removal leg now sinks 2 I_Q and is cascoded like the fold's sink. Because a weak-inversion unit in triode at 35 mV still carries most of its current, the excess pulls every idle diode to 24 to 34 mV at the three corners. The breakpoint legs carry the same excess of I_Q (eight units, NMOS legs up, PMOS legs down, and leg 4 turns into a sink), so every knee stays at its design voltage. The follower of each rectifier now starts to conduct one segment below its knee, which also hides the dead-zone crossing from the ramp: the rising half of the ramp bench gives 0.24 dB at tt, 0.44 dB at ss_cold and 0.28 dB at ff_hot. The floor is back at 29 units (0.906 I_U against the design 0.903 I_U).
 
-**Cascode drift at ff_hot.** At ff_hot the units sit at only 0.1 V of Vds, where their current still rises about 1.2% per 10 mV. The cascode fingers move their sources by about 20 mV per volt of drain voltage there, so copies whose cascode drains sit far above VNC run high: the breakpoint legs by 1.4%, the fold's I_Q sinks by 2.0 to 2.3% and the VBC bias by 1.9%. The leg_accuracy row allows 3%. This is open.
+**Cascode drift at ff_hot.** At ff_hot the units sit at only 0.1 V of Vds, where their current still rises about 1.2% per 10 mV. The cascode fingers move their sources by about 20 mV per volt of drain voltage there, so copies whose cascode drains sit far above VNC run high: the breakpoint legs by 1.4%, the fold's I_Q sinks by 2.0 to 2.3% and the VBC bias by 1.9%. The leg_accuracy row allows 3%. This is open. Since the removal was split, the removal legs on the copy drains, which sit about 0.25 V below VDD, are the worst: 2.62% at ff_hot (replicas bench, schematic) and 3.13% at ff, 1.32 V, 85 C with wcs passives (`make crossings` at revision f39fcca), over the row there.
 
 **Idle leak at ff_hot.** With every idle diode at 34 mV, the output legs of segments 2 to 6 still put 0.24 uA into S at ff_hot and VCTRL 0.1 V (6 nA at tt). These legs leak about 0.1 uA at ff_hot even with their gates at 0 V, so the residue is set by the size of the weight mirror, not by the removal. The idle_leak row allows 0.3 uA. A denser weight mirror (legs four times longer at the same width) was tried: it lowered IOUT at 0.1 V by 0.29 uA at ff_hot, but the diodes then sat up to 0.26 V above S at ss_cold and IOUT at 0.9 V fell by 17% at ff_hot (span 25.6 dB), so it was not kept. Since the removal was split between the copy's drain and D (see Falling steps), the idle diodes sit at 12 mV at ff_hot and the leak is 133 nA (replicas bench, schematic).
 
