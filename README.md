@@ -14,7 +14,7 @@ BP[1:0] -> breakpoint legs into vtoi
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` of revision c39c16c on a fresh clone with an empty HOME, and its last column names the view. The extracted core is the drawn core's netlist (capacitance only, with the well junctions measured on the drawing) in the whole generator, whose other blocks are schematics with estimated wire loads.
+Every figure below comes from the whole `.ci/run` of revision c39c16c on a fresh clone with an empty HOME, and its last column names the view. The whole run of revision f39fcca, which only adds the solver's first guesses of the operating point in lawgen, passed with the same figures to the digits shown, except start-up at ff_hot (1.94 against 1.95 us). The extracted core is the drawn core's netlist (capacitance only, with the well junctions measured on the drawing) in the whole generator, whose other blocks are schematics with estimated wire loads.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | flow | (command, no corners) cfg through the stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 | drawn | (command, signoff/core.toml) the drawn core's GDS: each matched device's centroid against its array's centre, and each supply's resistance from its pin to every unit's source through the drawn metal and vias with the corner's sheet set of the kit, loaded with the design currents at VCTRL 0.9 V | centroid_um, r_vdd_ohm, r_vss_ohm, drop_mv |
 
-On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision c39c16c took 33 min 45 s of wall time. `make signoff` runs the three configurations side by side, and signoff/cuneslope.toml sets the length: its benches took 28 min 27 s, with the ripple bench's 50 ps steps over 2 us, the 100 mismatch samples of the law, the model bench at every corner and the settle benches, and its faults another 4 min 32 s, two of which rebuild the layout and run the model bench at every corner. This is over the 30 minutes that CI aims at. The verdicts are SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml, and SIGNOFF PASS for signoff/copies.toml; the rows and faults that are open stand in signoff/pending.
+On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision c39c16c took 33 min 45 s of wall time. `make signoff` runs the three configurations side by side, and signoff/cuneslope.toml sets the length: its benches took 28 min 27 s, with the ripple bench's 50 ps steps over 2 us, the 100 mismatch samples of the law, the model bench at every corner and the settle benches, and its faults another 4 min 32 s, two of which rebuild the layout and run the model bench at every corner. This is over the 30 minutes that CI aims at. The whole run of revision f39fcca took 41 min 25 s, because `make crossings` shared the machine for its first 24 minutes. The verdicts are SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml, and SIGNOFF PASS for signoff/copies.toml; the rows and faults that are open stand in signoff/pending.
 
 ## Core layout
 

@@ -77,7 +77,7 @@ The dB error is the deviation of 20 log10(IOUT) from its least-squares line betw
 
 ## Performance
 
-Every figure below comes from the whole CI run of revision c39c16c on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
+Every figure below comes from the whole CI run of revision c39c16c on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). The whole run of revision f39fcca, which only adds the solver's first guesses of the operating point, gave the same figures to the digits shown except start-up at ff_hot (1.94 against 1.95 us). Each figure is marked with its source:
 
 - extracted core: the whole generator with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics with estimated wire loads (signoff/cuneslope.toml and signoff/core.toml). The wells of the core's signal nets enter these runs as the kit's n-well junctions, with the areas and perimeters that the layout script measures on the drawing (circuits/wells.spice), because Magic's extraction of the kit gives none.
 - schematic: the core as a schematic, because the bench reads device currents inside it (signoff/copies.toml).
