@@ -100,7 +100,7 @@ None of these three was kept, because the falling step would miss its row with t
 | 9 on D, 7 on C | 4.12 / 3.69 / 4.33 | 0.59 / 2.85 / 9.14 | 287 |
 | 10 on D, 6 on C (kept) | 4.23 / 3.71 / 4.24 | 0.54 / 2.85 / 9.40 | 305 |
 
-The settling column is the settle bench's rising step on the schematic. The rising step is faster because D has less removal to overcome when a segment turns on. The 9 and 7 split left one odd unit of each leg off the centre of the NMOS array (1.01 um for Mr1 to Mr4 against the 1 um row) and drew the core at 64,805 um2, so the even split was kept: every removal group sits on the array's centre and the core is 63,321 um2 (`signoff run signoff/core.toml`). With the core extracted, `signoff sim signoff/cuneslope.toml model` gave knee_err_mv 4.22, 3.69 and 4.23 and w_err_pct 0.80, 2.96 and 9.64% at tt, ss_cold and ff_hot, and the settle bench 369.7 ns at ss_cold against 495.5 ns before. The replicas bench (schematic) puts the idle diodes at 9.2, 7.8 and 12.0 mV and the idle leak at 3.5 nA, 0.04 nA and 133 nA at ff_hot, against 238 nA before; the legs on C run 2.6% high at ff_hot, with the fold's sinks (2.35%), whose drains also sit high. The weights at ff_hot still miss, and the rest of that error is the removal left on D and the mirror (see Weight mirror as unit ratios).
+The settling column is the settle bench's rising step on the schematic. The rising step is faster because D has less removal to overcome when a segment turns on. The 9 and 7 split left one odd unit of each leg off the centre of the NMOS array (1.01 um for Mr1 to Mr4 against the 1 um row) and drew the core at 64,805 um2, so the even split was kept: every removal group sits on the array's centre and the core is 63,321 um2 (`signoff run signoff/core.toml`). With the core extracted, `signoff sim signoff/cuneslope.toml model` gave knee_err_mv 4.22, 3.69 and 4.23 and w_err_pct 0.80, 2.96 and 9.64% at tt, ss_cold and ff_hot, and the settle bench 369.7 ns at ss_cold against 495.5 ns before. The replicas bench (schematic) puts the idle diodes at 9.2, 7.8 and 12.0 mV and the idle leak at 3.5 nA, 0.04 nA and 133 nA at tt, ss_cold and ff_hot, against 238 nA at ff_hot before; the legs on C run 2.6% high at ff_hot, with the fold's sinks (2.35%), whose drains also sit high. The weights at ff_hot still miss, and the rest of that error is the removal left on D and the mirror (see Weight mirror as unit ratios).
 
 The whole CI run of revision c39c16c (core extracted) then gave knee_err_mv 4.22, 3.69 and 4.23, w_err_pct 0.80, 2.96 and 9.64% (W_6 low at ff_hot), and caught the short breakpoint leg at 13.0 to 15.2 mV, against 4.94, 3.93 and 5.39 mV, 0.70, 3.02 and 11.22% in the whole CI run of revision b476dfb. In the same pair of runs the rising step went from 463, 495 and 433 ns to 329, 370 and 297 ns, the supply ripple from 3.19, 3.67 and 3.02% to 2.61, 3.03 and 2.46%, and linearity at ff_hot from 0.294 to 0.168 dB. Three figures moved the other way, each still within its row: the fold loop's phase margin fell from 56.2, 54.7 and 58.3 to 51.1, 49.5 and 53.0 degrees (row 45 degrees), whose cause was not traced; the turn-down copy runs 1.22 to 1.26% above Mt against 0.86 to 0.90%, because its cascode carries only I_Q/4 at idle and gives the copy more Vsd there; and the worst of the 100 mismatch samples at tt is 0.968 dB against 0.903 dB, with a mean of 0.44 dB against 0.42 dB.
 
