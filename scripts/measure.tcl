@@ -123,7 +123,7 @@ proc measure::law {xs ys {low 0.1} {high 0.9}} {
         fail "the sweep does not cover $low to $high V"
     }
 
-    # select the fit range
+    # points inside the range
     set inside {}
     foreach pair $pairs {
         lassign $pair x y
@@ -138,12 +138,22 @@ proc measure::law {xs ys {low 0.1} {high 0.9}} {
         fail "only [llength $inside] points between $low and $high V"
     }
 
-    # fit 20 log10(IOUT) by least squares
-    set decibels {}
+    # fit 20 log10(IOUT) by least squares, with IOUT interpolated at both ends of the range
+    # The bench drives VCTRL through a resistor, so no sweep point falls on an end, and a
+    # deviation that peaks there must still count.
+    set bottom [at $pairs $low]
+    set top [at $pairs $high]
+    if {$bottom <= 0 || $top <= 0} {
+        fail "IOUT is not positive at the ends of the range"
+    }
+    set decibels [list [list $low [expr {20.0 * log10($bottom)}]]]
     foreach pair $inside {
         lassign $pair x y
-        lappend decibels [list $x [expr {20.0 * log10($y)}]]
+        if {$x > $low + $tolerance && $x < $high - $tolerance} {
+            lappend decibels [list $x [expr {20.0 * log10($y)}]]
+        }
     }
+    lappend decibels [list $high [expr {20.0 * log10($top)}]]
     lassign [line $decibels] slope intercept
     set worst 0.0
     foreach pair $decibels {
@@ -172,11 +182,6 @@ proc measure::law {xs ys {low 0.1} {high 0.9}} {
         set previous $y
     }
 
-    set bottom [at $pairs $low]
-    set top [at $pairs $high]
-    if {$bottom <= 0 || $top <= 0} {
-        fail "IOUT is not positive at the ends of the range"
-    }
     set result [dict create \
         lin_err_db $worst \
         monotonic $monotonic \

@@ -93,9 +93,16 @@ def line_error(vctrl, iout, low=0.1, high=0.9):
     inside = (vctrl >= low - TOLERANCE) & (vctrl <= high + TOLERANCE)
     if inside.sum() < 10:
         raise DataError(f"only {inside.sum()} points between {low} and {high} V")
-    x, current = vctrl[inside], iout[inside]
-    if np.any(current <= 0):
+    if np.any(iout[inside] <= 0):
         raise DataError("IOUT is not positive inside the range")
+
+    # take IOUT at both ends as the law measurement does, interpolated where no point lies
+    between = (vctrl > low + TOLERANCE) & (vctrl < high - TOLERANCE)
+    ends = np.interp([low, high], vctrl, iout)
+    if np.any(ends <= 0):
+        raise DataError("IOUT is not positive at the ends of the range")
+    x = np.concatenate([[low], vctrl[between], [high]])
+    current = np.concatenate([[ends[0]], iout[between], [ends[1]]])
     decibels = 20 * np.log10(current)
     slope, intercept = np.polyfit(x, decibels, 1)
     return x, decibels - (slope * x + intercept)

@@ -101,6 +101,79 @@ test law-flat-step {one flat step is not monotonic} -body {
     list $status [figure $output monotonic] [figure $output min_step_na]
 } -result {0 0 0}
 
+# A sweep whose points straddle both ends of the range, 2.5 mV off each, flat but for the outer
+# point at either end. IOUT interpolated at an end is then the mean of its two neighbours.
+proc end_rows {low high} {
+    set rows {}
+    for {set step 0} {$step <= 161} {incr step} {
+        set vctrl [expr {0.0975 + 0.005 * $step}]
+        set current 1e-6
+        if {$step == 0} {
+            set current [expr {$low * 1e-6}]
+        } elseif {$step == 161} {
+            set current [expr {$high * 1e-6}]
+        }
+        lappend rows [list $vctrl $vctrl $current]
+    }
+    return $rows
+}
+
+# the fitted VCTRL values of end_rows: both ends and the 160 points between them
+proc end_points {} {
+    set xs [list 0.1]
+    for {set step 1} {$step <= 160} {incr step} {
+        lappend xs [expr {0.0975 + 0.005 * $step}]
+    }
+    lappend xs 0.9
+}
+
+# residual at one raised point of an otherwise flat least-squares fit: y (1 - 1/n - (x - mean)^2 / Sxx)
+proc lone_residual {y x xs} {
+    set n [llength $xs]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / $n}]
+    set sxx 0.0
+    foreach value $xs {
+        set sxx [expr {$sxx + ($value - $mean) ** 2}]
+    }
+    expr {abs($y) * (1.0 - 1.0 / $n - ($x - $mean) ** 2 / $sxx)}
+}
+
+test law-ends-both {a dip at both ends counts, though no sweep point lies on an end} -body {
+    set path [write_table law_ends_both.dat {v-sweep vctrl iout} [end_rows 0.8 0.8]]
+    lassign [run_measure law $path] status output
+    # 160 flat points and two ends at 0.9 of them: the line sits 2/162 of the dip below flat
+    set dip [expr {-20.0 * log10(0.9)}]
+    list $status [near [figure $output lin_err_db] [expr {$dip * 160.0 / 162.0}] 1e-5] \
+        [near [figure $output iout_low_ua] 0.9 1e-9] [near [figure $output iout_high_ua] 0.9 1e-9]
+} -result {0 1 1 1}
+
+test law-ends-low {a dip at the low end alone is read at 0.1 V} -body {
+    set path [write_table law_ends_low.dat {v-sweep vctrl iout} [end_rows 0.8 1.0]]
+    lassign [run_measure law $path] status output
+    set expected [lone_residual [expr {20.0 * log10(0.9)}] 0.1 [end_points]]
+    list $status [near [figure $output lin_err_db] $expected 1e-5] [expr {$expected > 0.85}] \
+        [near [figure $output span_db] [expr {-20.0 * log10(0.9)}] 1e-6]
+} -result {0 1 1 1}
+
+test law-ends-high {a dip at the high end alone is read at 0.9 V} -body {
+    set path [write_table law_ends_high.dat {v-sweep vctrl iout} [end_rows 1.0 0.8]]
+    lassign [run_measure law $path] status output
+    set expected [lone_residual [expr {20.0 * log10(0.9)}] 0.9 [end_points]]
+    list $status [near [figure $output lin_err_db] $expected 1e-5] \
+        [near [figure $output span_db] [expr {20.0 * log10(0.9)}] 1e-6]
+} -result {0 1 1}
+
+test law-ends-worse {the deeper of two end dips sets the figure, in either order} -body {
+    set deep [run_measure law [write_table law_ends_deep_low.dat {v-sweep vctrl iout} [end_rows 0.6 0.8]]]
+    set swapped [run_measure law [write_table law_ends_deep_high.dat {v-sweep vctrl iout} [end_rows 0.8 0.6]]]
+    set shallow [run_measure law [write_table law_ends_shallow.dat {v-sweep vctrl iout} [end_rows 0.8 0.8]]]
+    set a [figure [lindex $deep 1] lin_err_db]
+    set b [figure [lindex $swapped 1] lin_err_db]
+    set c [figure [lindex $shallow 1] lin_err_db]
+    # the deeper end reads 0.8 of flat, 1.94 dB, and the shallower one cannot lift the line much
+    list [lindex $deep 0] [lindex $swapped 0] [near $a $b 1e-6] [expr {$a > 1.8 && $a < 1.94}] [expr {$a > 1.9 * $c}]
+} -result {0 0 1 1 1}
+
 test law-missing {a missing file fails} -body {
     lindex [run_measure law [file join $::cases no_such_law.dat]] 0
 } -result 1
