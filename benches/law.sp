@@ -10,7 +10,7 @@ xdut VDD 0 VCTRL VREF IBIAS IOUT RNG0 RNG1 BP0 BP1 cuneslope
 
 .control
 save v(VCTRL) i(Vcopy)
-dc Vctrl 0.05 0.915 0.005
+dc Vctrl 0 0.915 0.005
 let vctrl = v(VCTRL)
 let iout = i(Vcopy)
 set wr_singlescale

@@ -29,7 +29,7 @@ XMtopload TOPOUT TOPOUT 0 0 sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1
 
 .control
 set nlegs = ( xmb1c xmb2c xmb3c xmb4c xmr1c xmr2c xmr3c xmr4c xmr5c xmr6c xme1c xme2c xme3c xme4c xme5c xme6c xmfc xmbq xmgn )
-set nunits = ( 27 18 10 2 10 10 10 10 40 40 6 6 6 6 24 24 29 32 32 )
+set nunits = ( 28 18 10 2 10 10 10 10 40 40 6 6 6 6 24 24 26 32 32 )
 set plegs = ( xmb5c xmb6c xmgc xmhc xmjc )
 set punits = ( 6 14 32 32 32 )
 set probes = ( @n.xgen.xiref.xm4.nsg13_lv_pmos[ids] @n.xgen.xvtoi.xm26.nsg13_lv_pmos[ids] @n.xgen.xvtoi.xm28.nsg13_lv_pmos[ids] )

@@ -9,11 +9,11 @@
 XR1a VCTRL VM VSS rppd w=0.5u l=65.41u b=0                                                  ; half of R_U
 XR1b VM VX VSS rppd w=0.5u l=65.41u b=0                                                     ; half of R_U
 XCm VM VSS cap_cmim w=26u l=26u                                                            ; 1 pF
-XOTA VDD VSS VREF FB VX GP GN VBP VCP VCN VCX LOWG ota
+XOTA VDD VSS VREF FB VX GP GN VBP VCP VCN VCX LOWG ota k=2 wpo=8u lpo=2u wno=2u lno=4u         ; output units as in the replicas
 
 * Compensate through the lower node of the GN sink, never from VX to GP. GP follows VDD at
 * the ripple edges, so a capacitor from VX to GP injects the supply into VX.
-XCc VX LOWG cap_cmim w=14.1u l=14.1u                                                       ; 300 fF, 70 degrees or more at every corner
+XCc VX LOWG cap_cmim w=23u l=23u                                                           ; 800 fF against the doubled first stage
 
 * NMOS cascode line of the output pair and its replicas
 * VCX sits one cascode Vgs above a resistor drop, so the output units keep their Vds clear of
@@ -27,35 +27,39 @@ XRl XS VSS VSS rppd w=0.5u l=512u b=0                                           
 XCx VCX VSS cap_cmim w=26u l=26u                                                           ; 1 pF
 
 * quarter replicas of the output pair
-XM1 SRCP1 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; one ota PMOS unit
+* A replica's mismatch against its master moves its rectifier's knee by 4 R_U times the current
+* error and scales its segment's slope, so the units are large: 16 um2 PMOS and 8 um2 NMOS, at
+* the W/L of the reference's units. The larger gates on GP and GN take an amplifier of twice
+* the first-stage current to keep the loop's speed.
+XM1 SRCP1 GP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u            ; one ota PMOS unit
 XM2 IN1 VCP SRCP1 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; one ota cascode unit
 XM3 IN1 VCX SNKN1 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u         ; one ota cascode unit
-XM4 SNKN1 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; one ota NMOS unit
+XM4 SNKN1 GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; one ota NMOS unit
 
-XM5 SRCP2 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5 SRCP2 GP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM6 IN2 VCP SRCP2 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM7 IN2 VCX SNKN2 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM8 SNKN2 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM8 SNKN2 GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XM9 SRCP3 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM9 SRCP3 GP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM10 IN3 VCP SRCP3 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM11 IN3 VCX SNKN3 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM12 SNKN3 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM12 SNKN3 GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XM13 SRCP4 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM13 SRCP4 GP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM14 IN4 VCP SRCP4 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM15 IN4 VCX SNKN4 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM16 SNKN4 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM16 SNKN4 GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XM17 SRCP5 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM17 SRCP5 GP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM18 IN5 VCP SRCP5 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM19 IN5 VCX SNKN5 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM20 SNKN5 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM20 SNKN5 GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XM21 SRCP6 GP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM21 SRCP6 GP VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM22 IN6 VCP SRCP6 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM23 IN6 VCX SNKN6 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM24 SNKN6 GN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM24 SNKN6 GN VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * breakpoint shift legs into VX
 XM25 SRCB0 VPU VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one VPU unit, I_U/32, 4.2 mV of knee shift

@@ -49,7 +49,7 @@ LABELS = [(134, 25), (126, 25), (67, 25), (8, 25)]
 
 # Design currents at VCTRL 0.9 V (A). Every VNU and VPU unit carries I_U/32 with I_U = 2 uA.
 # Segment k of the weight mirror carries W_k (0.9 V - V_k) / (4 R_U) in its outputs, shared
-# over its output units, with R_U = 66.7 kOhm and V_k = 0.08333 V + (k - 1) 0.13333 V, and
+# over its output units, with R_U = 66.7 kOhm and the design knees V_k below, and
 # each of its diode units carries the current of one output unit. Rectifier devices on a
 # supply carry their own design currents: the inverter's source and sink 3 uA, the fold
 # device 3.1 uA and each turn-down copy a quarter of it, the PMOS follower 3.1 uA. The
@@ -57,6 +57,7 @@ LABELS = [(134, 25), (126, 25), (67, 25), (8, 25)]
 I_U = 2e-6
 R_U = 66.7e3
 WEIGHTS = (3.113, 2.421, 4.306, 7.657, 13.62, 24.22)
+KNEES = (0.06667, 0.23333, 0.36667, 0.5, 0.63333, 0.76667)
 RECTIFIER_CURRENTS = [
     (r"^pmos_w6_l2$", 3e-6),
     (r"^nmos_w5_l2$", 3e-6),
@@ -66,8 +67,7 @@ RECTIFIER_CURRENTS = [
 
 
 def segment_current(k):
-    knee = 0.08333 + (k - 1) * 0.13333
-    return WEIGHTS[k - 1] * (0.9 - knee) / (4 * R_U)
+    return WEIGHTS[k - 1] * (0.9 - KNEES[k - 1]) / (4 * R_U)
 
 
 def netlist_devices(path, name):

@@ -3,8 +3,8 @@
 module cuneslope_model #(
     parameter real I_U = 2e-6,
     parameter real R_U = 66.7e3,
-    parameter real FLOOR = 0.903 * I_U,
-    parameter real V_1 = 0.08333,
+    parameter real FLOOR = 0.8055 * I_U,
+    parameter real V_1 = 0.06667,
     parameter real V_2 = 0.23333,
     parameter real V_3 = 0.36667,
     parameter real V_4 = 0.5,

@@ -6,19 +6,19 @@ namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # knees (V) and weights of the law in numbers
-    variable design_knees {0.08333 0.23333 0.36667 0.5 0.63333 0.76667}
+    variable design_knees {0.06667 0.23333 0.36667 0.5 0.63333 0.76667}
     variable design_weights {3.113 2.421 4.306 7.657 13.62 24.22}
     variable names {I_U R_U FLOOR V_1 V_2 V_3 V_4 V_5 V_6 W_1 W_2 W_3 W_4 W_5 W_6}
 
     # Fit each segment clear of its soft knees, from 40 mV above the knee where it starts to
-    # 25 mV below the next. The floor is read 33 to 53 mV below the first knee.
+    # 25 mV below the next. The floor is read 32 to 52 mV below the first knee.
     variable after 0.04
     variable before 0.025
-    variable floor_window {0.03 0.05}
+    variable floor_window {0.015 0.035}
     variable top 0.9
 
     # sweeps of the decks (source volts) and of the model
-    variable core_sweep {0.02 0.915 0.005}
+    variable core_sweep {0.0 0.915 0.005}
     variable law_sweep {0.05 0.915 0.005}
     variable model_sweep {0.095 0.905 0.001}
 }

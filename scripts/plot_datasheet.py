@@ -14,7 +14,7 @@ PLOTS = ["law", "law_error", "ramp", "supply_ripple", "settling"]
 # ideal law
 VREF = 0.4
 I_U = 2e-6
-KNEE_UNITS = [-19, -10, -2, 6, 14, 22]
+KNEE_UNITS = [-20, -10, -2, 6, 14, 22]
 
 # figures of the law whose mismatch spread the datasheet gives
 SAMPLED = ["v1_v", "iout_mid_ua"]
@@ -42,10 +42,10 @@ def weights():
 
 
 def ideal_law(vctrl):
-    """IOUT of the architecture's law in amperes; the floor keeps IOUT at 2 uA at 0.1 V."""
+    """IOUT of the design law in amperes; the floor keeps IOUT at 2 uA at 0.1 V."""
     vctrl = np.asarray(vctrl, dtype=float)
     r_unit = VREF / (3 * I_U)
-    floor = I_U * (1 - (10 ** 0.25 - 1) / 8)
+    floor = I_U - weights()[0] * (0.1 - knees()[0]) / (4 * r_unit)
     total = np.full(vctrl.shape, floor)
     for weight, knee in zip(weights(), knees()):
         total += weight * np.maximum(vctrl - knee, 0.0) / (4 * r_unit)

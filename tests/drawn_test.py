@@ -18,7 +18,7 @@ METAL1_LABEL = (8, 25)
 # Contact of a unit, relative to its tile's corner (um)
 CONTACT = (0.38, 1.0)
 # Design current of segment 6's one output unit (A)
-SEGMENT6 = 24.22 * (0.9 - 0.08333 - 5 * 0.13333) / (4 * 66.7e3)
+SEGMENT6 = 24.22 * (0.9 - 0.76667) / (4 * 66.7e3)
 TYPICAL = {"metal1": 0.110, "cont": 17.0}
 WORST = {"metal1": 0.135, "cont": 22.0}
 

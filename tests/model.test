@@ -130,7 +130,7 @@ test model-extract-flat {a segment that does not steepen fails} -body {
 
 test model-extract-no-floor {a sweep that starts above the floor window fails} -body {
     set pairs [lrange [modeltest::pairs] 16 end]
-    modeltest::fails {modeltest::extract $pairs} "*points between 0.03 and 0.05*"
+    modeltest::fails {modeltest::extract $pairs} "*points between 0.015 and 0.035*"
 } -result 1
 
 test model-weights-conductance {a transconductance of zero fails} -body {

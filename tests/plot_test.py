@@ -97,7 +97,7 @@ os.makedirs(CASES)
 
 # Ideal law against the table of the architecture
 print("ideal law")
-table = [1.81, 3.56, 6.32, 11.25, 20.0, 35.6]
+table = [1.61, 3.56, 6.32, 11.25, 20.0, 35.6]
 values = plots.ideal_law(plots.knees()) * 1e6
 check("ideal law at each knee", all(abs(v / t - 1) < 0.005 for v, t in zip(values, table)), values)
 check("ideal law at 0.9 V", abs(plots.ideal_law([0.9])[0] * 1e6 - 63.2) < 0.1)

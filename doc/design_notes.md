@@ -108,6 +108,34 @@ The whole CI run of revision c39c16c (core extracted) then gave knee_err_mv 4.22
 
 **Inverter source in triode at the ends of the range.** XMsp is saturated only while the pull-down draws its full current. When a rectifier is driven hard, G must reach 0.74 to 0.80 V or 0.06 V, and with 4 uA and a 1 um XMin, IN rose about 50 mV above the trip point, so XMsp sat 33 mV inside triode at ss_cold (op bench, schematic). A 4 um XMin gave +10 mV but lowered the trip point to 0.38 V, and the rectifier loop lost its DC gain at ss_cold. A 32 um XMip made the margin -91 mV. The inverter now runs at 3 uA (three VBP units) with a 2 um XMin: +199, +15 and +401 mV of margin at tt, ss_cold and ff_hot, with the rectifier loop at 55.9 degrees or more.
 
+## Mismatch
+
+**Law spread by the converter's replicas.** A 30-sample run at tt on seeds other than the project's was reported at 1.227 dB against the 1.2 dB matching row, while the worst of the project's own 100 samples was 0.968 dB. Two things hid it. The law measurement fitted only the sweep points inside 0.1 to 0.9 V, and through the bench's 1 kOhm these stop about 4 mV short of each end, where the worst deviation of a mismatched law often lies; the fit now takes IOUT interpolated at both ends. And the first knee, 16.7 mV below the range by design, had a sigma of 12.7 mV, so a few percent of samples put it inside the range. With the new fit, the 100 samples of the circuit of revision 305360d (core extracted) read 0.998 dB at worst and put the first knee at 0.1176 V at mean plus three sigma, which the row first_knee_spread holds below 0.1 V.
+
+The cause was found with mismatch switched off (mm_ok = 0) on every device but one group, 30 to 40 samples a group on copies of the schematic of revision 69a78a4 at tt. The table gives the largest sigma, over VCTRL, of the law's deviation from its own line, and the sigma of the first knee. With every device drawn, the same runs gave 0.30 dB and 12.8 mV.
+
+| group | law (dB) | first knee (mV) |
+|---|---|---|
+| NMOS units of the converter's replicas (1 um by 2 um) | 0.190 | 5.8 |
+| PMOS units of the converter's replicas (4 um by 1 um) | 0.133 | 7.8 |
+| weight mirror, segment 1 | 0.138 | 0.9 |
+| weight mirror, segments 2 to 6, each | 0.022 to 0.047 | 0 |
+| the converter ota's output units, which the replicas copy | 0.081 | 4.1 |
+| rectifiers' fold and turn-down copies | 0.081 | 3.6 |
+| removal legs, breakpoint legs and floor | 0.064, 0.050, below 0.03 | 2.1, 2.6, below 1 |
+| the converter ota's other devices, the reference's ota, the reference's other devices | 0.029, 0.028, 0.027 | 2.6, 2.1, 2.3 |
+
+A replica unit of 2 um2 (NMOS, 2.8 mV of threshold sigma) or 4 um2 (PMOS, 1.1 mV) copies its master only to about 2 to 3.5% at the currents of the law, against the 1% of the architecture's matching budget, and its error moves its rectifier's knee by 4 R_U times the current error and scales its segment's slope. The output units and the replicas are now 8 um by 2 um (PMOS) and 2 um by 4 um (NMOS), at the W/L of the old units, which halves their current mismatch. Four times the gate area on GP and GN slowed the converter loop to a 5 MHz crossover, and the rising step took 337, 359 and 332 ns at tt, ss_cold and ff_hot on the schematic against 284, 305 and 280 ns. The converter's ota now repeats its first stage and class AB bias twice (k = 2), which doubles the drive of the gate nodes, and its compensation capacitor is 800 fF. On the schematic that gave 297, 319 and 291 ns and 58.7 to 80.8 degrees of loop margin. Three other sizes were run and not kept:
+- PMOS units of W/L 1 (4 um by 4 um, or 3 um by 3 um with 1.5 um by 3 um NMOS units) in stronger inversion: VX sat 2.21 and 1.98 mV below VREF at ff_hot and VCTRL 0.1 V, against the 2 mV of the vx_offset row.
+- Larger NMOS units alone: the PMOS path, then much faster than the NMOS path, left the converter loop 17.5 degrees at ss_cold and VCTRL 0.1 V.
+- The doubled first stage with the old 300 fF: 26 to 46 degrees.
+
+Segment 1's weight mirror is the next part. Four copies of its diode and outputs in parallel lowered D1, so that its removal stack left saturation sooner at ff_hot, and the law there read 0.33 dB against 0.17 dB (schematic). The same mirror at twice W and L held D1, but its diode width had been trimmed at tt for the drain-voltage error of a 2 um device, so W_1 ran 1.8% high and knee 1 5.05 mV low at tt (model bench, schematic), against the 2% and 5 mV rows. Neither was kept, and the weight mirror is unchanged.
+
+The first knee was also given more room: breakpoint leg 1 carries one unit more (20 + 8 units), which puts knee 1 at 0.0667 V, and the floor is cut from 29 to 26 units so that IOUT stays at 2 uA at 0.1 V. The law from 0.1 to 0.9 V does not change. The law bench now sweeps from 0 V, so that its floor point lies below the knee in every sample, and the model bench reads the floor from 15 to 35 mV.
+
+With both repairs, the law bench with the core extracted at tt (signoff sim signoff/cuneslope.toml law, before the whole CI run) gave 0.628 dB at worst over the 100 samples, a mean of 0.394 dB, and the first knee at a mean of 63.0 mV with a sigma of 11.0 mV (0.0959 V at mean plus three sigma). On the schematic, the largest sigma over VCTRL of the law's deviation from its line, over the same 100 seeds, fell from 0.26 to 0.20 dB.
+
 ## Summer and output
 
 **Summer over-compensated.** A 2.4 pF capacitor on the booster output gave 83 to 91 degrees but a 1.8 MHz crossover, and B slewed slowly. It is now 1.1 pF, giving about 4 MHz and 89 degrees or more.
