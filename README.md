@@ -1,6 +1,6 @@
 # cuneslope
 
-cuneslope is a dB-linear gain-control law generator for the receive VGA of a sub-GHz radio, on IHP SG13G2 with 1.2 V devices. It turns a control voltage VCTRL of 0.1 to 0.9 V into a bias current IOUT of 2 to 63 uA that rises 5 dB in each of six linear segments. It shares the 1.2 V supply with the AGC logic, and its output is built to ignore that supply's switching noise.
+cuneslope is a dB-linear gain-control law generator for the receive VGA of a sub-GHz radio, on IHP SG13G2 with 1.2 V devices. It turns a control voltage VCTRL of 0.1 to 0.9 V into a bias current IOUT of 2 to 63 uA that rises 5 dB in each of six linear segments. It shares the 1.2 V supply with the AGC logic, and at midscale its output is built to ignore that supply's switching noise, as the supply ripple row asks.
 
 The law is made in current mode. A voltage-to-current converter turns VCTRL into a signed current, six class AB current-comparator rectifiers each pass the part of a quarter-scale copy that lies beyond their own breakpoint, and a bank of mirrors weights the six rectified currents and sums them on top of a floor. A regulated cascode holds the summing node, and a cascoded PMOS mirror sources IOUT into the VGA's bias diode. Every current of the law is a ratio of one rppd resistor unit, so the shape of the law does not depend on the resistor's spread.
 
@@ -78,7 +78,7 @@ doc/datasheet.md is the user guide with the main curves, doc/design_review.rst l
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| VCTRL | input | control voltage, 0.1 to 0.9 V; takes up to 7.5 uA from its driver at 0.9 V and returns up to 4.5 uA at 0.1 V |
+| VCTRL | input | control voltage, 0.1 to 0.9 V; takes (VCTRL - VREF) / R_U from its driver, 7.5 uA at 0.9 V and -4.5 uA at 0.1 V at tt, and 8.2 and -4.9 uA at the lowest R_U of the model bench (61.05 kOhm, ff_hot) |
 | VREF | input | 0.4 V reference |
 | IBIAS | input | 10 uA into an NMOS diode |
 | IOUT | output | law current sourced into the VGA bias diode |

@@ -1,6 +1,6 @@
 # cuneslope datasheet
 
-cuneslope is a dB-linear gain-control law generator for the receive VGA of a sub-GHz radio on IHP SG13G2, built from 1.2 V sg13_lv devices. You give it a control voltage VCTRL between 0.1 and 0.9 V, and it sources a bias current IOUT that rises 5 dB in each of six linear segments, from 2 uA to 63 uA. It shares the 1.2 V supply of the AGC logic and is built to ignore that supply's switching noise.
+cuneslope is a dB-linear gain-control law generator for the receive VGA of a sub-GHz radio on IHP SG13G2, built from 1.2 V sg13_lv devices. You give it a control voltage VCTRL between 0.1 and 0.9 V, and it sources a bias current IOUT that rises 5 dB in each of six linear segments, from 2 uA to 63 uA. It shares the 1.2 V supply of the AGC logic, and at midscale it is built to ignore that supply's switching noise, as the supply ripple row asks.
 
 The law is made in current mode. A voltage-to-current converter turns VCTRL into a signed current, six class AB current-comparator rectifiers each pass the part of a quarter-scale copy of it that lies beyond their own breakpoint, and a mirror bank weights the six rectified currents and adds them to a floor. A regulated cascode holds the summing node, and a cascoded PMOS mirror sources IOUT into the VGA's bias diode. Every current of the law is a ratio of one rppd resistor unit, so the shape of the law does not depend on the resistor's spread. The technique is the sum of shifted rectifiers of "A Piecewise-Linear Function Approximation Using Current Mode Circuits" (section II), and each rectifier is the class AB current-comparator rectifier of "Nonlinear Circuit Synthesis Using Integrated Circuits" (sections Comparison and Rectification).
 
@@ -27,7 +27,7 @@ The rectifiers and the bank form the core, which is drawn in layout. The other b
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, shared with the AGC logic |
-| VCTRL | input | control voltage, 0.1 to 0.9 V. It takes up to 7.5 uA from its driver at 0.9 V and returns up to 4.5 uA at 0.1 V |
+| VCTRL | input | control voltage, 0.1 to 0.9 V. It takes (VCTRL - VREF) / R_U from its driver: 7.5 uA at 0.9 V and -4.5 uA at 0.1 V at tt, and 8.2 and -4.9 uA at the lowest R_U of the model bench (61.05 kOhm, ff_hot) |
 | VREF | input | 0.4 V reference |
 | IBIAS | input | 10 uA into an NMOS diode |
 | IOUT | output | law current, sourced into the VGA bias diode |
@@ -157,11 +157,11 @@ The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 
 
 ![Supply ripple](supply_ripple.png)
 
-A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 2.61% peak to peak at tt, 3.03% at ss_cold and 2.46% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations). The drawn core puts a current spike into S at each edge (Mrc's current moves 18.5 to 26.5% peak to peak), and the 10 pF on the output mirror's gate line integrates it, so the gate line's Vsg moves 2.2 to 2.5 mV.
+A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 2.61% peak to peak at tt, 3.03% at ss_cold and 2.46% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations). The row is set at midscale. Toward VCTRL 0.9 V, where every segment conducts, the drawn core lets much more of the ripple reach IOUT. The drawn core puts a current spike into S at each edge (Mrc's current moves 18.5 to 26.5% peak to peak), and the 10 pF on the output mirror's gate line integrates it, so the gate line's Vsg moves 2.2 to 2.5 mV.
 
 ![Settling](settling.png)
 
-After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 329 ns at tt, 370 ns at ss_cold and 297 ns at ff_hot. The marker on each curve is the point where it enters the band for good. Steps down are slower, because they end at 2 uA, where the gate line's 10 pF and the 8 pF on IOUT make poles of about 170 and 140 ns: after a step from 0.9 to 0.1 V IOUT settles in 1200, 1239 and 1021 ns, and after a step from 0.5 to 0.1 V in 1132, 1163 and 991 ns, at tt, ss_cold and ff_hot. Allow for that in your AGC loop's attack time.
+After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 329 ns at tt, 370 ns at ss_cold and 297 ns at ff_hot. The marker on each curve is the point where it enters the band for good. Any step that ends near the bottom of the range settles slowly, rising or falling, because it ends near 2 uA, where the gate line's 10 pF and the 8 pF on IOUT make poles of about 170 and 140 ns: after a step from 0.9 to 0.1 V IOUT settles in 1200, 1239 and 1021 ns, and after a step from 0.5 to 0.1 V in 1132, 1163 and 991 ns, at tt, ss_cold and ff_hot. Size your AGC loop for these slow steps near the bottom of the range, not from the rising step alone.
 
 ## Modes
 
@@ -207,7 +207,7 @@ The logic bench runs a self-checking testbench of the decoder and the model, wit
 
 **Load.** IOUT is meant to feed a diode-connected NMOS in the VGA, which mirrors it into the amplifier's bias. Every figure was taken with the load given under Operating conditions, and IOUT is reported as the current of an identical copy whose drain follows the load, which is the current that your mirror sees. A load with a higher Vgs at the top of the range takes compliance away from the output mirror.
 
-**IOUT compliance.** The output mirror is designed to hold its current with IOUT up to VDD - 0.3 V. The cuneslope architecture (section Budgets) puts the bench load at about 0.6 V at 64 uA and 0.70 V at 128 uA (the x2 range at 0.9 V), against the 0.78 V that the mirror allows at 1.08 V. The x2 range at VCTRL 0.9 V keeps its ratio within 0.04% at every corner in the codes bench. No bench sweeps the IOUT voltage, so the compliance limit is a design target and not a measured figure.
+**IOUT compliance.** The output mirror was designed to hold its current with IOUT up to VDD - 0.3 V, and no bench sweeps the IOUT voltage. That target is not met in the x2 range near VCTRL 0.9 V, where IOUT carries about 128 uA and the mirror loses its current before IOUT reaches VDD - 0.3 V, so in that range keep the load's voltage well below VDD - 0.3 V. The bench load sits far below it, at about 0.6 V at 64 uA and 0.70 V at 128 uA (cuneslope architecture, section Budgets), and loses nothing: the x2 range at VCTRL 0.9 V keeps its ratio within 0.04% at every corner in the codes bench.
 
 **Decoupling.** Every capacitor that the figures rely on is inside the IP, so you need no external part. The ones that matter to you are these:
 
@@ -223,7 +223,7 @@ You should drive VREF and IBIAS from sources at least as quiet as the testbench'
 
 **IOUT capacitor and route coupling.** Every capacitance from IOUT to VDD turns the supply ripple into IOUT ripple, and the 8 pF on IOUT is sized against it. The output mirror is not drawn, so neither its own coupling nor that of your IOUT route can be extracted. The ripple bench takes the coupling as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every figure of this datasheet. With 4 pF on IOUT, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, about 0.19% for each 10 fF. The 8 pF now on IOUT should about halve that slope, which was not run. With the core extracted, the run named under Performance gives 3.03% at ss_cold, 1.97% under the 5% row, so keep the coupling of the output mirror's wiring and your route to VDD well under 50 fF. A larger IOUT capacitor would slow the settling at the bottom of the range further, where the load's 1/gm is largest.
 
-**Control voltage.** The converter's resistor takes its current straight from VCTRL, so your driver must source up to 7.5 uA at 0.9 V and sink up to 4.5 uA at 0.1 V. Every figure was taken with VCTRL driven through 1 kOhm with 10 ns edges.
+**Control voltage.** The converter's resistor takes its current straight from VCTRL, so your driver must source (VCTRL - VREF) / R_U: 7.5 uA at 0.9 V and -4.5 uA (a sink) at 0.1 V at tt. R_U follows the rppd spread, and at the lowest R_U of the model bench, 61.05 kOhm at ff_hot, the driver sources 8.2 uA at 0.9 V and sinks 4.9 uA at 0.1 V. Every figure was taken with VCTRL driven through 1 kOhm with 10 ns edges.
 
 ## Layout
 
