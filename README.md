@@ -115,7 +115,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 
 | bench | what it runs | figures |
 |---|---|---|
-| law | DC sweep of VCTRL, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na |
+| law | DC sweep of VCTRL from 0 V, 5 mV steps, least-squares line of 20 log10(IOUT) from 0.1 to 0.9 V with IOUT interpolated at both ends | lin_err_db, monotonic, span_db, iout_mid_ua, v1_v, min_step_na |
 | ramp | VCTRL 0.1 to 0.9 to 0.1 V over 40 us, each half fitted | lin_err_db and both halves, lag_mv_1 to lag_mv_6 (how far the rising half trails the falling one 30 mV above each design knee) |
 | ripple | 50 mVpp 10 MHz square on VDD with 200 ps edges at midscale from t=0, ten periods after 1 us, 50 ps steps | iout_pp_pct, vsg_pp_mv, vx_pp_mv, vpu_pp_mv (VPU line Vsg), in4_pp_mv, imrc_pp_pct (Mrc current) |
 | settle | VCTRL step 0.1 to 0.9 V, final value from the last 200 ns of 3 us | t_settle_ns, each segment diode's settling |
@@ -131,7 +131,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | replicas | (signoff/copies.toml) vtoi, iref and bias with the rectifier inputs held at 0.5 V; the whole generator at VCTRL 0.1 V (idle segments) and 0.9 V (every copy of I_U against its unit count) | replica_err_pct, leg_err_pct, idle_d_mv, idle_leak_na, each leg's error |
 | offset | VX against VREF at VCTRL 0.1, 0.5 and 0.9 V | vx_err_mv (worst magnitude) and each point |
 | op | (signoff/copies.toml) rectifier and fold operating points at 0.1 and 0.9 V, each turn-down copy's current against Mt, and the saturation margins of the inverter sources and the output mirror | in_*, g_*, vsd_*, copy_err_pct_*, copy_err_pct (worst), margin_starve_mv, margin_mirror_mv |
-| model | (command) the reference alone for I_U, then bias, iref, vtoi, the core and the summer with each replica read through a 0 V source, swept from 0.02 to 0.915 V; the model in Icarus with the extracted parameters against the law bench's whole circuit | v_k, knee_err_mv, w_k, w_err_pct, law_err_db |
+| model | (command) the reference alone for I_U, then bias, iref, vtoi, the core and the summer with each replica read through a 0 V source, swept from 0 to 0.915 V; the model in Icarus with the extracted parameters against the law bench's whole circuit | v_k, knee_err_mv, w_k, w_err_pct, law_err_db |
 | logic | (command, no corners) the decoder's self-checking bench and reset run in Icarus, on the RTL and on the gate netlist, with the model driven by the decoder's leg enables | failures, unknown_outputs, checks_rtl, checks_gates |
 | flow | (command, no corners) cfg through the stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 | drawn | (command, signoff/core.toml) the drawn core's GDS: each matched device's centroid against its array's centre, and each supply's resistance from its pin to every unit's source through the drawn metal and vias with the corner's sheet set of the kit, loaded with the design currents at VCTRL 0.9 V | centroid_um, r_vdd_ohm, r_vss_ohm, drop_mv |

@@ -53,13 +53,13 @@ The corners of the figures below are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08
 
 With R_U the rppd unit of 66.7 kOhm, the unit current is I_U = VREF / (3 R_U) = 2 uA, and the ideal law is
 
-IOUT = 0.903 I_U + sum_k W_k u+(VCTRL - V_k) / (4 R_U)
+IOUT = 0.8055 I_U + sum_k W_k u+(VCTRL - V_k) / (4 R_U)
 
-where u+ passes only positive values. The weights are W_k = 4 w_k with r = 10^(1/4), w_1 = r - 1 and w_k = (r - 1)^2 r^(k-2). The first knee lies below the range, and the floor is cut so that IOUT is exactly 2 uA at 0.1 V. Midscale (0.5 V) sits on knee 4. The derivation is in the cuneslope architecture, section The law in numbers.
+where u+ passes only positive values. The weights are W_k = 4 w_k with r = 10^(1/4), w_1 = r - 1 and w_k = (r - 1)^2 r^(k-2). The first knee lies below the range, and the floor is cut so that IOUT is exactly 2 uA at 0.1 V. Midscale (0.5 V) sits on knee 4. The derivation is in the cuneslope architecture, section The law in numbers, which puts the first knee at 0.0833 V and the floor at 0.903 I_U; here the first knee sits one breakpoint unit (16.7 mV) lower, with the law in the range unchanged (see Changes from the original architecture).
 
 | k | V_k (V) | W_k | ideal IOUT at V_k (uA) |
 |---|---|---|---|
-| 1 | 0.0833 | 3.113 | 1.81 |
+| 1 | 0.0667 | 3.113 | 1.61 |
 | 2 | 0.233 | 2.421 | 3.56 |
 | 3 | 0.367 | 4.306 | 6.32 |
 | 4 | 0.500 | 7.657 | 11.25 |
@@ -184,7 +184,7 @@ RNG and BP are static pins. No bench changes them while the law is running, so s
 
 rtl/cuneslope_model.sv is a real-number model of the law in SystemVerilog for your system simulations in Icarus. It computes IOUT as FLOOR plus the sum of W_k u+(VCTRL - V_k + shift) / (4 R_U) over the six segments, where the shift is BP x I_U R_U / 32, and scales the sum by the output legs that the decoder's four enables switch on (one unit each for EN0 and EN1, two for EN2, four for EN3, over four). An unknown enable or BP bit gives no current. Its parameters are I_U, R_U, FLOOR, V_1 to V_6 and W_1 to W_6, which default to the design values of Transfer law.
 
-The model bench (`signoff sim signoff/cuneslope.toml model --corner CORNER`) measures the parameters of the circuit at one corner. It simulates the reference alone for I_U, and the core and summer driven by the converter's replicas for the rest. It fits the floor 33 to 53 mV below the first knee and one line to each segment, from 40 mV above its knee to 25 mV below the next. Each knee V_k is where two lines meet, and each W_k is the rise in slope at V_k divided by the transconductance of the replicas, from which R_U follows. The model then runs in Icarus with these parameters, and its law is compared with the law bench of the whole circuit. The bench writes the parameters to model.params in its run folder, and you can set them on the model's instance for the corner you simulate.
+The model bench (`signoff sim signoff/cuneslope.toml model --corner CORNER`) measures the parameters of the circuit at one corner. It simulates the reference alone for I_U, and the core and summer driven by the converter's replicas for the rest. It fits the floor 32 to 52 mV below the first knee and one line to each segment, from 40 mV above its knee to 25 mV below the next. Each knee V_k is where two lines meet, and each W_k is the rise in slope at V_k divided by the transconductance of the replicas, from which R_U follows. The model then runs in Icarus with these parameters, and its law is compared with the law bench of the whole circuit. The bench writes the parameters to model.params in its run folder, and you can set them on the model's instance for the corner you simulate.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -256,7 +256,8 @@ The specification describes the rectifier's NMOS follower landing on a folded no
 | The fold is a flipped voltage follower. Mc (gate VBC) carries I_Q = I_U/4 into a sink, its drain T drives Mt, which feeds F, and a PMOS copy of Mt, cascoded on VBC, turns the rectified current down into the bank. Each bank diode first loses I_Q through a removal leg matched to the fold's sink. | A fold with a fixed bias delivers the complement of the rectified current, and cancelling a pedestal of about 62 uA at a 2 uA floor fails the linearity and matching rows. Removing I_Q per fold, before the weights, leaves only the rectified current in each diode. | cuneslope architecture, section Changes from the original architecture. Design review, DR-4 and DR-10. |
 | The removal legs sink 2 I_Q and are cascoded like the fold's sink, and every breakpoint leg carries the same excess of I_Q. Of each leg, 3 I_Q/4 leaves at the turn-down copy's drain C and 5 I_Q/4 at the bank diode D. | Uncascoded legs at the idle diode voltage sank only 0.83 to 0.90 I_Q, so the idle segments leaked 2.7 uA into S at ff_hot. With the excess, every idle diode sits low and the knees stay at their design voltages. The stack on D leaves saturation below about 0.2 V at ff_hot, where a weight diode already conducts, and its shortfall rounds the knees; at C, about 0.9 V up, the leg stays saturated, so taking part of I_Q there cuts that rounding. | Design review, LR-1 and R3-4. Design notes, Idle removal lost its excess, Removal split between the copy's drain and D. |
 | Each rectifier receives a quarter of the input current, from six cascoded quarter-scale replicas in the converter, with I_Q = I_U/4 and the weights four times larger. | The followers stay below 3.1 uA, so the dead zone is crossed quickly, and the fold runs about 8:1 over I_Q at its peak instead of 49:1, where its loop had 18 degrees of margin. | Design review, DR-5 and DR-6. |
-| The first knee sits at 0.0833 V, below the range, and the floor is cut to 0.903 I_U. | The law rises from the first step at 0.1 V. With the knee on 0.1 V, a short leg or a shifted knee left the first steps flat and failed the monotonic row. | Design review, DR-2. |
+| The first knee sits at 0.0667 V, below the range, and the floor is cut to 0.8055 I_U. | The law rises from the first step at 0.1 V. With the knee on 0.1 V, a short leg or a shifted knee left the first steps flat and failed the monotonic row. The architecture's 0.0833 V left 16.7 mV of room against a knee sigma of 12.7 mV under mismatch, so breakpoint leg 1 has one unit more. | Design review, DR-2 and MM-1. Design notes, Law spread by the converter's replicas. |
+| The converter's ota has output units of 8 um by 2 um (PMOS) and 2 um by 4 um (NMOS), which its six replicas copy, and its first stage and class AB bias run at twice the reference ota's current, with 800 fF of compensation. | The replicas' mismatch against their masters set most of the law's spread under mismatch, because each replica's current error moves its knee and scales its segment's slope. Four times the unit area halves it, and the doubled first stage drives the larger gates at the old loop speed. | Design review, MM-1. Design notes, Law spread by the converter's replicas. |
 | The inverter is current-starved at 3 uA (XMsp on VBP and XMsn on VBN), with XMip 16 um by 0.5 um and XMin 2 um by 1 um. | The starving current sets the slew of G and the idle current. XMsp must stay saturated at 1.08 V, also when G swings to either end, because in triode it lets the inverter's trip point, and so every rectifier input, follow VDD. | Design notes, Inverter not starved at ss_cold, Inverter source in triode at the ends of the range. |
 | IOUT carries 8 pF to VSS, the output mirror's gate line 10 pF to VDD, and the output cascodes' wells sit on their sources. | Supply ripple. 10 to 15 fF from VDD onto IOUT gave 7 to 11% of ripple, and 1 mV on the gate line moves IOUT by 2.8%. With the redrawn core and 3 pF on the gate line the ripple reached 10% at ss_cold, so the gate line keeps 10 pF and IOUT has 8 pF, at the cost of the falling steps, which end at 2 uA where both poles are slowest. | Design review, DR-8, DR-9, LR-5 and R3-1. Design notes, Supply ripple over 2%, Falling steps three times the rising one, Supply ripple through the redrawn core. |
 | The VNC stack runs at I_U, the removal units on D of segments 2 to 6 take their own gate line VNUR from its own I_U diode, and R_U is split in two halves with 1 pF at the middle. | A falling step turns segments off, whose removal cascodes kick VNC and whose removal units kick VNU; both lines moved every copy of I_U for hundreds of ns. A 10 ns VCTRL edge made the converter's amplifier slew, and VX rang by 0.12 V. | Design review, R3-1. Design notes, Falling steps three times the rising one. |
