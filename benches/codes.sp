@@ -56,6 +56,11 @@ alter Vctrl dc = 0.5015
 op
 let current = i(Vcopy)
 set level = "$&current"
+
+* Start the sweep from its own operating point, as the coded sweeps below do. Swept on from
+* the midscale point, it found a second solution at ss, 1.08 V, -20 C with bcs passives,
+* 9% off in IOUT, which a transient from it leaves.
+reset
 dc Vctrl 0.44 0.52 0.0005
 meas dc base when i(Vcopy)=$level
 set baseline = "$&base"

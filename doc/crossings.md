@@ -10,32 +10,32 @@ Ss devices, 1.08 V, 85 C, resistors and capacitors wcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.24745 | dB | ss_hot_low | 0.24745 | 0.24745 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.24745 | dB | ss_hot_low | 0.24745 | 0.24745 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.25455 | dB | ss_hot_low | 0.25455 | 0.25455 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.25455 | dB | ss_hot_low | 0.25455 | 0.25455 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ss_hot_low | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.762 | dB | ss_hot_low | 29.762 | 29.762 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.469 | uA | ss_hot_low | 10.469 | 10.469 | met on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.6477 | us | ss_hot_low | 3.6477 | 3.6477 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 77.266 | deg | ss_hot_low | 77.266 | 77.266 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 77.472 | deg | ss_hot_low | 77.472 | 77.472 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.04 | deg | ss_hot_low | 90.04 | 90.04 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 52.069 | deg | ss_hot_low | 52.069 | 52.069 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 59.27 | deg | ss_hot_low | 59.27 | 59.27 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.34375 | dB | ss_hot_low bp0=1 bp1=1 | 0.34375 | 0.34375 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.728 | dB | ss_hot_low | 29.728 | 29.728 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.483 | uA | ss_hot_low | 10.483 | 10.483 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.6721 | us | ss_hot_low | 3.6721 | 3.6721 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 69.989 | deg | ss_hot_low | 69.989 | 69.989 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 77.471 | deg | ss_hot_low | 77.471 | 77.471 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.063 | deg | ss_hot_low | 90.063 | 90.063 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 52.158 | deg | ss_hot_low | 52.158 | 52.158 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 59.23 | deg | ss_hot_low | 59.23 | 59.23 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.34978 | dB | ss_hot_low bp0=1 bp1=1 | 0.34978 | 0.34978 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ss_hot_low bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 51.48 | nA | ss_hot_low | 51.48 | 51.48 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 90.116 | deg | ss_hot_low temp=-20 vdd=1.32 | 90.116 | 90.116 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 51.991 | nA | ss_hot_low | 51.991 | 51.991 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 90.118 | deg | ss_hot_low temp=-20 vdd=1.32 | 90.118 | 90.118 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9995 |  | ss_hot_low | 1.9995 | 1.9995 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9991 |  | ss_hot_low | 1.9991 | 1.9991 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50025 |  | ss_hot_low | 0.50025 | 0.50025 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50014 |  | ss_hot_low | 0.50014 | 0.50014 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25038 |  | ss_hot_low | 0.25038 | 0.25038 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25013 |  | ss_hot_low | 0.25013 | 0.25013 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2146 | mV | ss_hot_low | 4.2146 | 4.2146 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4277 | mV | ss_hot_low | 8.4277 | 8.4277 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2147 | mV | ss_hot_low | 4.2147 | 4.2147 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4278 | mV | ss_hot_low | 8.4278 | 8.4278 | met on the schematic |
 | knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.641 | mV | ss_hot_low | 12.641 | 12.641 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.21966 | % | ss_hot_low | 0.21966 | 0.21966 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.60199 | % | ss_hot_low | 0.60199 | 0.60199 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.19334 | % | ss_hot_low | 0.19334 | 0.19334 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.60311 | % | ss_hot_low | 0.60311 | 0.60311 | met on the schematic |
 | highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 10.876 | mV | ss_hot_low | 10.876 | 10.876 | met on the schematic |
 | current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 10.659 | nA | ss_hot_low | 10.659 | 10.659 | met on the schematic |
 
@@ -45,34 +45,34 @@ Ff devices, 1.32 V, -20 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.21347 | dB | ff_cold_high | 0.21347 | 0.21347 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.21347 | dB | ff_cold_high | 0.21347 | 0.21347 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.2352 | dB | ff_cold_high | 0.2352 | 0.2352 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.2352 | dB | ff_cold_high | 0.2352 | 0.2352 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_cold_high | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.882 | dB | ff_cold_high | 29.882 | 29.882 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.83 | uA | ff_cold_high | 12.83 | 12.83 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.2599 | us | ff_cold_high | 2.2599 | 2.2599 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 66.836 | deg | ff_cold_high | 66.836 | 66.836 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 91.613 | deg | ff_cold_high | 91.613 | 91.613 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 88.908 | deg | ff_cold_high | 88.908 | 88.908 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 50.428 | deg | ff_cold_high | 50.428 | 50.428 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 58.534 | deg | ff_cold_high | 58.534 | 58.534 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.31094 | dB | ff_cold_high bp0=1 bp1=1 | 0.31094 | 0.31094 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 29.864 | dB | ff_cold_high | 29.864 | 29.864 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.84 | uA | ff_cold_high | 12.84 | 12.84 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.2801 | us | ff_cold_high | 2.2801 | 2.2801 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 60.063 | deg | ff_cold_high | 60.063 | 60.063 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 91.611 | deg | ff_cold_high | 91.611 | 91.611 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 88.925 | deg | ff_cold_high | 88.925 | 88.925 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 50.368 | deg | ff_cold_high | 50.368 | 50.368 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 58.515 | deg | ff_cold_high | 58.515 | 58.515 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.33282 | dB | ff_cold_high bp0=1 bp1=1 | 0.33282 | 0.33282 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_cold_high bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 62.354 | nA | ff_cold_high | 62.354 | 62.354 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 91.613 | deg | ff_cold_high temp=-20 vdd=1.32 | 91.613 | 91.613 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 63.858 | nA | ff_cold_high | 63.858 | 63.858 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 91.611 | deg | ff_cold_high temp=-20 vdd=1.32 | 91.611 | 91.611 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 2 |  | ff_cold_high | 2 | 2 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9997 |  | ff_cold_high | 1.9997 | 1.9997 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50002 |  | ff_cold_high | 0.50002 | 0.50002 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50003 |  | ff_cold_high | 0.50003 | 0.50003 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50006 |  | ff_cold_high | 0.50006 | 0.50006 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25004 |  | ff_cold_high | 0.25004 | 0.25004 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25005 |  | ff_cold_high | 0.25005 | 0.25005 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2285 | mV | ff_cold_high | 4.2285 | 4.2285 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4568 | mV | ff_cold_high | 8.4568 | 8.4568 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.685 | mV | ff_cold_high | 12.685 | 12.685 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.17195 | % | ff_cold_high | 0.17195 | 0.17195 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.77245 | % | ff_cold_high | 0.77245 | 0.77245 | met on the schematic |
-| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 7.8933 | mV | ff_cold_high | 7.8933 | 7.8933 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 1.5054 | nA | ff_cold_high | 1.5054 | 1.5054 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2284 | mV | ff_cold_high | 4.2284 | 4.2284 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4556 | mV | ff_cold_high | 8.4556 | 8.4556 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.683 | mV | ff_cold_high | 12.683 | 12.683 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.15 | % | ff_cold_high | 0.15 | 0.15 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.77413 | % | ff_cold_high | 0.77413 | 0.77413 | met on the schematic |
+| highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 7.8932 | mV | ff_cold_high | 7.8932 | 7.8932 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 1.5053 | nA | ff_cold_high | 1.5053 | 1.5053 | met on the schematic |
 
 ## ff_hot_low
 
@@ -80,34 +80,34 @@ Ff devices, 1.08 V, 85 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.17507 | dB | ff_hot_low | 0.17507 | 0.17507 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.17507 | dB | ff_hot_low | 0.17507 | 0.17507 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.20355 | dB | ff_hot_low | 0.20355 | 0.20355 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.20355 | dB | ff_hot_low | 0.20355 | 0.20355 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_hot_low | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 28.626 | dB | ff_hot_low | 28.626 | 28.626 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.963 | uA | ff_hot_low | 12.963 | 12.963 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.0244 | us | ff_hot_low | 2.0244 | 2.0244 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 62.466 | deg | ff_hot_low | 62.466 | 62.466 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 78.364 | deg | ff_hot_low | 78.364 | 78.364 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.002 | deg | ff_hot_low | 90.002 | 90.002 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 53.218 | deg | ff_hot_low | 53.218 | 53.218 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 56.701 | deg | ff_hot_low | 56.701 | 56.701 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.2852 | dB | ff_hot_low bp0=1 bp1=1 | 0.2852 | 0.2852 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 28.686 | dB | ff_hot_low | 28.686 | 28.686 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.979 | uA | ff_hot_low | 12.979 | 12.979 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.035 | us | ff_hot_low | 2.035 | 2.035 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 57.519 | deg | ff_hot_low | 57.519 | 57.519 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 78.365 | deg | ff_hot_low | 78.365 | 78.365 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.013 | deg | ff_hot_low | 90.013 | 90.013 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 53.031 | deg | ff_hot_low | 53.031 | 53.031 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 56.641 | deg | ff_hot_low | 56.641 | 56.641 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.31306 | dB | ff_hot_low bp0=1 bp1=1 | 0.31306 | 0.31306 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_hot_low bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 53.995 | nA | ff_hot_low | 53.995 | 53.995 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 91.613 | deg | ff_hot_low temp=-20 vdd=1.32 | 91.613 | 91.613 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.996 |  | ff_hot_low | 1.996 | 1.996 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 58.647 | nA | ff_hot_low | 58.647 | 58.647 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 91.611 | deg | ff_hot_low temp=-20 vdd=1.32 | 91.611 | 91.611 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9959 |  | ff_hot_low | 1.9959 | 1.9959 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9981 |  | ff_hot_low | 1.9981 | 1.9981 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50201 |  | ff_hot_low | 0.50201 | 0.50201 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50202 |  | ff_hot_low | 0.50202 | 0.50202 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50037 |  | ff_hot_low | 0.50037 | 0.50037 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.253 |  | ff_hot_low | 0.253 | 0.253 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25302 |  | ff_hot_low | 0.25302 | 0.25302 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25036 |  | ff_hot_low | 0.25036 | 0.25036 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2313 | mV | ff_hot_low | 4.2313 | 4.2313 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2314 | mV | ff_hot_low | 4.2314 | 4.2314 | met on the schematic |
 | knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4623 | mV | ff_hot_low | 8.4623 | 8.4623 | met on the schematic |
 | knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.694 | mV | ff_hot_low | 12.694 | 12.694 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.36516 | % | ff_hot_low | 0.36516 | 0.36516 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 2.1199 | % | ff_hot_low | 2.1199 | 2.1199 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.36452 | % | ff_hot_low | 0.36452 | 0.36452 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 2.122 | % | ff_hot_low | 2.122 | 2.122 | met on the schematic |
 | highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 11.898 | mV | ff_hot_low | 11.898 | 11.898 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 132.17 | nA | ff_hot_low | 132.17 | 132.17 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 132.21 | nA | ff_hot_low | 132.21 | 132.21 | met on the schematic |
 
 ## ff_hot_wcs
 
@@ -115,34 +115,34 @@ Ff devices, 1.32 V, 85 C, resistors and capacitors wcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.19106 | dB | ff_hot_wcs | 0.19106 | 0.19106 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.19106 | dB | ff_hot_wcs | 0.19106 | 0.19106 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.19501 | dB | ff_hot_wcs | 0.19501 | 0.19501 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.19501 | dB | ff_hot_wcs | 0.19501 | 0.19501 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ff_hot_wcs | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 28.581 | dB | ff_hot_wcs | 28.581 | 28.581 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.586 | uA | ff_hot_wcs | 10.586 | 10.586 | met on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.1362 | us | ff_hot_wcs | 3.1362 | 3.1362 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 72.609 | deg | ff_hot_wcs | 72.609 | 72.609 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 88.449 | deg | ff_hot_wcs | 88.449 | 88.449 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 90.017 | deg | ff_hot_wcs | 90.017 | 90.017 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 48.498 | deg | ff_hot_wcs | 48.498 | 48.498 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 51.363 | deg | ff_hot_wcs | 51.363 | 51.363 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.20027 | dB | ff_hot_wcs bp0=1 bp1=1 | 0.20027 | 0.20027 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 28.672 | dB | ff_hot_wcs | 28.672 | 28.672 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 10.625 | uA | ff_hot_wcs | 10.625 | 10.625 | met on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 3.1399 | us | ff_hot_wcs | 3.1399 | 3.1399 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 65.815 | deg | ff_hot_wcs | 65.815 | 65.815 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 88.45 | deg | ff_hot_wcs | 88.45 | 88.45 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 90.02 | deg | ff_hot_wcs | 90.02 | 90.02 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 48.553 | deg | ff_hot_wcs | 48.553 | 48.553 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 51.397 | deg | ff_hot_wcs | 51.397 | 51.397 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.21607 | dB | ff_hot_wcs bp0=1 bp1=1 | 0.21607 | 0.21607 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ff_hot_wcs bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 43.028 | nA | ff_hot_wcs | 43.028 | 43.028 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 97.891 | deg | ff_hot_wcs temp=-20 vdd=1.32 | 97.891 | 97.891 | met on the schematic |
-| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.9951 |  | ff_hot_wcs | 1.9951 | 1.9951 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 47.702 | nA | ff_hot_wcs | 47.702 | 47.702 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 97.894 | deg | ff_hot_wcs temp=-20 vdd=1.32 | 97.894 | 97.894 | met on the schematic |
+| IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 1.995 |  | ff_hot_wcs | 1.995 | 1.995 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9993 |  | ff_hot_wcs | 1.9993 | 1.9993 | met on the schematic |
-| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50247 |  | ff_hot_wcs | 0.50247 | 0.50247 | met on the schematic |
+| IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50249 |  | ff_hot_wcs | 0.50249 | 0.50249 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50019 |  | ff_hot_wcs | 0.50019 | 0.50019 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25372 |  | ff_hot_wcs | 0.25372 | 0.25372 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25375 |  | ff_hot_wcs | 0.25375 | 0.25375 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25022 |  | ff_hot_wcs | 0.25022 | 0.25022 | met on the schematic |
 | knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.217 | mV | ff_hot_wcs | 4.217 | 4.217 | met on the schematic |
 | knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.433 | mV | ff_hot_wcs | 8.433 | 8.433 | met on the schematic |
 | knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.649 | mV | ff_hot_wcs | 12.649 | 12.649 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.32693 | % | ff_hot_wcs | 0.32693 | 0.32693 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 3.1338 | % | ff_hot_wcs | 3.1338 | 3.1338 | missed on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.28087 | % | ff_hot_wcs | 0.28087 | 0.28087 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 3.1357 | % | ff_hot_wcs | 3.1357 | 3.1357 | missed on the schematic |
 | highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 11.567 | mV | ff_hot_wcs | 11.567 | 11.567 | met on the schematic |
-| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 131.63 | nA | ff_hot_wcs | 131.63 | 131.63 | met on the schematic |
+| current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 131.68 | nA | ff_hot_wcs | 131.68 | 131.68 | met on the schematic |
 
 ## ss_cold_bcs
 
@@ -150,31 +150,31 @@ Ss devices, 1.08 V, -20 C, resistors and capacitors bcs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.2735 | dB | ss_cold_bcs | 0.2735 | 0.2735 | met on the schematic |
-| stretch goal of the linearity row | at most 0.5 | 0.2735 | dB | ss_cold_bcs | 0.2735 | 0.2735 | met on the schematic (stretch) |
+| worst deviation of 20*log10(Iout) from its best-fit line, VCTRL 0.1 to 0.9 V | at most 0.8 | 0.28022 | dB | ss_cold_bcs | 0.28022 | 0.28022 | met on the schematic |
+| stretch goal of the linearity row | at most 0.5 | 0.28022 | dB | ss_cold_bcs | 0.28022 | 0.28022 | met on the schematic (stretch) |
 | 1 where Iout rises at every step of the VCTRL sweep, else 0 | at least 1 | 1 |  | ss_cold_bcs | 1 | 1 | met on the schematic |
-| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 30.041 | dB | ss_cold_bcs | 30.041 | 30.041 | met on the schematic |
-| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.928 | uA | ss_cold_bcs | 12.928 | 12.928 | missed on the schematic |
-| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.7925 | us | ss_cold_bcs | 2.7925 | 2.7925 | met on the schematic |
-| phase margin of the voltage-to-current converter loop | at least 45 | 68.637 | deg | ss_cold_bcs | 68.637 | 68.637 | met on the schematic |
-| phase margin of the unit-current reference loop | at least 45 | 71.871 | deg | ss_cold_bcs | 71.871 | 71.871 | met on the schematic |
-| phase margin of the regulated-cascode summing node loop | at least 45 | 89.356 | deg | ss_cold_bcs | 89.356 | 89.356 | met on the schematic |
-| phase margin of the folded node's local loop | at least 45 | 49.17 | deg | ss_cold_bcs | 49.17 | 49.17 | met on the schematic |
-| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 58.264 | deg | ss_cold_bcs | 58.264 | 58.264 | met on the schematic |
-| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.35171 | dB | ss_cold_bcs bp0=1 bp1=1 | 0.35171 | 0.35171 | met on the schematic |
+| Iout(0.9 V) over Iout(0.1 V) | at least 26, at most 34 | 30.004 | dB | ss_cold_bcs | 30.004 | 30.004 | met on the schematic |
+| Iout at VCTRL = 0.5 V | at least 10.2, at most 12.4 | 12.941 | uA | ss_cold_bcs | 12.941 | 12.941 | missed on the schematic |
+| from the end of a 1 us VDD ramp until midscale Iout stays within 1% of its final value | at most 10 | 2.8234 | us | ss_cold_bcs | 2.8234 | 2.8234 | met on the schematic |
+| phase margin of the voltage-to-current converter loop | at least 45 | 63.421 | deg | ss_cold_bcs | 63.421 | 63.421 | met on the schematic |
+| phase margin of the unit-current reference loop | at least 45 | 71.873 | deg | ss_cold_bcs | 71.873 | 71.873 | met on the schematic |
+| phase margin of the regulated-cascode summing node loop | at least 45 | 89.382 | deg | ss_cold_bcs | 89.382 | 89.382 | met on the schematic |
+| phase margin of the folded node's local loop | at least 45 | 49.115 | deg | ss_cold_bcs | 49.115 | 49.115 | met on the schematic |
+| phase margin of the rectifier loop at an input of plus and minus a quarter unit current, the worse of the two | at least 45 | 58.245 | deg | ss_cold_bcs | 58.245 | 58.245 | met on the schematic |
+| worst deviation from the best-fit line with every knee moved down by breakpoint code 11 | at most 0.8 | 0.37305 | dB | ss_cold_bcs bp0=1 bp1=1 | 0.37305 | 0.37305 | met on the schematic |
 | IOUT rises at every step with breakpoint code 11 | at least 1 | 1 |  | ss_cold_bcs bp0=1 bp1=1 | 1 | 1 | met on the schematic |
-| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 63.766 | nA | ss_cold_bcs | 63.766 | 63.766 | met on the schematic |
-| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 83.744 | deg | ss_cold_bcs temp=-20 vdd=1.32 | 83.744 | 83.744 | met on the schematic |
+| smallest rise of IOUT between 5 mV steps of VCTRL | at least 10 | 63.975 | nA | ss_cold_bcs | 63.975 | 63.975 | met on the schematic |
+| phase margin of the unit-current reference loop at ff, 1.32 V, -20 C | at least 45 | 83.747 | deg | ss_cold_bcs temp=-20 vdd=1.32 | 83.747 | 83.747 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.1 V | at least 1.96, at most 2.04 | 2 |  | ss_cold_bcs | 2 | 2 | met on the schematic |
 | IOUT at RNG 01 over IOUT at RNG 00, VCTRL 0.9 V (128 uA into the load) | at least 1.96, at most 2.04 | 1.9993 |  | ss_cold_bcs | 1.9993 | 1.9993 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.49, at most 0.51 | 0.50001 |  | ss_cold_bcs | 0.50001 | 0.50001 | met on the schematic |
 | IOUT at RNG 10 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.49, at most 0.51 | 0.50011 |  | ss_cold_bcs | 0.50011 | 0.50011 | met on the schematic |
-| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25 |  | ss_cold_bcs | 0.25 | 0.25 | met on the schematic |
+| IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.1 V | at least 0.245, at most 0.255 | 0.25001 |  | ss_cold_bcs | 0.25001 | 0.25001 | met on the schematic |
 | IOUT at RNG 11 over IOUT at RNG 00, VCTRL 0.9 V | at least 0.245, at most 0.255 | 0.25009 |  | ss_cold_bcs | 0.25009 | 0.25009 | met on the schematic |
-| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2246 | mV | ss_cold_bcs | 4.2246 | 4.2246 | met on the schematic |
-| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4483 | mV | ss_cold_bcs | 8.4483 | 8.4483 | met on the schematic |
-| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.673 | mV | ss_cold_bcs | 12.673 | 12.673 | met on the schematic |
-| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.21415 | % | ss_cold_bcs | 0.21415 | 0.21415 | met on the schematic |
-| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.52669 | % | ss_cold_bcs | 0.52669 | 0.52669 | met on the schematic |
+| knee shift of breakpoint code 01 at the midscale crossing (4.17 mV by design) | at least 3.1, at most 5.2 | 4.2251 | mV | ss_cold_bcs | 4.2251 | 4.2251 | met on the schematic |
+| knee shift of breakpoint code 10 (8.33 mV by design) | at least 6.3, at most 10.4 | 8.4488 | mV | ss_cold_bcs | 8.4488 | 8.4488 | met on the schematic |
+| knee shift of breakpoint code 11 (12.5 mV by design) | at least 9.4, at most 15.6 | 12.666 | mV | ss_cold_bcs | 12.666 | 12.666 | met on the schematic |
+| worst error of a rectifier input replica against a quarter of the R_U current, VCTRL 0.1 and 0.9 V | at most 0.5 | 0.19132 | % | ss_cold_bcs | 0.19132 | 0.19132 | met on the schematic |
+| worst error of a copy of I_U (breakpoint, shift, removal, floor, fold and cascode-bias legs) against its unit count, VCTRL 0.9 V | at most 3 | 0.52671 | % | ss_cold_bcs | 0.52671 | 0.52671 | met on the schematic |
 | highest diode voltage of segments 3 to 6 at VCTRL 0.1 V | at most 50 | 8.096 | mV | ss_cold_bcs | 8.096 | 8.096 | met on the schematic |
 | current of the output legs of segments 2 to 6 into the summing node at VCTRL 0.1 V | at most 300 | 0.043652 | nA | ss_cold_bcs | 0.043652 | 0.043652 | met on the schematic |

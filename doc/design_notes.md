@@ -190,6 +190,8 @@ Figures here come from `signoff run signoff/core.toml` and from Magic's own DRC 
 
 **Crossing runs stopped at the first missed row.** signoff sim exits 1 when a row is missed, so `make crossings` stopped after the first crossing with a miss and wrote no table. The loop now goes on, and scripts/crossings.tcl fails only when a crossing wrote no table.
 
+**A second DC solution after a transient operating point.** With the converter's larger units, the crossing runs gave knee shifts of -3.05, 1.18 and 5.40 mV at ss, 1.08 V, -20 C with bcs passives (`make crossings`, schematic), while every other corner gave 4.2 mV a step. There ngspice's gmin and source stepping failed at the codes bench's midscale operating point, which fell back to a transient operating point (12.93 uA, as in the law bench), and the base sweep that followed it without a reset found another solution, 9% off in IOUT (9.37 against 10.28 uA at 0.44 V). Without the 0.95 V nodesets on C1 to C6, gmin stepping converges there, and a transient started from the other solution settled on the first within 5 us, so that solution is not a state the circuit holds. The base sweep now starts from its own operating point, as the coded sweeps did: 4.23, 8.45 and 12.67 mV at that crossing.
+
 **ngspice control values lost between analyses.** A vector made with `let` belongs to the plot of the analysis that made it, so a later `op` or `dc` could not see a reference value. The codes bench carries such values in variables.
 
 ## Decoder flow
