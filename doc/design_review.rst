@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second set of cases was raised later from the plan and the specification, the first transistor-level cut was reviewed against its corner misses, and the corner repairs were reviewed again. Each row below gives the failing case, its severity, the fix and the test or run that covers it, and says what ran in this revision and what waits for later work. "Extracted" marks a figure from the whole ``signoff run signoff/cuneslope.toml`` named in the README, which CI makes at tt, ss_cold and ff_hot with the drawn core's extracted netlist (capacitance only); "schematic" marks one from ``signoff run signoff/copies.toml`` or from a single-bench run on the schematic.
+The plan was reviewed before design work, a second set of cases was raised later from the plan and the specification, the first transistor-level cut was reviewed against its corner misses, and the corner repairs were reviewed again. Each row below gives the failing case, its severity, the fix and the test or run that covers it, and says what ran in this revision and what waits for later work. "Extracted" marks a figure from the whole ``signoff run signoff/cuneslope.toml`` of the CI run of revision c39c16c, unless a row names another run, which CI makes at tt, ss_cold and ff_hot with the drawn core's extracted netlist (capacitance only); "schematic" marks one from ``signoff run signoff/copies.toml`` or from a single-bench run on the schematic.
 
 First review
 ------------
@@ -23,7 +23,7 @@ First review
    * - DR-2
      - Breakpoint 1 on 0.1 V leaves the first sweep steps flat when a leg is short or the BP code moves knees up.
      - major
-     - Breakpoint 1 at 0.0833 V, floor cut, BP moves knees down only.
+     - Breakpoint 1 below the range (0.0833 V in the plan, now 0.0667 V, see MM-1), floor cut, BP moves knees down only.
      - Bench law prints v1_v and min_step_na at every corner, at BP = 00 and 11 (rows smallest_step, monotonic, monotonic_bp3). V_1 is 0.077, 0.080 and 0.078 V at tt, ss_cold and ff_hot, and the smallest step 52 nA (extracted). The crossings give V_1 of 0.078 to 0.083 V. BP = 01 and 10 were run only through the codes bench, not the law bench.
    * - DR-3
      - A least-squares fit of the ideal law gives 0.241 dB, not 0.18 dB, and the ramp's rising half lags each knee.
@@ -107,7 +107,7 @@ Second review
 Review of the first landing
 ---------------------------
 
-The first transistor-level cut was reviewed against its corner misses, and the causes were measured on copies of the schematic. The rows below give each case, its fix and the run that covers it. Figures marked extracted come from the whole ``signoff run signoff/cuneslope.toml`` named in the README, which simulates the drawn core's extracted netlist; figures marked schematic come from ``signoff run signoff/copies.toml`` or from single-bench runs.
+The first transistor-level cut was reviewed against its corner misses, and the causes were measured on copies of the schematic. The rows below give each case, its fix and the run that covers it. Figures marked extracted come from the whole ``signoff run signoff/cuneslope.toml`` of the CI run of revision c39c16c, which simulates the drawn core's extracted netlist; figures marked schematic come from ``signoff run signoff/copies.toml`` or from single-bench runs.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ The core (six rectifiers and the bank) is drawn by layout/core.tcl. ``signoff ru
 Review of the drawn core
 ------------------------
 
-The landed design was read again as a designer would: the drawn core's GDS and layout script, the extracted netlist, the model and logic benches, the documents, and the circuits with operating points and waveforms from single-thread ngspice runs on copies of the schematic decks. Each case below was shown on those runs or by measuring the GDS. "Extracted" marks a figure from the whole CI run named in the README.
+The landed design was read again as a designer would: the drawn core's GDS and layout script, the extracted netlist, the model and logic benches, the documents, and the circuits with operating points and waveforms from single-thread ngspice runs on copies of the schematic decks. Each case below was shown on those runs or by measuring the GDS. "Extracted" marks a figure from the whole CI run of revision c39c16c, and "that run" means it, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +258,8 @@ The landed design was read again as a designer would: the drawn core's GDS and l
      - minor
      - Each figure names its run and view; the diode comments quote the design ratios.
      - This table, the README, the datasheet, the design notes and signoff/pending, read at this revision.
+   * - MM-1
+     - Worst of 30 samples at other seeds 1.227 dB, against 1.2.
+     - minor
+     - Converter replicas and ota output units four times larger; first knee at 0.0667 V.
+     - Rows matching_100, first_knee_spread: 0.628 dB, 0.0959 V (CI run of 0f679ba).

@@ -14,64 +14,65 @@ BP[1:0] -> breakpoint legs into vtoi
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` of revision c39c16c on a fresh clone with an empty HOME, and its last column names the view. The whole run of revision f39fcca, which only adds the solver's first guesses of the operating point in lawgen, passed with the same figures to the digits shown, except start-up at ff_hot (1.94 against 1.95 us). The extracted core is the drawn core's netlist (capacitance only, with the well junctions measured on the drawing) in the whole generator, whose other blocks are schematics with estimated wire loads.
+Every figure below comes from the whole `.ci/run` of revision 0f679ba on a fresh clone with an empty HOME, and its last column names the view. The extracted core is the drawn core's netlist (capacitance only, with the well junctions measured on the drawing) in the whole generator, whose other blocks are schematics with estimated wire loads.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.239 | 0.283 | 0.168 | extracted core |
-| linearity stretch goal (dB) | at most 0.5 | 0.239 | 0.283 | 0.168 | extracted core |
+| linearity (dB) | at most 0.8 | 0.253 | 0.290 | 0.196 | extracted core |
+| linearity stretch goal (dB) | at most 0.5 | 0.253 | 0.290 | 0.196 | extracted core |
 | monotonic | 1 | 1 | 1 | 1 | extracted core |
-| span (dB) | 26 to 34 | 29.87 | 30.08 | 28.68 | extracted core |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.55 |  |  | extracted core |
-| ramp linearity (dB) | at most 0.8 | 0.305 | 0.391 | 0.350 | extracted core |
-| supply ripple (%) | at most 5 | 2.61 | 3.03 | 2.46 | extracted core |
-| supply ripple stretch goal (%) | at most 2 | 2.61 | 3.03 | 2.46 | extracted core |
-| settling, 0.1 to 0.9 V (ns) | at most 500 | 329 | 370 | 297 | extracted core |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.968 |  |  | extracted core |
-| power, IOUT excluded (uA) | at most 300, tt | 106.3 |  |  | extracted core |
-| start-up (us) | at most 10 | 2.89 | 4.03 | 1.95 | extracted core |
-| vtoi loop phase margin (deg) | at least 45 | 72.7 | 76.7 | 63.9 | extracted core |
+| span (dB) | 26 to 34 | 29.84 | 30.04 | 28.75 | extracted core |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.56 |  |  | extracted core |
+| ramp linearity (dB) | at most 0.8 | 0.301 | 0.388 | 0.272 | extracted core |
+| supply ripple (%) | at most 5 | 2.25 | 2.58 | 2.15 | extracted core |
+| supply ripple stretch goal (%) | at most 2 | 2.25 | 2.58 | 2.15 | extracted core |
+| settling, 0.1 to 0.9 V (ns) | at most 500 | 336 | 383 | 256 | extracted core |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.613 |  |  | extracted core |
+| power, IOUT excluded (uA) | at most 300, tt | 119.0 |  |  | extracted core |
+| start-up (us) | at most 10 | 2.91 | 4.06 | 1.94 | extracted core |
+| vtoi loop phase margin (deg) | at least 45 | 65.4 | 69.6 | 58.7 | extracted core |
 | iref loop phase margin (deg) | at least 45 | 83.7 | 77.0 | 82.2 | extracted core |
-| summer loop phase margin (deg) | at least 45 | 88.0 | 88.2 | 88.4 | extracted core |
-| fold loop phase margin (deg) | at least 45 | 51.1 | 49.5 | 53.0 | extracted core |
-| rectifier loop phase margin (deg) | at least 45 | 56.5 | 56.4 | 54.4 | extracted core |
-| model agreement (dB) | at most 0.3, tt | 0.056 |  |  | model against extracted core |
+| summer loop phase margin (deg) | at least 45 | 88.1 | 88.3 | 88.4 | extracted core |
+| fold loop phase margin (deg) | at least 45 | 54.1 | 52.6 | 55.9 | extracted core |
+| rectifier loop phase margin (deg) | at least 45 | 56.4 | 56.4 | 54.4 | extracted core |
+| model agreement (dB) | at most 0.3, tt | 0.055 |  |  | model against extracted core |
 | logic bench failures | 0 | 0 |  |  | logic |
 | logic outputs unknown after reset | 0 | 0 |  |  | logic |
 | flow violations | 0 | 0 |  |  | flow |
 | flow slack, slow corner (ns) | at least 0 | 4.36 |  |  | flow |
 | flow slack, fast corner (ns) | at least 0 | 4.14 |  |  | flow |
-| core linearity (dB) | at most 0.8 | 0.239 | 0.283 | 0.168 | extracted core |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.337 | 0.377 | 0.276 | extracted core |
+| core linearity (dB) | at most 0.8 | 0.253 | 0.290 | 0.196 | extracted core |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.350 | 0.383 | 0.305 | extracted core |
 | monotonic at BP = 11 | 1 | 1 | 1 | 1 | extracted core |
-| smallest step (nA) | at least 10 | 56.9 | 52.7 | 54.1 | extracted core |
-| settling, 0.9 to 0.1 V (ns) | at most 500 | 1200 | 1239 | 1021 | extracted core |
-| settling, 0.5 to 0.1 V (ns) | at most 500 | 1132 | 1163 | 991 | extracted core |
-| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.968 |  |  | extracted core |
-| VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 | extracted core |
+| smallest step (nA) | at least 10 | 57.3 | 52.6 | 58.7 | extracted core |
+| settling, 0.9 to 0.1 V (ns) | at most 500 | 1177 | 1203 | 1019 | extracted core |
+| settling, 0.5 to 0.1 V (ns) | at most 500 | 1115 | 1136 | 993 | extracted core |
+| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.628 |  |  | extracted core |
+| first knee, mean plus three sigma of 100 samples (V) | at most 0.1, tt | 0.0959 |  |  | extracted core |
+| VX offset (mV) | at most 2 | 1.51 | 1.70 | 1.05 | extracted core |
 | iref loop at ff, 1.32 V, -20 C (deg) | at least 45 |  |  | 90.2 | extracted core |
 | range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9959 | extracted core |
 | range x2 at 0.9 V | 1.96 to 2.04 | 1.9996 | 1.9995 | 1.9991 | extracted core |
-| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5020 | extracted core |
+| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5021 | extracted core |
 | range x1/2 at 0.9 V | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5002 | extracted core |
 | range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2531 | extracted core |
 | range x1/4 at 0.9 V | 0.245 to 0.255 | 0.2501 | 0.2501 | 0.2502 | extracted core |
 | knee shift at BP = 01 (mV) | 3.1 to 5.2 | 4.22 | 4.21 | 4.23 | extracted core |
 | knee shift at BP = 10 (mV) | 6.3 to 10.4 | 8.44 | 8.42 | 8.46 | extracted core |
 | knee shift at BP = 11 (mV) | 9.4 to 15.6 | 12.66 | 12.63 | 12.69 | extracted core |
-| weights against their design ratios (%) | at most 2 | 0.80 | 2.96 | 9.64 | model bench, extracted core |
-| knees against their design voltages (mV) | at most 5 | 4.22 | 3.69 | 4.23 | model bench, extracted core |
+| weights against their design ratios (%) | at most 2 | 0.81 | 3.05 | 9.94 | model bench, extracted core |
+| knees against their design voltages (mV) | at most 5 | 4.45 | 3.83 | 4.15 | model bench, extracted core |
 | centroid of a matched group off its array centre (um) | at most 1 | 6.75 | 6.75 | 6.75 | layout |
-| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.087 | 0.144 | 0.047 | layout |
-| replica accuracy (%) | at most 0.5 | 0.18 | 0.16 | 0.32 | schematic |
+| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.089 | 0.149 | 0.049 | layout |
+| replica accuracy (%) | at most 0.5 | 0.16 | 0.14 | 0.31 | schematic |
 | every copy of I_U against its units (%) | at most 3 | 0.67 | 0.53 | 2.62 | schematic |
 | idle diode voltage (mV) | at most 50 | 9.2 | 7.8 | 12.0 | schematic |
 | idle segments' leak into S (nA) | at most 300 | 3.5 | 0.04 | 133.0 | schematic |
 | turn-down copy against Mt (%) | at most 3 | 1.22 | 1.26 | 1.24 | schematic (op bench) |
 
-The rows down to core linearity are the specification's, and the rest are the project's own. The verdicts were SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml and SIGNOFF PASS for signoff/copies.toml. Every row that missed stands in signoff/pending with its best figure and the attempts made: both falling steps, the weights away from tt, the centroid of the single weight diodes and of segment 1's outputs, and the supply ripple stretch goal. The planted faults that signoff could judge were caught: the missing tie strips by the LU.b measurement (147.2 um against 20 um), the fold sink cascode on VNU by core linearity (1.44 to 2.57 dB), the short breakpoint leg by the knee row (13.0 to 15.2 mV) and the swapped range code by the logic bench (56 failures). The missing weight leg (11.9 to 12.6%) moves its row in that run, but the row already misses without it, so it stands in signoff/pending too. Over the 100 mismatch samples at tt the first knee had a sigma of 12.7 mV and midscale IOUT a sigma of 5.9% (`make plots` on that run).
+The rows down to core linearity are the specification's, and the rest are the project's own. The verdicts were SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml and SIGNOFF PASS for signoff/copies.toml. Every row that missed stands in signoff/pending with its best figure and the attempts made: both falling steps, the weights away from tt, the centroid of the single weight diodes and of segment 1's outputs, and the supply ripple stretch goal. The planted faults that signoff could judge were caught: the missing tie strips by the LU.b measurement (147.2 um against 20 um), the fold sink cascode on VNU by core linearity (0.95 to 2.10 dB), the short breakpoint leg by the knee row (12.8 to 15.0 mV) and the swapped range code by the logic bench (56 failures). The missing weight leg (11.9 to 12.6%) moves its row in that run, but the row already misses without it, so it stands in signoff/pending too. Over the 100 mismatch samples at tt the first knee had a mean of 63.0 mV and a sigma of 11.0 mV, and midscale IOUT a sigma of 5.0% (`make plots` on that run).
 
-doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic, revision f39fcca), and doc/model_sweep.md the model's law at every range and breakpoint code.
+doc/datasheet.md is the user guide with the main curves, doc/design_review.rst lists the review cases and the runs that cover them, doc/design_notes.md the design failures met so far, doc/crossings.md each block's shortest bench at the crossings of the ranges (schematic, revision 0f679ba), and doc/model_sweep.md the model's law at every range and breakpoint code.
 
 ## Pins
 
@@ -136,7 +137,7 @@ Every bench drives VCTRL and VREF through 1 kOhm, IBIAS from 10 uA with 10 MOhm 
 | flow | (command, no corners) cfg through the stock OpenROAD flow (flow/), routed and timed at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 | drawn | (command, signoff/core.toml) the drawn core's GDS: each matched device's centroid against its array's centre, and each supply's resistance from its pin to every unit's source through the drawn metal and vias with the corner's sheet set of the kit, loaded with the design currents at VCTRL 0.9 V | centroid_um, r_vdd_ohm, r_vss_ohm, drop_mv |
 
-On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision c39c16c took 33 min 45 s of wall time. `make signoff` runs the three configurations side by side, and signoff/cuneslope.toml sets the length: its benches took 28 min 27 s, with the ripple bench's 50 ps steps over 2 us, the 100 mismatch samples of the law, the model bench at every corner and the settle benches, and its faults another 4 min 32 s, two of which rebuild the layout and run the model bench at every corner. This is over the 30 minutes that CI aims at. The whole run of revision f39fcca took 41 min 25 s, because `make crossings` shared the machine for its first 24 minutes. The verdicts are SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml, and SIGNOFF PASS for signoff/copies.toml; the rows and faults that are open stand in signoff/pending.
+On a fresh clone with 8 cores and an empty HOME, all of `.ci/run` at revision 0f679ba took 31 min 9 s of wall time. `make signoff` runs the three configurations side by side, and signoff/cuneslope.toml sets the length: its benches took 27 min 7 s, with the ripple bench's 50 ps steps over 2 us, the 100 mismatch samples of the law, the model bench at every corner and the settle benches, and its faults another 3 min 22 s, two of which rebuild the layout and run the model bench at every corner. This is over the 30 minutes that CI aims at. The verdicts are SIGNOFF OPEN for signoff/cuneslope.toml and signoff/core.toml, and SIGNOFF PASS for signoff/copies.toml; the rows and faults that are open stand in signoff/pending.
 
 ## Core layout
 
@@ -167,15 +168,15 @@ make layout-plot
 signoff run signoff/core.toml
 ```
 
-The figures below come from the whole CI run of revision c39c16c: `signoff run signoff/core.toml`, which checks DRC with the kit's KLayout deck and LVS with Magic and netgen and runs the law bench with the core's extracted netlist (capacitance only) in the whole generator, and `make rules`. The wiring capacitance is the sum of the capacitors in the core's extracted netlist, which `make coupling` writes, at the same revision.
+The figures below come from the whole CI run of revision 0f679ba: `signoff run signoff/core.toml`, which checks DRC with the kit's KLayout deck and LVS with Magic and netgen and runs the law bench with the core's extracted netlist (capacitance only) in the whole generator, and `make rules`. The wiring capacitance is the sum of the capacitors in the core's extracted netlist, which `make coupling` writes, at the same revision.
 
 | figure | extracted core |
 |---|---|
-| size | 152.7 um by 414.5 um (63,321 um2) |
+| size | 152.7 um by 416.5 um (63,627 um2) |
 | DRC markers | 0 |
-| LVS | 698 devices and 29 ports match |
-| extracted wiring capacitance | 6596 fF |
-| linearity at tt, ss_cold, ff_hot (dB) | 0.239, 0.283, 0.168 |
+| LVS | 696 devices and 29 ports match |
+| extracted wiring capacitance | 6573 fF |
+| linearity at tt, ss_cold, ff_hot (dB) | 0.253, 0.290, 0.196 |
 | LU.b, worst distance to a substrate tie (layout/rules.py) | 6.68 um |
 
 The law bench is a DC sweep, so the extracted capacitance does not move its figures. The drawn junctions (every finger is its own instance, so no diffusion is shared) and the rppd, whose 12 segments add the head resistance of 11 more ends (1.2% on XRbc at tt), move them slightly from the schematic's.

@@ -45,7 +45,7 @@ The rectifiers and the bank form the core, which is drawn in layout. The other b
 | bias | IBIAS 10 uA, from a source with 10 MOhm and 1 pF across it in every testbench |
 | load | a diode-connected sg13_lv_nmos, W = 20 um in four fingers, L = 1 um |
 | static pins | 0 V or VDD, driven through 1 kOhm in every testbench |
-| supply current at midscale, IOUT excluded | 105.5 uA at tt (extracted core, the run named under Performance) |
+| supply current at midscale, IOUT excluded | 119.0 uA at tt (extracted core, the run named under Performance) |
 
 The corners of the figures below are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08 V, -20 C, resistors and capacitors wcs) and ff_hot (ff devices, 1.32 V, 85 C, resistors and capacitors bcs).
 
@@ -69,7 +69,7 @@ where u+ passes only positive values. The weights are W_k = 4 w_k with r = 10^(1
 
 ![IOUT against VCTRL](law.png)
 
-The curves and figures of this section come from the law bench of the run named under Performance, with the core extracted. The law at the three corners follows the ideal law closely. At tt, IOUT is 2.07 uA at 0.1 V, 11.61 uA at midscale and 64.0 uA at 0.9 V. ff_hot runs 8 to 30% above tt, most at the bottom of the range (2.69 uA at 0.1 V), which narrows its span to 28.2 dB. ss_cold runs 8 to 11% below tt over the range (1.86 uA at 0.1 V, 58.9 uA at 0.9 V), with a span of 30.0 dB.
+The curves and figures of this section come from the law bench of the run named under Performance, with the core extracted. The law at the three corners follows the ideal law closely. At tt, IOUT is 2.06 uA at 0.1 V, 11.56 uA at midscale and 64.0 uA at 0.9 V. ff_hot runs 7 to 21% above tt, most at the bottom of the range (2.51 uA at 0.1 V), which narrows its span to 28.7 dB. ss_cold runs 8 to 10% below tt over the range (1.86 uA at 0.1 V, 58.9 uA at 0.9 V), with a span of 30.0 dB.
 
 ![dB error against VCTRL](law_error.png)
 
@@ -77,7 +77,7 @@ The dB error is the deviation of 20 log10(IOUT) from its least-squares line betw
 
 ## Performance
 
-Every figure below comes from the whole CI run of revision c39c16c on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). The whole run of revision f39fcca, which only adds the solver's first guesses of the operating point, gave the same figures to the digits shown except start-up at ff_hot (1.94 against 1.95 us). Each figure is marked with its source:
+Every figure below comes from the whole CI run of revision 0f679ba on a fresh clone (`.ci/run`, whose `make signoff` runs signoff/cuneslope.toml, signoff/core.toml and signoff/copies.toml side by side). Each figure is marked with its source:
 
 - extracted core: the whole generator with the drawn core's extracted netlist (capacitance only) and the other blocks as schematics with estimated wire loads (signoff/cuneslope.toml and signoff/core.toml). The wells of the core's signal nets enter these runs as the kit's n-well junctions, with the areas and perimeters that the layout script measures on the drawing (circuits/wells.spice), because Magic's extraction of the kit gives none.
 - schematic: the core as a schematic, because the bench reads device currents inside it (signoff/copies.toml).
@@ -90,24 +90,24 @@ Rows down to core linearity are the specification's, and the rest are the projec
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| linearity (dB) | at most 0.8 | 0.239 | 0.283 | 0.168 | extracted core |
-| linearity stretch goal (dB) | at most 0.5 | 0.239 | 0.283 | 0.168 | extracted core |
+| linearity (dB) | at most 0.8 | 0.253 | 0.290 | 0.196 | extracted core |
+| linearity stretch goal (dB) | at most 0.5 | 0.253 | 0.290 | 0.196 | extracted core |
 | monotonic | 1 | 1 | 1 | 1 | extracted core |
-| span (dB) | 26 to 34 | 29.87 | 30.08 | 28.68 | extracted core |
-| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.55 |  |  | extracted core |
-| ramp linearity (dB) | at most 0.8 | 0.305 | 0.391 | 0.350 | extracted core |
-| supply ripple (%) | at most 5 | 2.61 | 3.03 | 2.46 | extracted core |
-| supply ripple stretch goal (%) | at most 2 | 2.61 | 3.03 | 2.46 | extracted core |
-| settling, 0.1 to 0.9 V (ns) | at most 500 | 329 | 370 | 297 | extracted core |
-| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.968 |  |  | extracted core |
-| power, IOUT excluded (uA) | at most 300, tt | 106.3 |  |  | extracted core |
-| start-up (us) | at most 10 | 2.89 | 4.03 | 1.95 | extracted core |
-| vtoi loop phase margin (deg) | at least 45 | 72.7 | 76.7 | 63.9 | extracted core |
+| span (dB) | 26 to 34 | 29.84 | 30.04 | 28.75 | extracted core |
+| midscale IOUT (uA) | 10.2 to 12.4, tt | 11.56 |  |  | extracted core |
+| ramp linearity (dB) | at most 0.8 | 0.301 | 0.388 | 0.272 | extracted core |
+| supply ripple (%) | at most 5 | 2.25 | 2.58 | 2.15 | extracted core |
+| supply ripple stretch goal (%) | at most 2 | 2.25 | 2.58 | 2.15 | extracted core |
+| settling, 0.1 to 0.9 V (ns) | at most 500 | 336 | 383 | 256 | extracted core |
+| matching, worst of 30 samples (dB) | at most 1.2, tt | 0.613 |  |  | extracted core |
+| power, IOUT excluded (uA) | at most 300, tt | 119.0 |  |  | extracted core |
+| start-up (us) | at most 10 | 2.91 | 4.06 | 1.94 | extracted core |
+| vtoi loop phase margin (deg) | at least 45 | 65.4 | 69.6 | 58.7 | extracted core |
 | iref loop phase margin (deg) | at least 45 | 83.7 | 77.0 | 82.2 | extracted core |
-| summer loop phase margin (deg) | at least 45 | 88.0 | 88.2 | 88.4 | extracted core |
-| fold loop phase margin (deg) | at least 45 | 51.1 | 49.5 | 53.0 | extracted core |
-| rectifier loop phase margin (deg) | at least 45 | 56.5 | 56.4 | 54.4 | extracted core |
-| model agreement (dB) | at most 0.3, tt | 0.056 |  |  | model against extracted core |
+| summer loop phase margin (deg) | at least 45 | 88.1 | 88.3 | 88.4 | extracted core |
+| fold loop phase margin (deg) | at least 45 | 54.1 | 52.6 | 55.9 | extracted core |
+| rectifier loop phase margin (deg) | at least 45 | 56.4 | 56.4 | 54.4 | extracted core |
+| model agreement (dB) | at most 0.3, tt | 0.055 |  |  | model against extracted core |
 | logic bench failures | 0 | 0 |  |  | logic |
 | logic outputs unknown after reset | 0 | 0 |  |  | logic |
 | flow violations | 0 | 0 |  |  | flow |
@@ -115,53 +115,54 @@ Rows down to core linearity are the specification's, and the rest are the projec
 | flow slack, fast corner (ns) | at least 0 | 4.14 |  |  | flow |
 | core DRC markers (kit's KLayout deck) | 0 | 0 |  |  | layout |
 | core LVS (Magic and netgen) | match | match |  |  | layout |
-| core linearity (dB) | at most 0.8 | 0.239 | 0.283 | 0.168 | extracted core |
-| linearity at BP = 11 (dB) | at most 0.8 | 0.337 | 0.377 | 0.276 | extracted core |
+| core linearity (dB) | at most 0.8 | 0.253 | 0.290 | 0.196 | extracted core |
+| linearity at BP = 11 (dB) | at most 0.8 | 0.350 | 0.383 | 0.305 | extracted core |
 | monotonic at BP = 11 | 1 | 1 | 1 | 1 | extracted core |
-| smallest step (nA) | at least 10 | 56.9 | 52.7 | 54.1 | extracted core |
-| settling, 0.9 to 0.1 V (ns) | at most 500 | 1200 | 1239 | 1021 | extracted core |
-| settling, 0.5 to 0.1 V (ns) | at most 500 | 1132 | 1163 | 991 | extracted core |
-| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.968 |  |  | extracted core |
-| VX offset (mV) | at most 2 | 1.64 | 1.83 | 1.15 | extracted core |
+| smallest step (nA) | at least 10 | 57.3 | 52.6 | 58.7 | extracted core |
+| settling, 0.9 to 0.1 V (ns) | at most 500 | 1177 | 1203 | 1019 | extracted core |
+| settling, 0.5 to 0.1 V (ns) | at most 500 | 1115 | 1136 | 993 | extracted core |
+| matching, worst of 100 samples (dB) | at most 1.2, tt | 0.628 |  |  | extracted core |
+| first knee, mean plus three sigma of 100 samples (V) | at most 0.1, tt | 0.0959 |  |  | extracted core |
+| VX offset (mV) | at most 2 | 1.51 | 1.70 | 1.05 | extracted core |
 | iref loop at ff, 1.32 V, -20 C (deg) | at least 45 |  |  | 90.2 | extracted core |
 | range x2 at 0.1 V | 1.96 to 2.04 | 1.9999 | 2.0000 | 1.9959 | extracted core |
 | range x2 at 0.9 V | 1.96 to 2.04 | 1.9996 | 1.9995 | 1.9991 | extracted core |
-| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5020 | extracted core |
+| range x1/2 at 0.1 V | 0.49 to 0.51 | 0.5000 | 0.5000 | 0.5021 | extracted core |
 | range x1/2 at 0.9 V | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5002 | extracted core |
 | range x1/4 at 0.1 V | 0.245 to 0.255 | 0.2501 | 0.2500 | 0.2531 | extracted core |
 | range x1/4 at 0.9 V | 0.245 to 0.255 | 0.2501 | 0.2501 | 0.2502 | extracted core |
 | knee shift at BP = 01 (mV) | 3.1 to 5.2 | 4.22 | 4.21 | 4.23 | extracted core |
 | knee shift at BP = 10 (mV) | 6.3 to 10.4 | 8.44 | 8.42 | 8.46 | extracted core |
 | knee shift at BP = 11 (mV) | 9.4 to 15.6 | 12.66 | 12.63 | 12.69 | extracted core |
-| weights against their design ratios (%) | at most 2 | 0.80 | 2.96 | 9.64 | model bench, extracted core |
-| knees against their design voltages (mV) | at most 5 | 4.22 | 3.69 | 4.23 | model bench, extracted core |
+| weights against their design ratios (%) | at most 2 | 0.81 | 3.05 | 9.94 | model bench, extracted core |
+| knees against their design voltages (mV) | at most 5 | 4.45 | 3.83 | 4.15 | model bench, extracted core |
 | centroid of a matched group off its array centre (um) | at most 1 | 6.75 | 6.75 | 6.75 | layout |
-| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.087 | 0.144 | 0.047 | layout |
-| replica accuracy (%) | at most 0.5 | 0.18 | 0.16 | 0.32 | schematic |
+| supply drop at VCTRL 0.9 V (mV) | at most 0.2 | 0.089 | 0.149 | 0.049 | layout |
+| replica accuracy (%) | at most 0.5 | 0.16 | 0.14 | 0.31 | schematic |
 | every copy of I_U against its units (%) | at most 3 | 0.67 | 0.53 | 2.62 | schematic |
 | idle diode voltage (mV) | at most 50 | 9.2 | 7.8 | 12.0 | schematic |
 | idle segments' leak into S (nA) | at most 300 | 3.5 | 0.04 | 133.0 | schematic |
 | turn-down copy against Mt (%) | at most 3 | 1.22 | 1.26 | 1.24 | schematic (op bench) |
 
-In that run, signoff/cuneslope.toml and signoff/core.toml ended SIGNOFF OPEN and signoff/copies.toml SIGNOFF PASS, and `.ci/run` passed in 33 min 45 s on 8 cores. The rows that missed are listed under Limitations. The fold sink cascode on VNU (core linearity 1.44 to 2.57 dB), the missing tie strips (LU.b, 147.2 um), the short breakpoint leg (knee row 13.0 to 15.2 mV) and the swapped range code (56 logic bench failures) were caught. The missing weight leg moved its row (11.9 to 12.6%), but that row misses without it too, so signoff did not judge it.
+In that run, signoff/cuneslope.toml and signoff/core.toml ended SIGNOFF OPEN and signoff/copies.toml SIGNOFF PASS, and `.ci/run` passed in 31 min 9 s on 8 cores. The rows that missed are listed under Limitations. The fold sink cascode on VNU (core linearity 0.95 to 2.10 dB), the missing tie strips (LU.b, 147.2 um), the short breakpoint leg (knee row 12.8 to 15.0 mV) and the swapped range code (56 logic bench failures) were caught. The missing weight leg moved its row (11.9 to 12.6%), but that row misses without it too, so signoff did not judge it.
 
-Over the 100 mismatch samples of the matching row at tt, the first knee (law bench v1_v) has a mean of 79.5 mV and a sigma of 12.7 mV, and midscale IOUT a mean of 11.55 uA and a sigma of 0.68 uA (5.9%). The worst linearity of the 100 samples is 0.968 dB, and it lies among the first 30 (the locked matching row). The mean of the 100 is 0.44 dB.
+Over the 100 mismatch samples of the matching row at tt, the first knee (law bench v1_v) has a mean of 63.0 mV and a sigma of 11.0 mV, so it lies below 0.1 V by more than three sigma (0.0959 V, row first_knee_spread), and midscale IOUT has a mean of 11.51 uA and a sigma of 0.57 uA (5.0%). The worst linearity of the 100 samples is 0.628 dB, and of the first 30 (the locked matching row) 0.613 dB. The mean of the 100 is 0.39 dB.
 
-Each block's shortest bench was run once outside CI at revision f39fcca, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row was met there except two. The midscale current, which is specified at tt only, reached 12.96 uA at ff, 1.08 V, 85 C. The removal legs on the copy drains ran 3.13% above their unit count at ff, 1.32 V, 85 C with wcs passives, against the 3% of the leg accuracy row, because their drains sit about 0.25 V below VDD and the cascode fingers move their sources with the drain voltage (see Limitations).
+Each block's shortest bench was run once outside CI for revision 0f679ba, at five crossings of the supply, temperature and passive ranges, on the schematic. The results are in "Crossings". Every row was met there except two. The midscale current, which is specified at tt only, reached 12.98 uA at ff, 1.08 V, 85 C. The removal legs on the copy drains ran 3.14% above their unit count at ff, 1.32 V, 85 C with wcs passives, against the 3% of the leg accuracy row, because their drains sit about 0.25 V below VDD and the cascode fingers move their sources with the drain voltage (see Limitations).
 
 ## Dynamic behaviour
 
 ![VCTRL ramp](ramp.png)
 
-The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 V in 20 us and falling back. Each half is fitted to its own line. The rising half trails the falling half just above each knee, by 7.3 to 29.2 mV over the three corners and most at knee 1, because each rectifier's gate must cross its dead zone before its follower conducts, and the output mirror's gate-line and IOUT capacitors delay the rising half at the bottom of the range. The worst half, the rising one at ss_cold, stays within 0.39 dB of its line.
+The ramp bench traces the law in transient with VCTRL rising from 0.09 to 0.915 V in 20 us and falling back. Each half is fitted to its own line. The rising half trails the falling half just above each knee, by 7.4 to 30.5 mV over the three corners and most at knee 1, whose point (30 mV above the knee, 0.097 V) lies just after the start of the ramp, because each rectifier's gate must cross its dead zone before its follower conducts, and the output mirror's gate-line and IOUT capacitors delay the rising half at the bottom of the range. The worst half, the rising one at ss_cold, stays within 0.39 dB of its line.
 
 ![Supply ripple](supply_ripple.png)
 
-A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 2.61% peak to peak at tt, 3.03% at ss_cold and 2.46% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations). The row is set at midscale. Toward VCTRL 0.9 V, where every segment conducts, the drawn core lets much more of the ripple reach IOUT. The drawn core puts a current spike into S at each edge (Mrc's current moves 18.5 to 26.5% peak to peak), and the 10 pF on the output mirror's gate line integrates it, so the gate line's Vsg moves 2.2 to 2.5 mV.
+A 50 mVpp, 10 MHz square with 200 ps edges on VDD moves midscale IOUT by 2.25% peak to peak at tt, 2.58% at ss_cold and 2.15% at ff_hot with the core extracted. This meets the 5% row but not the 2% stretch goal (see Limitations). The row is set at midscale. Toward VCTRL 0.9 V, where every segment conducts, the drawn core lets much more of the ripple reach IOUT. The drawn core puts a current spike into S at each edge (Mrc's current moves 16.7 to 24.2% peak to peak), and the 10 pF on the output mirror's gate line integrates it, so the gate line's Vsg moves 1.8 to 2.1 mV.
 
 ![Settling](settling.png)
 
-After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 329 ns at tt, 370 ns at ss_cold and 297 ns at ff_hot. The marker on each curve is the point where it enters the band for good. Any step that ends near the bottom of the range settles slowly, rising or falling, because it ends near 2 uA, where the gate line's 10 pF and the 8 pF on IOUT make poles of about 170 and 140 ns: after a step from 0.9 to 0.1 V IOUT settles in 1200, 1239 and 1021 ns, and after a step from 0.5 to 0.1 V in 1132, 1163 and 991 ns, at tt, ss_cold and ff_hot. Size your AGC loop for these slow steps near the bottom of the range, not from the rising step alone.
+After a VCTRL step from 0.1 to 0.9 V, IOUT enters and stays within 1% of its final value after 336 ns at tt, 383 ns at ss_cold and 256 ns at ff_hot. The marker on each curve is the point where it enters the band for good. Any step that ends near the bottom of the range settles slowly, rising or falling, because it ends near 2 uA, where the gate line's 10 pF and the 8 pF on IOUT make poles of about 170 and 140 ns: after a step from 0.9 to 0.1 V IOUT settles in 1177, 1203 and 1019 ns, and after a step from 0.5 to 0.1 V in 1115, 1136 and 993 ns, at tt, ss_cold and ff_hot. Size your AGC loop for these slow steps near the bottom of the range, not from the rising step alone.
 
 ## Modes
 
@@ -176,7 +177,7 @@ RNG[1:0] selects the output range. The decoder (cfg) enables four, eight, two or
 
 Every row of the specification is judged at RNG = 00. In the codes bench the range ratios hold within 0.05% of their design values at tt and ss_cold, and within 1.24% at ff_hot, where x1/4 gives 0.2531 at 0.1 V.
 
-BP[1:0] moves every breakpoint down together by injecting BP x I_U/32 into VX, so each step shifts the law 4.17 mV toward lower VCTRL (12.5 mV at BP = 11). The codes bench measures 4.21 to 4.23 mV a step and 12.63 to 12.69 mV at BP = 11. Shifts go down only, so the first knee never enters the range. BP = 11 keeps the law within 0.38 dB of its line at every corner. BP = 01 and 10 were run through the codes bench (knee shift at the midscale crossing) and through the model sweep, not through a transistor law sweep.
+BP[1:0] moves every breakpoint down together by injecting BP x I_U/32 into VX, so each step shifts the law 4.17 mV toward lower VCTRL (12.5 mV at BP = 11). The codes bench measures 4.21 to 4.23 mV a step and 12.63 to 12.69 mV at BP = 11. Shifts go down only, so the first knee never enters the range. BP = 11 keeps the law within 0.39 dB of its line at every corner. BP = 01 and 10 were run through the codes bench (knee shift at the midscale crossing) and through the model sweep, not through a transistor law sweep.
 
 RNG and BP are static pins. No bench changes them while the law is running, so set them before you rely on IOUT.
 
@@ -190,12 +191,12 @@ The model bench (`signoff sim signoff/cuneslope.toml model --corner CORNER`) mea
 |---|---|---|---|
 | I_U (uA) | 1.994 | 1.824 | 2.195 |
 | R_U (kOhm) | 66.85 | 72.94 | 61.05 |
-| FLOOR (uA) | 1.807 | 1.645 | 2.190 |
-| V_1 to V_6 (mV) | 79.1, 229.5, 362.9, 496.3, 629.7, 763.4 | 81.2, 230.1, 363.3, 496.7, 630.0, 763.0 | 79.1, 235.7, 369.9, 501.7, 633.0, 764.3 |
-| worst knee against its design voltage (mV) | 4.22 (knee 1 low) | 3.69 (knee 6 low) | 4.23 (knee 1 low) |
-| W_1 to W_6 | 3.122, 2.418, 4.302, 7.718, 13.62, 24.16 | 3.142, 2.493, 4.355, 7.691, 13.53, 24.55 | 3.174, 2.506, 4.358, 7.590, 13.38, 21.89 |
-| worst weight against its design ratio (%) | 0.80 (W_4 high) | 2.96 (W_2 high) | 9.64 (W_6 low) |
-| model against the circuit (dB) | 0.056 | 0.035 | 0.238 |
+| FLOOR (uA) | 1.621 | 1.475 | 1.989 |
+| V_1 to V_6 (mV) | 62.2, 229.4, 362.7, 496.1, 629.6, 763.2 | 64.3, 230.1, 363.2, 496.5, 629.9, 762.8 | 62.5, 235.2, 369.8, 501.5, 632.6, 763.8 |
+| worst knee against its design voltage (mV) | 4.45 (knee 1 low) | 3.83 (knee 6 low) | 4.15 (knee 1 low) |
+| W_1 to W_6 | 3.117, 2.420, 4.303, 7.719, 13.62, 24.16 | 3.136, 2.495, 4.356, 7.691, 13.53, 24.55 | 3.162, 2.517, 4.362, 7.592, 13.37, 21.81 |
+| worst weight against its design ratio (%) | 0.81 (W_4 high) | 3.05 (W_2 high) | 9.94 (W_6 low) |
+| model against the circuit (dB) | 0.055 | 0.034 | 0.238 |
 
 Every column comes from the run named under Performance, with the core extracted. The specification holds the model's agreement at tt only, and the project's own weight and knee rows run at every corner. At ff_hot the knees are rounded (see Limitations), so the model, whose knees are sharp, departs from the circuit by 0.238 dB there even with that corner's own parameters.
 
@@ -221,7 +222,7 @@ The logic bench runs a self-checking testbench of the decoder and the model, wit
 
 You should drive VREF and IBIAS from sources at least as quiet as the testbench's (VREF through 1 kOhm, IBIAS from a 10 uA source with 10 MOhm and 1 pF across it). The supply ripple figures assume the 50 mVpp square on VDD alone, with VREF, IBIAS and VCTRL held.
 
-**IOUT capacitor and route coupling.** Every capacitance from IOUT to VDD turns the supply ripple into IOUT ripple, and the 8 pF on IOUT is sized against it. The output mirror is not drawn, so neither its own coupling nor that of your IOUT route can be extracted. The ripple bench takes the coupling as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every figure of this datasheet. With 4 pF on IOUT, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, about 0.19% for each 10 fF. The 8 pF now on IOUT should about halve that slope, which was not run. With the core extracted, the run named under Performance gives 3.03% at ss_cold, 1.97% under the 5% row, so keep the coupling of the output mirror's wiring and your route to VDD well under 50 fF. A larger IOUT capacitor would slow the settling at the bottom of the range further, where the load's 1/gm is largest.
+**IOUT capacitor and route coupling.** Every capacitance from IOUT to VDD turns the supply ripple into IOUT ripple, and the 8 pF on IOUT is sized against it. The output mirror is not drawn, so neither its own coupling nor that of your IOUT route can be extracted. The ripple bench takes the coupling as a parameter instead, c_route, a capacitor from IOUT to VDD that is zero in every figure of this datasheet. With 4 pF on IOUT, `signoff sim signoff/cuneslope.toml ripple --corner ss_cold --schematic --at c_route=0,30f` at revision 7aadfb6 gave 1.91% with no coupling and 2.49% with 30 fF, about 0.19% for each 10 fF. The 8 pF now on IOUT should about halve that slope, which was not run. With the core extracted, the run named under Performance gives 2.58% at ss_cold, 2.42% under the 5% row, so keep the coupling of the output mirror's wiring and your route to VDD well under 50 fF. A larger IOUT capacitor would slow the settling at the bottom of the range further, where the load's 1/gm is largest.
 
 **Control voltage.** The converter's resistor takes its current straight from VCTRL, so your driver must source (VCTRL - VREF) / R_U: 7.5 uA at 0.9 V and -4.5 uA (a sink) at 0.1 V at tt. R_U follows the rppd spread, and at the lowest R_U of the model bench, 61.05 kOhm at ff_hot, the driver sources 8.2 uA at 0.9 V and sinks 4.9 uA at 0.1 V. Every figure was taken with VCTRL driven through 1 kOhm with 10 ns edges.
 
@@ -229,7 +230,7 @@ You should drive VREF and IBIAS from sources at least as quiet as the testbench'
 
 ![Core layout](core_layout.png)
 
-The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators, with every size and count read from the netlist. As drawn by `make layout` in the run named under Performance, it measures 152.7 um by 414.5 um, and signoff/core.toml reports 63,321 um2, of which the device cells take 28.9%. The bank stands in three common-centroid arrays with dummies at every edge: the NMOS units with their cascode fingers, the PMOS units, and the weight mirror. Every matched device lies within 0.19 um of its array's centre except the weight diodes, single devices of which only one can sit on the centre (6.75 um at worst, see Limitations), and segment 1's three output legs (2.26 um), whose odd unit cannot take the centre that its diode holds. The cascodes whose drains are signal nets stand in compact rows between the weight mirror and the rectifiers, which keeps the diode nets at 43 to 130 fF and the rectifier inputs at 39 to 71 fF of wiring (the extracted netlist that `make coupling` writes at the same revision). A TopMetal1 strap over every tap strip and a TopMetal2 mesh carry VDD and VSS, and the drawn bench computes 0.087, 0.144 and 0.047 mV of drop at VCTRL 0.9 V with the kit's typ, wcs and bcs sheet sets. The rectifier array is mirrored about its centre and has three substrate tie rows through it. The extraction holds 6.60 pF of wiring capacitance and no resistance.
+The core (six rectifiers and the bank) is drawn by layout/core.tcl from the kit's device generators, with every size and count read from the netlist. As drawn by `make layout` in the run named under Performance, it measures 152.7 um by 416.5 um, and signoff/core.toml reports 63,627 um2, of which the device cells take 28.7%. The bank stands in three common-centroid arrays with dummies at every edge: the NMOS units with their cascode fingers, the PMOS units, and the weight mirror. Every matched device lies within 0.19 um of its array's centre except the weight diodes, single devices of which only one can sit on the centre (6.75 um at worst, see Limitations), and segment 1's three output legs (2.26 um), whose odd unit cannot take the centre that its diode holds. The cascodes whose drains are signal nets stand in compact rows between the weight mirror and the rectifiers, which keeps the diode nets at 42 to 130 fF and the rectifier inputs at 40 to 77 fF of wiring (the extracted netlist that `make coupling` writes at the same revision). A TopMetal1 strap over every tap strip and a TopMetal2 mesh carry VDD and VSS, and the drawn bench computes 0.089, 0.149 and 0.049 mV of drop at VCTRL 0.9 V with the kit's typ, wcs and bcs sheet sets. The rectifier array is mirrored about its centre and has three substrate tie rows through it. The extraction holds 6.57 pF of wiring capacitance and no resistance.
 
 Magic's extraction of the kit gives no n-well junction, so the layout script measures every well on a signal net (the follower wells on IN1 to IN6, 98.9 um2 each, and the copy wells on C1 to C4, 66.2 um2, and on C5 and C6, 199 um2, which hold four copies) and writes the kit's ddnwpsub junction for each into circuits/wells.spice. The level above the core instantiates them, so every figure of this datasheet, on the schematic and with the core extracted, includes the junctions. signoff/core.toml checks that the committed file equals the one written from the drawing. The other blocks are not drawn yet.
 
@@ -237,14 +238,14 @@ Magic's extraction of the kit gives no n-well junction, so the layout script mea
 
 The following stand open in this revision, each in signoff/pending with its figures and the attempts made.
 
-- The falling steps miss 500 ns: IOUT takes 1200, 1239 and 1021 ns to settle after VCTRL falls from 0.9 to 0.1 V, and 1132, 1163 and 991 ns after a step from 0.5 to 0.1 V, at tt, ss_cold and ff_hot. Both end at 2 uA, where the 10 pF of the output mirror's gate line and the 8 pF on IOUT make their slowest poles, and the supply ripple row does not allow less with the core as drawn. With 3 pF and 4 pF the falling step took 486, 648 and 512 ns at an earlier revision (Design notes, Falling steps three times the rising one, Supply ripple through the redrawn core).
-- The weights hold their design ratios at tt only (0.80%), because the weight mirror's diodes are single devices whose widths were set from simulated segment slopes at tt. The model bench gives 2.96% at ss_cold, where the diodes and their outputs sit at different drain voltages, and 9.64% at ff_hot (W_6 low), where the removal legs on D leave saturation before each weight diode conducts and so round the knees. Three unit-ratio weight mirrors and three removal repairs were tried and not kept, and a fourth, the removal split between the copy's drain and D, was kept: it brought the knee row within 5 mV at every corner, but the weights at ff_hot only from 11.22% to 9.64% (Design notes, Weight mirror as unit ratios, Removal legs short of 2 I_Q at ff_hot, Removal split between the copy's drain and D). The planted fault aimed at the weight row cannot be judged, because the row already misses without it.
+- The falling steps miss 500 ns: IOUT takes 1177, 1203 and 1019 ns to settle after VCTRL falls from 0.9 to 0.1 V, and 1115, 1136 and 993 ns after a step from 0.5 to 0.1 V, at tt, ss_cold and ff_hot. Both end at 2 uA, where the 10 pF of the output mirror's gate line and the 8 pF on IOUT make their slowest poles, and the supply ripple row does not allow less with the core as drawn. With 3 pF and 4 pF the falling step took 486, 648 and 512 ns at an earlier revision (Design notes, Falling steps three times the rising one, Supply ripple through the redrawn core).
+- The weights hold their design ratios at tt only (0.81%), because the weight mirror's diodes are single devices whose widths were set from simulated segment slopes at tt. The model bench gives 3.05% at ss_cold, where the diodes and their outputs sit at different drain voltages, and 9.94% at ff_hot (W_6 low), where the removal legs on D leave saturation before each weight diode conducts and so round the knees. Three unit-ratio weight mirrors and three removal repairs were tried and not kept, and a fourth, the removal split between the copy's drain and D, was kept: it brought the knee row within 5 mV at every corner, but the weights at ff_hot only from 11.22% to 9.64% at that revision, and the larger replicas of this revision leave 9.94% (Design notes, Weight mirror as unit ratios, Removal legs short of 2 I_Q at ff_hot, Removal split between the copy's drain and D). The planted fault aimed at the weight row cannot be judged, because the row already misses without it.
 - The weight diodes are single devices, so only one of them sits on the centre of the weight mirror array, and the centroid row reads 6.75 um (Md6).
-- The stretch goal of the supply ripple row (2%) is missed: 2.61%, 3.03% and 2.46% at tt, ss_cold and ff_hot with the core extracted.
-- At ff_hot and VCTRL 0.1 V the idle segments leak 133 nA into S against the 300 nA row (schematic), and IOUT is 2.53 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
-- At ff_hot the copies of I_U run up to 2.62% off their unit counts (schematic, the removal legs on C) against the 3% row, and 3.13% at ff, 1.32 V, 85 C with wcs passives (Crossings). The cascode fingers move their sources with the drain voltage (Design notes, Cascode drift at ff_hot).
+- The stretch goal of the supply ripple row (2%) is missed: 2.25%, 2.58% and 2.15% at tt, ss_cold and ff_hot with the core extracted.
+- At ff_hot and VCTRL 0.1 V the idle segments leak 133 nA into S against the 300 nA row (schematic), and IOUT is 2.51 uA against the ideal 2 uA (extracted core). The leak comes from the output legs' own subthreshold current, with their gates near 0 V.
+- At ff_hot the copies of I_U run up to 2.62% off their unit counts (schematic, the removal legs on C) against the 3% row, and 3.14% at ff, 1.32 V, 85 C with wcs passives (Crossings). The cascode fingers move their sources with the drain voltage (Design notes, Cascode drift at ff_hot).
 - At ff_hot and VCTRL 0.1 V the output mirror's diode-side cascodes stay 36 mV inside triode (op bench, schematic), because the diode's Vsg at 0.5 uA a unit is smaller than the two saturation voltages together. The diode and output units still sit at matched Vsd.
-- The absolute level of IOUT moves with the corner. Midscale IOUT is 11.55 uA at tt, 10.62 uA at ss_cold and 12.99 uA at ff_hot (extracted core), and the specification holds it only at tt.
+- The absolute level of IOUT moves with the corner. Midscale IOUT is 11.56 uA at tt, 10.63 uA at ss_cold and 13.01 uA at ff_hot (extracted core), and the specification holds it only at tt.
 - Only the core is drawn. The converter, reference, bias, summer, output mirror and decoder are simulated as schematics with estimated wire loads, so their coupling to IOUT and the IOUT compliance are not measured (see Integration).
 
 ## Changes from the original architecture
