@@ -200,7 +200,7 @@ The model bench (`signoff sim signoff/cuneslope.toml model --corner CORNER`) mea
 
 Every column comes from the run named under Performance, with the core extracted. The specification holds the model's agreement at tt only, and the project's own weight and knee rows run at every corner. At ff_hot the knees are rounded (see Limitations), so the model, whose knees are sharp, departs from the circuit by 0.238 dB there even with that corner's own parameters.
 
-The model sweep (`make model-sweep`) runs the model with the tt parameters at every range and breakpoint code in 1 mV steps. Its record, "Model sweep", was made at revision 7aadfb6 and gives 0.260 dB at BP = 00 and 0.359 dB at BP = 11, with every one of the 16 codes monotonic and within 0.8 dB. These are model figures, not transistor figures.
+The model sweep (`make model-sweep`) runs the model with the tt parameters at every range and breakpoint code in 1 mV steps. Its record, "Model sweep", was made at revision 4c0194c and gives 0.254 dB at BP = 00 and 0.353 dB at BP = 11, with every one of the 16 codes monotonic and within 0.8 dB. These are model figures, not transistor figures.
 
 The logic bench runs a self-checking testbench of the decoder and the model, with the model driven by the decoder's four leg enables (84 checks of the range ratios and the breakpoint shift in each view) and a power-up run that counts outputs still unknown once the static pins settle, each on the RTL and on the gate netlist. In the run named under Performance it found no failed check and no unknown output. The flow bench places and routes the decoder with the OpenROAD flow in a 95 um die and found no routing or DRC violation, with worst slacks of 4.36 ns at the slow corner and 4.14 ns at the fast corner against a 10 ns virtual clock.
 
