@@ -134,7 +134,7 @@ Segment 1's weight mirror is the next part. Four copies of its diode and outputs
 
 The first knee was also given more room: breakpoint leg 1 carries one unit more (20 + 8 units), which puts knee 1 at 0.0667 V, and the floor is cut from 29 to 26 units so that IOUT stays at 2 uA at 0.1 V. The law from 0.1 to 0.9 V does not change. The law bench now sweeps from 0 V, so that its floor point lies below the knee in every sample, and the model bench reads the floor from 15 to 35 mV.
 
-With both repairs, the whole CI run of revision 0f679ba (core extracted) gives 0.628 dB at worst over the 100 samples at tt, 0.613 dB over the first 30, a mean of 0.394 dB, and the first knee at a mean of 63.0 mV with a sigma of 11.0 mV (0.0959 V at mean plus three sigma). In the same run the rising step took 336, 383 and 256 ns, the converter loop kept 58.7 degrees or more, the supply ripple fell to 2.25, 2.58 and 2.15% and the falling steps to 1177, 1203 and 1019 ns, the weights moved to 0.81, 3.05 and 9.94% (9.64% at ff_hot before), and the supply current rose from 106.3 to 119.0 uA. On the schematic, the largest sigma over VCTRL of the law's deviation from its line, over the same 100 seeds, fell from 0.26 to 0.20 dB.
+With both repairs, the whole CI run of revision 0f679ba (core extracted) gives 0.628 dB at worst over the 100 samples at tt, 0.613 dB over the first 30, a mean of 0.394 dB, and the first knee at a mean of 63.0 mV with a sigma of 11.0 mV (0.0959 V at mean plus three sigma). In the same run the rising step took 336, 383 and 256 ns, the converter loop kept 58.7 degrees or more, the supply ripple fell to 2.25, 2.58 and 2.15% and the falling steps to 1177, 1203 and 1019 ns, the weights moved to 0.81, 3.05 and 9.94% (9.64% at ff_hot before), and the supply current rose from 106.3 to 119.0 uA. Two more 30-sample runs at tt, at seeds 5001 to 5030 and 5031 to 5060 (ngspice on copies of that run's law deck with the core extracted), gave 0.639 and 0.512 dB at worst. On the schematic, the largest sigma over VCTRL of the law's deviation from its line, over the same 100 seeds, fell from 0.26 to 0.20 dB.
 
 ## Summer and output
 
